@@ -1,0 +1,204 @@
+"""VCO phase noise at 1 MHz from the impulse sensitivity."""
+
+import re
+import resource
+import sys
+
+import numpy as np
+
+from frolock import isf, measure, spice
+from frolock.benches.vco_band import LOADS, STEP_PS
+
+CODE = 7
+VCTRL_FRACTION = 0.64
+OFFSET = 1e6
+CHARGE = 20e-15
+PULSE_HALF = 5e-12
+INJECTIONS = 32
+CYCLES_APART = 12
+T_FIRST = 6e-9
+GUARD = 2e-9
+TAIL_DEVICES = ("m.xvco.xtail.", "r.xvco.xtail.", "c.xvco.xtail.")
+CONTRIBUTION = re.compile(r"^\s*onoise[._](\S+?)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
+SUMMARY_NAMES = ("spectrum", "total")
+
+
+def deck(body_lines, control_lines):
+    lines = [
+        "* pn_vco",
+        spice.header_includes().rstrip(),
+        ".include cells/vco.spice",
+        ".param inject_diff=0 inject_tail=0",
+        "",
+        "* Supply, enable and bank code through 50 ohm",
+        "Vdd vdd 0 {vdd}",
+        "Ven en_source 0 {vdd}",
+        "Ren en_source en 50",
+    ]
+    for bit in range(4):
+        level = "{vdd}" if (CODE >> bit) & 1 else "0"
+        lines += [f"Vb{bit} b{bit}_source 0 {level}", f"Rb{bit} b{bit}_source b{bit} 50"]
+    lines += [
+        "",
+        "* Control voltage through a loop-filter-like source impedance",
+        f"Vvctrl vctrl_source 0 {{{VCTRL_FRACTION}*vdd}}",
+        "XRvctrl vctrl_source vctrl 0 sky130_fd_pr__res_high_po_0p35 l=10.5",
+        "XCvctrl vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=67 l=67",
+        "",
+        "Xvco p n vctrl b3 b2 b1 b0 en vdd 0 vco",
+        "",
+        *body_lines,
+        "",
+        LOADS.rstrip(),
+        "",
+        ".control",
+        "set num_threads=1",
+        *control_lines,
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def kick():
+    return ["* Kick the tank near its final amplitude", "Ikick n p pulse(0 10m 0 20p 20p 160p 1)"]
+
+
+def measure_period(folder):
+    """Period (s) and differential amplitude (V) of the free-running tank."""
+    control = [
+        "save p n",
+        f"tran {STEP_PS}p 15n 0 {STEP_PS}p",
+        f"wrdata {folder}/tone.txt v(p) v(n)",
+    ]
+    spice.run(deck(kick(), control), folder, "tone")
+    wave = spice.read_wrdata(folder / "tone.txt", ["p", "n"])
+    d = wave["p"] - wave["n"]
+    frequency = measure.frequency(wave["x"], d, 5e-9, 15e-9)
+    settled = d[wave["x"] >= 5e-9]
+    return 1.0 / frequency, 0.5 * (settled.max() - settled.min())
+
+
+def injection_times(period):
+    """Injection instants that step through the cycle in 32 even phase increments."""
+    spacing = (CYCLES_APART + 1.0 / INJECTIONS) * period
+    return T_FIRST + spacing * np.arange(INJECTIONS)
+
+
+def pulse_train(times, parameter):
+    points = ["0 0"]
+    for time in times:
+        points += [f"{time - PULSE_HALF:.6e} 0",
+                   f"{time:.6e} {{{parameter}*{CHARGE / PULSE_HALF:.6e}}}",
+                   f"{time + PULSE_HALF:.6e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def contributions(log):
+    """Output noise power density (V^2/Hz) of each device in a noise print.
+
+    ngspice prints each device's density in V/rtHz, and also its parts (a MOS's name.id,
+    a resistor's name_thermal), which the device's own line already holds."""
+    values = {}
+    for name, value in CONTRIBUTION.findall(log):
+        name = name.lower()
+        if name in SUMMARY_NAMES or name.endswith(("_thermal", "_1overf")):
+            continue
+        if ".msky130_fd_pr__" in name and "." in name.split(".msky130_fd_pr__", 1)[1]:
+            continue
+        values[name] = float(value) ** 2
+    return values
+
+
+def input_referred(log, tag):
+    """Input-referred current density (A^2/Hz) of the tail devices and of all the others."""
+    section = log.split(f"noise_{tag}_start", 1)[-1].split(f"noise_{tag}_end", 1)[0]
+    parts = contributions(section)
+    figures = spice.prints(section)
+    if not parts or "onoise_total" not in figures or "inoise_total" not in figures:
+        raise spice.SimulationError(f"noise run {tag} printed no densities")
+    total = figures["onoise_total"] ** 2
+    if abs(sum(parts.values()) / total - 1.0) > 0.02:
+        raise spice.SimulationError(f"noise run {tag}: device densities do not add up to the total")
+    gain = figures["inoise_total"] ** 2 / total
+    tail = sum(v for k, v in parts.items() if k.startswith(TAIL_DEVICES))
+    others = sum(v for k, v in parts.items() if not k.startswith(TAIL_DEVICES))
+    return tail * gain, others * gain
+
+
+def main():
+    folder = spice.work_folder()
+    print(f"pn_vco: code {CODE}, vctrl {VCTRL_FRACTION} VDD, fixed step {STEP_PS} ps", flush=True)
+
+    # Measure the carrier
+    period, amplitude = measure_period(folder)
+    f0 = 1.0 / period
+    print(f"carrier {f0 / 1e9:.4f} GHz, {amplitude * 1e3:.0f} mV", flush=True)
+
+    # Densities at the operating point and injections at 32 phases
+    times = injection_times(period)
+    t_stop = times[-1] + CYCLES_APART * period
+    body = kick() + [
+        "",
+        "* Charge injected across the tank or into the tail node",
+        f"Iinject_diff n p {pulse_train(times, 'inject_diff')}",
+        f"Iinject_tail 0 xvco.tail {pulse_train(times, 'inject_tail')}",
+        "",
+        "* Small-signal inputs for the noise analysis",
+        "Iac_diff n p dc 0 ac 1",
+        "Iac_tail 0 xvco.tail dc 0 ac 1",
+    ]
+    control = []
+    for tag, output, source, frequency in (("diff", "v(p,n)", "Iac_diff", f0),
+                                           ("tail", "v(xvco.tail)", "Iac_tail", 2 * f0)):
+        control += [
+            f"noise {output} {source} lin 1 {frequency:.6e} {frequency:.6e} 1",
+            f"echo noise_{tag}_start",
+            "print all",
+            "let onoise_total = onoise_spectrum",
+            "let inoise_total = inoise_spectrum",
+            "print onoise_total inoise_total",
+            f"echo noise_{tag}_end",
+            "destroy all",
+        ]
+    control.append("save p n")
+    for tag in ("diff", "tail"):
+        control += [
+            "alterparam inject_diff=" + ("1" if tag == "diff" else "0"),
+            "alterparam inject_tail=" + ("1" if tag == "tail" else "0"),
+            "reset",
+            f"tran {STEP_PS}p {t_stop * 1e9:.4f}n 0 {STEP_PS}p",
+            f"wrdata {folder}/isf_{tag}.txt v(p) v(n)",
+            "destroy all",
+        ]
+    log = spice.run(deck(body, control), folder, "isf")
+
+    # Apply each sensitivity to its own density
+    total = 0.0
+    for tag in ("diff", "tail"):
+        tail_psd, other_psd = input_referred(log, tag)
+        psd = other_psd if tag == "diff" else tail_psd
+        wave = spice.read_wrdata(folder / f"isf_{tag}.txt", ["p", "n"])
+        phases, steps, _ = isf.phase_steps(wave["x"], wave["p"] - wave["n"], times, GUARD)
+        sensitivity = isf.sensitivity_rms(phases, steps, CHARGE)
+        part = isf.phase_noise(sensitivity, psd, OFFSET)
+        total += part
+        print(f"{tag}: {np.sqrt(psd) * 1e12:.2f} pA/rtHz, sensitivity {sensitivity:.3e} rad/C, "
+              f"{isf.dbc(part):.1f} dBc/Hz at 1 MHz", flush=True)
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"pn_vco: ngspice CPU {usage.ru_utime + usage.ru_stime:.1f} s")
+    print("* l1m_dbc is an estimate: ISF from charge injection applied to .noise densities "
+          "at the DC operating point")
+    print(f"l1m_dbc = {isf.dbc(total):.2f}")
+    print(f"tstep_ps = {STEP_PS}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, measure.MeasurementError, isf.IsfError) as error:
+        print(f"pn_vco failed: {error}", file=sys.stderr)
+        sys.exit(1)

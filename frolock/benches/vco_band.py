@@ -1,0 +1,164 @@
+"""VCO band coverage and KVCO."""
+
+import resource
+import sys
+
+import numpy as np
+
+from frolock import measure, spice
+
+STEP_PS = 2.5
+WINDOW_LOW = 0.40
+WINDOW_HIGH = 0.88
+SWEEP_STEPS = 16
+T_SETTLE = 5e-9
+T_STOP = 15e-9
+F_TARGET = 2.4e9
+CODES = range(16)
+
+# Tank loads of the finished design. These stand in for the MSSPD masters, the divider
+# input and the LO buffer until the real blocks are placed.
+LOADS = """\
+XMsample_p p 0 hold_p vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XChold_p hold_p 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XMsample_n n 0 hold_n vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XChold_n hold_n 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XCdivider_p p 0 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+XCdivider_n n 0 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+XCbuffer_p p 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+XCbuffer_n n 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+"""
+
+
+def deck(runs, folder):
+    """One session that simulates every (code, vctrl) pair in runs."""
+    lines = [
+        "* vco_band",
+        spice.header_includes().rstrip(),
+        ".include cells/vco.spice",
+        ".param code3=0 code2=0 code1=0 code0=0 vctrl_set=1.0",
+        "",
+        "* Supply, enable and bank code through 50 ohm",
+        "Vdd vdd 0 {vdd}",
+        "Ven en_source 0 {vdd}",
+        "Ren en_source en 50",
+    ]
+    for bit in range(4):
+        lines += [f"Vb{bit} b{bit}_source 0 {{vdd*code{bit}}}", f"Rb{bit} b{bit}_source b{bit} 50"]
+    lines += [
+        "",
+        "* Control voltage through a loop-filter-like source impedance",
+        "Vvctrl vctrl_source 0 {vctrl_set}",
+        "XRvctrl vctrl_source vctrl 0 sky130_fd_pr__res_high_po_0p35 l=10.5",
+        "XCvctrl vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=67 l=67",
+        "",
+        "Xvco p n vctrl b3 b2 b1 b0 en vdd 0 vco",
+        "",
+        "* Kick the tank near its final amplitude",
+        "Ikick n p pulse(0 10m 0 20p 20p 160p 1)",
+        "",
+        LOADS.rstrip(),
+        "",
+        ".control",
+        "set num_threads=1",
+        "save p n",
+    ]
+    for index, (code, vctrl) in enumerate(runs):
+        for bit in range(4):
+            lines.append(f"alterparam code{bit}={(code >> bit) & 1}")
+        lines += [
+            f"alterparam vctrl_set={vctrl:.6f}",
+            "reset",
+            f"tran {STEP_PS}p {T_STOP * 1e9:g}n 0 {STEP_PS}p",
+            f"wrdata {folder}/run{index}.txt v(p) v(n)",
+            "destroy all",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def simulate(runs, folder, name):
+    """Frequency (Hz) and differential peak amplitude (V) of each run."""
+    spice.run(deck(runs, folder), folder, name)
+    results = []
+    for index, (code, vctrl) in enumerate(runs):
+        wave = spice.read_wrdata(folder / f"run{index}.txt", ["p", "n"])
+        t = wave["x"]
+        d = wave["p"] - wave["n"]
+        frequency = measure.frequency(t, d, T_SETTLE, T_STOP)
+        settled = d[t >= T_SETTLE]
+        amplitude = 0.5 * (settled.max() - settled.min())
+        if amplitude < 0.05:
+            raise spice.SimulationError(f"code {code} at {vctrl:.3f} V does not oscillate")
+        print(f"code {code:2d} vctrl {vctrl:.3f} V: {frequency / 1e9:.4f} GHz, "
+              f"{amplitude * 1e3:.0f} mV", flush=True)
+        results.append((frequency, amplitude))
+    return results
+
+
+def overlap(f_low, f_high):
+    """Smallest overlap between neighbouring codes (Hz), negative for a hole."""
+    return min(f_high[code + 1] - f_low[code] for code in range(len(f_low) - 1))
+
+
+def codes_around(f_low, f_high, f_target):
+    """The two neighbouring codes whose ranges lie nearest to f_target."""
+    centres = [0.5 * (low + high) for low, high in zip(f_low, f_high)]
+    nearest = min(range(len(centres)), key=lambda code: abs(centres[code] - f_target))
+    if nearest == len(centres) - 1 or (nearest > 0 and centres[nearest] < f_target):
+        return nearest - 1, nearest
+    return nearest, nearest + 1
+
+
+def kvco_range(vctrl, frequencies):
+    """Smallest and largest slope (Hz/V) between neighbouring vctrl steps."""
+    slopes = np.diff(np.asarray(frequencies)) / np.diff(np.asarray(vctrl))
+    return slopes.min(), slopes.max()
+
+
+def main():
+    folder = spice.work_folder()
+    vdd = spice.corner_vdd()
+    low, high = WINDOW_LOW * vdd, WINDOW_HIGH * vdd
+    print(f"vco_band: window {low:.3f} to {high:.3f} V, fixed step {STEP_PS} ps", flush=True)
+
+    # Run every code at both window ends
+    runs = [(code, vctrl) for code in CODES for vctrl in (low, high)]
+    results = simulate(runs, folder, "band")
+    f_low = [results[2 * code][0] for code in CODES]
+    f_high = [results[2 * code + 1][0] for code in CODES]
+
+    # Sweep vctrl at the end codes and the two codes around 2.4 GHz
+    sweep_codes = sorted({0, 15, *codes_around(f_low, f_high, F_TARGET)})
+    vctrl = np.linspace(low, high, SWEEP_STEPS + 1)
+    inner = vctrl[1:-1]
+    runs = [(code, value) for code in sweep_codes for value in inner]
+    inner_results = simulate(runs, folder, "sweep")
+    slopes = []
+    for position, code in enumerate(sweep_codes):
+        middle = [f for f, _ in inner_results[position * len(inner):(position + 1) * len(inner)]]
+        sweep = [f_low[code], *middle, f_high[code]]
+        slopes += kvco_range(vctrl, sweep)
+        print(f"code {code:2d}: KVCO {min(slopes[-2:]) / 1e6:.1f} to "
+              f"{max(slopes[-2:]) / 1e6:.1f} MHz/V", flush=True)
+
+    amplitudes = [a for _, a in results + inner_results]
+    ngspice_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"vco_band: {len(results) + len(inner_results)} runs, ngspice CPU "
+          f"{ngspice_cpu.ru_utime + ngspice_cpu.ru_stime:.1f} s")
+    print(f"fmin_ghz = {min(f_low + f_high) / 1e9:.5f}")
+    print(f"fmax_ghz = {max(f_low + f_high) / 1e9:.5f}")
+    print(f"overlap_mhz = {overlap(f_low, f_high) / 1e6:.3f}")
+    print(f"kvco_min = {min(slopes) / 1e6:.2f}")
+    print(f"kvco_max = {max(slopes) / 1e6:.2f}")
+    print(f"amp_min_mv = {min(amplitudes) * 1e3:.1f}")
+    print(f"tstep_ps = {STEP_PS}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, measure.MeasurementError) as error:
+        print(f"vco_band failed: {error}", file=sys.stderr)
+        sys.exit(1)

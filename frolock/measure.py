@@ -1,0 +1,104 @@
+"""Waveform measurements for the tank and the control voltage."""
+
+import math
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _checked(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasurementError("time and value must be equal 1-D arrays of two or more points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasurementError("waveform holds a non-finite value")
+    if np.any(np.diff(t) <= 0):
+        raise MeasurementError("time must rise strictly")
+    return t, v
+
+
+def crossings(t, v, rising=True, level=0.0):
+    """Times where v passes level in one direction, linearly interpolated."""
+    t, v = _checked(t, v)
+    below = v[:-1] < level
+    above = v[1:] >= level
+    if rising:
+        index = np.nonzero(below & above)[0]
+    else:
+        index = np.nonzero(~below & ~above)[0]
+    v0 = v[index]
+    v1 = v[index + 1]
+    return t[index] + (level - v0) / (v1 - v0) * (t[index + 1] - t[index])
+
+
+def window(times, t0, t1):
+    times = np.asarray(times, dtype=float)
+    return times[(times >= t0) & (times <= t1)]
+
+
+def frequency(t, v, t0, t1, rising=True):
+    """Mean frequency from the first to the last crossing inside [t0, t1]."""
+    edges = window(crossings(t, v, rising), t0, t1)
+    if edges.size < 3:
+        raise MeasurementError(f"only {edges.size} crossings between {t0:g} and {t1:g} s")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def ppm_error(f, f_target):
+    if f_target <= 0:
+        raise MeasurementError("target frequency must be positive")
+    return (f / f_target - 1.0) * 1e6
+
+
+def tone(t, x, f, t0, t1):
+    """Complex peak amplitude of the component of x at f over [t0, t1].
+
+    The window must hold a whole number of periods. The integral runs over the simulator's
+    own points, because resampling would alias the tank's ripple onto the result."""
+    t, x = _checked(t, x)
+    periods = (t1 - t0) * f
+    if t1 <= t0 or abs(periods - round(periods)) > 1e-3 or round(periods) < 1:
+        raise MeasurementError(f"window of {periods:.4f} periods is not whole")
+    if t0 < t[0] or t1 > t[-1]:
+        raise MeasurementError("window reaches outside the waveform")
+    inside = (t > t0) & (t < t1)
+    time = np.concatenate(([t0], t[inside], [t1]))
+    value = np.concatenate(([np.interp(t0, t, x)], x[inside], [np.interp(t1, t, x)]))
+    return 2.0 * np.trapezoid(value * np.exp(-2j * math.pi * f * time), time) / (t1 - t0)
+
+
+def phase_deviation(edges, f_mod):
+    """Peak phase deviation (rad) at f_mod of a carrier from its crossing times.
+
+    A straight line through the crossing times removes the mean frequency, and the
+    residual time error, scaled to carrier phase, is projected onto f_mod."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 8:
+        raise MeasurementError(f"only {edges.size} crossings for phase modulation")
+    index = np.arange(edges.size)
+    slope, offset = np.polyfit(index, edges, 1)
+    error_time = edges - (offset + slope * index)
+    phase = 2.0 * math.pi * error_time / slope
+    periods = (edges[-1] - edges[0]) * f_mod
+    if round(periods) < 1 or abs(periods - round(periods)) > 0.05:
+        raise MeasurementError(f"crossings span {periods:.3f} periods of {f_mod:g} Hz, not whole")
+    basis = np.exp(-2j * math.pi * f_mod * edges)
+    return abs(2.0 * np.mean(phase * basis))
+
+
+def sideband_dbc(deviation_rad):
+    """Single sideband of narrow-band phase modulation."""
+    if deviation_rad <= 0:
+        raise MeasurementError("phase deviation must be positive")
+    return 20.0 * math.log10(deviation_rad / 2.0)
+
+
+def spur_from_ripple(ripple_v, kvco_hz_per_v, f_mod):
+    """Sideband from a control-voltage ripple: frequency deviation over f_mod, halved."""
+    if ripple_v <= 0 or kvco_hz_per_v <= 0 or f_mod <= 0:
+        raise MeasurementError("ripple, KVCO and offset must be positive")
+    return sideband_dbc(kvco_hz_per_v * ripple_v / f_mod)

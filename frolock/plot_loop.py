@@ -1,0 +1,44 @@
+"""Plot of vctrl and tank frequency against time from a loop run."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from frolock import measure, spice
+
+
+def main(folder, picture):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    data = spice.read_wrdata(Path(folder) / "loop.txt", ["outp", "outn", "vctrl"])
+    time = data["x"]
+    edges = measure.crossings(time, data["outp"] - data["outn"])
+
+    # average the frequency over eight tank cycles
+    group = 8
+    spans = edges[group::group] - edges[:-group:group]
+    centres = 0.5 * (edges[group::group] + edges[:-group:group])
+    frequency = group / spans
+
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(7, 5))
+    upper.plot(time * 1e9, data["vctrl"], linewidth=0.8)
+    upper.set_ylabel("vctrl (V)")
+    lower.plot(centres * 1e9, (frequency / 2.4e9 - 1) * 1e6, linewidth=0.8)
+    lower.axhline(10, color="grey", linestyle=":")
+    lower.axhline(-10, color="grey", linestyle=":")
+    lower.set_ylim(-2000, 2000)
+    lower.set_ylabel("frequency error (ppm)")
+    lower.set_xlabel("time (ns)")
+    figure.suptitle("frolock lock at tt (schematic, transistors)")
+    figure.tight_layout()
+    figure.savefig(picture, dpi=90)
+    print(f"wrote {picture}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: python3 -m frolock.plot_loop RUN_FOLDER PICTURE")
+    main(sys.argv[1], sys.argv[2])

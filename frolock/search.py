@@ -1,0 +1,202 @@
+"""Band, preset and gain search on the whole circuit, by the band-select algorithm."""
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from frolock import measure, spice
+
+F_TARGET = 2.4e9
+F_REF = 40e6
+T_REF = 1.0 / F_REF
+STEP_PS = 2.5
+BAND_BITS = 4
+PRESET_BITS = 8
+PRESET_TOP = (1 << PRESET_BITS) - 1
+KVCO_STEPS = 16
+GM_UNIT = 1.0e-6
+GM_KVCO_NOMINAL = 7.0e-6 * 60e6
+SETTLE = 12e-9
+COUNT_SPAN = 12e-9
+# Preset window ends as fractions of VDD, from the preset DAC's resistors
+WINDOW_LOW = 0.40
+WINDOW_HIGH = 0.88
+LOAD_BUFFER = "30f"
+# The detector is wired so that the loop settles on a rising crossing of outp - outn.
+NULL_STABLE_DEG = 0.0
+NULL_UNSTABLE_DEG = 180.0
+SAMPLER_GATES = ("xdut.xmsspd.gate_a", "xdut.xmsspd.gate_b")
+# A sampler pfet with its channel near VDD is off once its gate is within a threshold of VDD.
+SAMPLER_OFF_BELOW_VDD = 0.5
+CELLS = ("vco", "divider", "frolock")
+
+
+@dataclass
+class Frozen:
+    band: int
+    preset: int
+    gsel: int
+    kvco: float
+    f_search: float
+    counts: list = field(default_factory=list)
+
+
+def bits(name, value, width, vdd):
+    lines = []
+    for index in range(width):
+        level = vdd if (value >> index) & 1 else 0.0
+        lines.append(f"v{name}{index} {name}{index} 0 {level}")
+    return lines
+
+
+def top_deck(title, vdd, band, preset, gsel, *, div_en, tstop, ref_delay=0.0,
+             release=None, save=("outp", "outn"), kick=True):
+    """Deck of the whole circuit with static band-select outputs.
+
+    release is the time at which preset_on falls, or None to hold the preset."""
+    lines = [f"* {title}", spice.header_includes().rstrip()]
+    lines += [f".include {spice.PROJECT_ROOT}/cells/{cell}.spice" for cell in CELLS]
+    lines.append(f".include {spice.standard_cells()}")
+
+    # supplies and static controls
+    lines.append(f"vsupply vdd 0 {vdd}")
+    lines.append(f"ven en 0 {vdd}")
+    lines += bits("b", band, BAND_BITS, vdd)
+    lines += bits("p", preset, PRESET_BITS, vdd)
+    lines += bits("g", gsel, BAND_BITS, vdd)
+    lines.append(f"vdiv div_en 0 {vdd if div_en else 0}")
+
+    # reference through 50 ohm with 200 ps edges
+    high = T_REF / 2 - 200e-12
+    lines.append(f"vref ref_source 0 pulse(0 {vdd} {ref_delay:.6e} 200p 200p {high:.6e} {T_REF:.6e})")
+    lines.append("rref ref_source ref 50")
+
+    # preset hold and release
+    if release is None:
+        lines.append(f"vpreset preset_source 0 {vdd}")
+    else:
+        lines.append(f"vpreset preset_source 0 pwl(0 {vdd} {release:.6e} {vdd} {release + 200e-12:.6e} 0)")
+    lines.append("rpreset preset_source preset_on 50")
+
+    # circuit and loads
+    lines.append("xdut ref en b3 b2 b1 b0 p7 p6 p5 p4 p3 p2 p1 p0 g3 g2 g1 g0 preset_on div_en "
+                 "outp outn div_out vctrl vdd 0 frolock")
+    lines.append(f"cbuffer_p outp 0 {LOAD_BUFFER}")
+    lines.append(f"cbuffer_n outn 0 {LOAD_BUFFER}")
+    lines.append("xflop div_out 0 0 0 vdd vdd flop_q sky130_fd_sc_hd__dfxtp_1")
+
+    # start the tank near its amplitude to shorten the run
+    if kick:
+        lines.append("ikick outn outp pulse(0 2m 0 50p 50p 400p 1)")
+
+    vectors = " ".join(f"v({node})" for node in save)
+    lines += [".control", "set num_threads=1", f"save {' '.join(save)}",
+              f"tran {STEP_PS}p {tstop:.6e} 0 {STEP_PS}p",
+              f"wrdata {title}.txt {vectors}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_top(name, vdd, band, preset, gsel, **options):
+    folder = spice.work_folder()
+    save = options.setdefault("save", ("outp", "outn"))
+    spice.run(top_deck(name, vdd, band, preset, gsel, **options), folder, name)
+    return spice.read_wrdata(folder / f"{name}.txt", list(save))
+
+
+def tank(data):
+    return data["x"], data["outp"] - data["outn"]
+
+
+def count(name, vdd, band, preset, gsel=6, div_en=True):
+    """Tank frequency in a short run, standing for the band-select counter."""
+    data = run_top(name, vdd, band, preset, gsel, div_en=div_en, tstop=SETTLE + COUNT_SPAN)
+    time, diff = tank(data)
+    f = measure.frequency(time, diff, SETTLE, SETTLE + COUNT_SPAN)
+    print(f"  {name}: band {band} preset {preset} -> {f / 1e9:.5f} GHz", flush=True)
+    return f
+
+
+def gsel_for(kvco):
+    """Transconductor setting that keeps gm times KVCO near nominal."""
+    if kvco <= 0:
+        raise measure.MeasurementError(f"KVCO {kvco / 1e6:.1f} MHz/V has the wrong sign")
+    return max(0, min(15, int(round(GM_KVCO_NOMINAL / (GM_UNIT * kvco))) - 1))
+
+
+def preset_volts(code, vdd):
+    return vdd * (WINDOW_LOW + (WINDOW_HIGH - WINDOW_LOW) * code / PRESET_TOP)
+
+
+def band_search(vdd, counts):
+    """Largest band code that still reaches the target at the window's top."""
+    band = 0
+    for bit in reversed(range(BAND_BITS)):
+        trial = band | (1 << bit)
+        f = count(f"band_{trial}", vdd, trial, PRESET_TOP)
+        counts.append(("band", trial, PRESET_TOP, f))
+        if f >= F_TARGET:
+            band = trial
+    return band
+
+
+def preset_search(vdd, band, counts):
+    """Largest preset at or below the target, then the nearer of the two bracketing codes."""
+    preset = 0
+    measured = {}
+    for bit in reversed(range(PRESET_BITS)):
+        trial = preset | (1 << bit)
+        f = count(f"preset_{trial}", vdd, band, trial)
+        measured[trial] = f
+        counts.append(("preset", band, trial, f))
+        if f <= F_TARGET:
+            preset = trial
+    candidates = [preset] + ([preset + 1] if preset < PRESET_TOP else [])
+    for code in candidates:
+        if code not in measured:
+            measured[code] = count(f"preset_{code}", vdd, band, code)
+            counts.append(("preset", band, code, measured[code]))
+    best = min(candidates, key=lambda code: abs(measured[code] - F_TARGET))
+    return best, measured
+
+
+def frozen_state(vdd=None):
+    """Run the search and return the frozen band, preset, KVCO and gsel."""
+    vdd = spice.corner_vdd() if vdd is None else vdd
+    counts = []
+    print("band search", flush=True)
+    band = band_search(vdd, counts)
+    print("preset search", flush=True)
+    preset, measured = preset_search(vdd, band, counts)
+    other = preset - KVCO_STEPS if preset >= KVCO_STEPS else preset + KVCO_STEPS
+    f_other = count(f"kvco_{other}", vdd, band, other)
+    counts.append(("kvco", band, other, f_other))
+    kvco = (measured[preset] - f_other) / (preset_volts(preset, vdd) - preset_volts(other, vdd))
+    gsel = gsel_for(kvco)
+    print(f"frozen: band {band} preset {preset} kvco {kvco / 1e6:.1f} MHz/V gsel {gsel}", flush=True)
+    return Frozen(band, preset, gsel, kvco, measured[preset], counts)
+
+
+def sampling_delay(data, vdd):
+    """Delay from a rising REF edge at the pin to the moment a master sampler opens."""
+    time = data["x"]
+    ref_edges = measure.crossings(time, data["ref"], level=vdd / 2)
+    opens = np.sort(np.concatenate([
+        measure.crossings(time, data[gate], level=vdd - SAMPLER_OFF_BELOW_VDD)
+        for gate in SAMPLER_GATES]))
+    delays = []
+    for edge in ref_edges:
+        later = opens[opens > edge]
+        if later.size and later[0] - edge < T_REF / 2:
+            delays.append(later[0] - edge)
+    if len(delays) < 2:
+        raise measure.MeasurementError("no sampler opening follows the reference edges")
+    return float(np.median(delays))
+
+
+def release_phase(edges, f, t):
+    """Tank phase in degrees at time t, from the rising crossings before it."""
+    before = edges[edges <= t]
+    if before.size == 0:
+        raise measure.MeasurementError("no tank crossing before the release edge")
+    return (360.0 * f * (t - before[-1])) % 360.0

@@ -1,0 +1,113 @@
+"""ngspice runs for the command benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ERROR_PATTERNS = (
+    re.compile(r"^\s*error\b", re.IGNORECASE | re.MULTILINE),
+    re.compile(r"doAnalyses: ", re.MULTILINE),
+    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
+    re.compile(r"could not find a valid modelname", re.IGNORECASE),
+    re.compile(r"^\s*Unknown (?:model|subckt)", re.IGNORECASE | re.MULTILINE),
+    re.compile(r"measure\s+\S+\s+failed", re.IGNORECASE),
+)
+
+PRINT_LINE = re.compile(
+    r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+PROJECT_ROOT = Path(__file__).resolve().parent.parent
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+def header_includes():
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise SimulationError(f"missing {path}")
+    return f".include {header}\n.include {netlist}\n"
+
+
+def standard_cells():
+    path = Path(environment("PDK_ROOT")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not path.is_file():
+        raise SimulationError(f"missing {path}")
+    return path
+
+
+def work_folder():
+    folder = Path(environment("SIGNOFF_DIR"))
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def corner_vdd():
+    return float(environment("SIGNOFF_VDD"))
+
+
+def run(deck_text, folder, name, allowed_failures=()):
+    """Run one deck in batch mode on one thread and return its log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    init = folder / ".spiceinit"
+    if not init.exists():
+        init.write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+                        "set ngbehavior=hsa\n"
+                        f"setcs sourcepath = ( $sourcepath '{PROJECT_ROOT}' )\n")
+    print(f"ngspice {deck.name}", flush=True)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    text = result.stdout
+    log.write_text(text)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exit {result.returncode} on {deck}; see {log}")
+    for pattern in ERROR_PATTERNS:
+        for match in pattern.finditer(text):
+            line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())]
+            if not any(allowed in line for allowed in allowed_failures):
+                raise SimulationError(f"ngspice reported '{line.strip()}' in {log}")
+    return text
+
+
+def prints(log):
+    """Values printed as 'name = number' lines, last one wins."""
+    values = {}
+    for line in log.splitlines():
+        match = PRINT_LINE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def read_wrdata(path, names):
+    """Columns of a wrdata file: the first x column, then one y column per name."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing waveform file {path}")
+    data = np.loadtxt(path, ndmin=2)
+    expected = 2 * len(names)
+    if data.shape[0] < 2 or data.shape[1] != expected:
+        raise SimulationError(
+            f"{path}: {data.shape[1]} columns for {len(names)} vectors, expected {expected}")
+    columns = {"x": data[:, 0]}
+    for index, name in enumerate(names):
+        columns[name] = data[:, 2 * index + 1]
+    return columns

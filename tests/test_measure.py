@@ -1,0 +1,86 @@
+"""Tests of the tank and control-voltage measurements."""
+
+import math
+
+import numpy as np
+import pytest
+
+from frolock import measure
+
+F_VCO = 2.4e9
+STEP = 2.5e-12
+
+
+def carrier(f, span, phase=0.0, deviation=0.0, f_mod=40e6):
+    t = np.arange(0.0, span, STEP)
+    theta = 2 * math.pi * f * t + phase + deviation * np.sin(2 * math.pi * f_mod * t)
+    return t, 0.2 * np.sin(theta)
+
+
+def test_frequency_of_known_sine():
+    t, v = carrier(F_VCO * (1 + 20e-6), 200e-9)
+    f = measure.frequency(t, v, 10e-9, 190e-9)
+    assert measure.ppm_error(f, F_VCO) == pytest.approx(20.0, abs=0.5)
+
+
+def test_frequency_sign_and_factor_two():
+    t, v = carrier(F_VCO * (1 - 30e-6), 200e-9)
+    assert measure.ppm_error(measure.frequency(t, v, 0, 200e-9), F_VCO) == pytest.approx(-30, abs=0.5)
+    t, v = carrier(F_VCO / 2, 200e-9)
+    assert measure.frequency(t, v, 0, 200e-9) == pytest.approx(1.2e9, rel=1e-6)
+
+
+def test_rising_and_falling_edges_differ_by_half_period():
+    t, v = carrier(F_VCO, 5e-9)
+    rising = measure.crossings(t, v, rising=True)
+    falling = measure.crossings(t, v, rising=False)
+    period = 1 / F_VCO
+    assert rising[0] == pytest.approx(period, abs=1e-14)
+    assert falling[0] == pytest.approx(period / 2, abs=1e-14)
+
+
+def test_tone_amplitude_and_phase():
+    t = np.arange(0, 500e-9, 10e-12)
+    x = 1.0 + 2e-3 * np.cos(2 * math.pi * 40e6 * t) + 5e-4 * np.cos(2 * math.pi * 80e6 * t)
+    value = measure.tone(t, x, 40e6, 100e-9, 300e-9)
+    assert abs(value) == pytest.approx(2e-3, rel=1e-3)
+    assert np.angle(value) == pytest.approx(0, abs=1e-3)
+    assert abs(measure.tone(t, x, 80e6, 100e-9, 300e-9)) == pytest.approx(5e-4, rel=1e-3)
+    with pytest.raises(measure.MeasurementError):
+        measure.tone(t, x, 40e6, 100e-9, 312e-9)
+
+
+def test_tone_ignores_ripple_at_twice_the_tank_frequency():
+    t = np.arange(0, 601e-9, STEP)
+    x = 0.04 * np.sin(2 * math.pi * 4.8e9 * t + 0.3) + 1e-4 * np.cos(2 * math.pi * 40e6 * t)
+    assert abs(measure.tone(t, x, 40e6, 100e-9, 600e-9)) == pytest.approx(1e-4, rel=0.02)
+    assert abs(measure.tone(t, x, 20e6, 100e-9, 600e-9)) < 2e-6
+
+
+def test_phase_deviation_of_known_modulation():
+    t, v = carrier(F_VCO, 500e-9, deviation=0.01, f_mod=40e6)
+    edges = measure.window(measure.crossings(t, v), 0, 500e-9)
+    edges = edges[: 1 + int(round((400e-9) * F_VCO))]
+    beta = measure.phase_deviation(edges, 40e6)
+    assert beta == pytest.approx(0.01, rel=0.02)
+    assert measure.sideband_dbc(beta) == pytest.approx(20 * math.log10(0.005), abs=0.2)
+    assert measure.phase_deviation(edges, 80e6) < 1e-4
+
+
+def test_spur_from_ripple():
+    assert measure.spur_from_ripple(1e-3, 60e6, 40e6) == pytest.approx(20 * math.log10(0.75e-3), abs=1e-9)
+    assert measure.spur_from_ripple(2e-3, 60e6, 40e6) - measure.spur_from_ripple(1e-3, 60e6, 40e6) == pytest.approx(6.02, abs=0.01)
+
+
+def test_missing_or_garbled_input_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.frequency([], [], 0, 1)
+    with pytest.raises(measure.MeasurementError):
+        measure.frequency([0, 1, 1, 2], [0, 1, 0, 1], 0, 2)
+    with pytest.raises(measure.MeasurementError):
+        measure.frequency([0, 1, 2], [0, float("nan"), 1], 0, 2)
+    t, v = carrier(F_VCO, 10e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.frequency(t, v * 0, 0, 10e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.spur_from_ripple(0.0, 60e6, 40e6)
