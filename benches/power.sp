@@ -24,7 +24,8 @@ vg2 g2 0 {vdd}
 vg1 g1 0 {vdd}
 vg0 g0 0 0
 vpreset preset_on 0 {vdd}
-vdiv div_en 0 {vdd}
+* the running divider has no DC solution, so it is enabled after the operating point
+vdiv div_en 0 pwl(0 0 0.5n 0 0.7n {vdd})
 
 * reference through 50 ohm with 200 ps edges
 vref ref_source 0 pulse(0 {vdd} 0 200p 200p 12.3n 25n)

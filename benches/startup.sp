@@ -1,5 +1,7 @@
 * VCO start-up
 .include cells/vco.spice
+.include cells/divider.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * Supply ramp, enable and bank code 15 through 50 ohm
 Vdd vdd 0 pwl(0 0 10n {vdd})
@@ -20,14 +22,30 @@ Xvco p n vctrl b3 b2 b1 b0 en vdd 0 vco
 * Seed the tank with 1 mV differential at the end of the ramp
 Iseed n p pulse(0 100u 10n 10p 10p 12p 1)
 
-* Tank loads of the finished design. These stand in for the MSSPD masters, the divider
-* input and the LO buffer until the real blocks are placed.
-XMsample_p p 0 hold_p vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XChold_p hold_p 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XMsample_n n 0 hold_n vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XChold_n hold_n 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCdivider_p p 0 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XCdivider_n n 0 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+* Tank loads of the finished design
+* Feed the loads from their own ramped supply to keep idd_ma the current of the VCO alone.
+Vloads vdd_loads 0 pwl(0 0 10n {vdd})
+
+* Reference through 50 ohm with 200 ps edges
+Vref ref_source 0 pulse(0 {vdd} 0 200p 200p 12.3n 25n)
+Rref ref_source ref 50
+
+* Detector into gm at gsel 6
+* Its enable rises with the supply, which starts the toggle flip-flop from 0 V at the operating point.
+Xmsspd p n ref held_p held_n en vdd_loads 0 msspd
+Xgm held_n held_p icp 0 vdd_loads vdd_loads 0 en vdd_loads 0 gm
+
+* Filter node ramped to 1.1 V with the supply
+Vicp icp_source 0 pwl(0 0 10n 1.1)
+XRicp icp_source icp 0 sky130_fd_pr__res_high_po_0p35 l=10.5
+XCicp icp 0 sky130_fd_pr__cap_mim_m3_1 w=67 l=67
+
+* Divider running into a flip-flop on its own supply
+Xdivider p n divider_out en vdd_loads 0 divider
+Vload vload 0 {vdd}
+Xflop divider_out 0 0 0 vload vload flop_q sky130_fd_sc_hd__dfxtp_1
+
+* LO buffer input
 XCbuffer_p p 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 XCbuffer_n n 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 
@@ -44,9 +62,15 @@ let amp = (top - bottom) / 2
 let level = 0.9 * amp
 
 * Time to 90 % of the settled amplitude after the ramp
-meas tran t90 when diff=$&level rise=1 td=10n
+* A tank that never grows past ten times its seed has not started, so it reads the whole
+* 160 ns after the ramp, since a level taken from its noise would give a short time.
+if amp < 10m
+  let t_ns = 160
+else
+  meas tran t90 when diff=$&level rise=1 td=10n
+  let t_ns = (t90 - 10n) * 1e9
+end
 meas tran idd avg vdd#branch from=150n to=170n
-let t_ns = (t90 - 10n) * 1e9
 let amp_mv = amp * 1e3
 let idd_ma = -idd * 1e3
 print t_ns amp_mv idd_ma

@@ -23,9 +23,10 @@ COUNT_SPAN = 12e-9
 WINDOW_LOW = 0.40
 WINDOW_HIGH = 0.88
 LOAD_BUFFER = "30f"
-# The detector is wired so that the loop settles on a rising crossing of outp - outn.
-NULL_STABLE_DEG = 0.0
-NULL_UNSTABLE_DEG = 180.0
+# The detector is wired so that the loop settles near a rising crossing of outp - outn. The
+# first whole-loop run at tt settled 22 degrees before the gate-threshold estimate of the
+# sampling instant, so the nulls are placed there and the bench prints the phase it reached.
+NULL_UNSTABLE_DEG = 158.0
 SAMPLER_GATES = ("xdut.xmsspd.gate_a", "xdut.xmsspd.gate_b")
 # A sampler pfet with its channel near VDD is off once its gate is within a threshold of VDD.
 SAMPLER_OFF_BELOW_VDD = 0.5
@@ -65,7 +66,11 @@ def top_deck(title, vdd, band, preset, gsel, *, div_en, tstop, ref_delay=0.0,
     lines += bits("b", band, BAND_BITS, vdd)
     lines += bits("p", preset, PRESET_BITS, vdd)
     lines += bits("g", gsel, BAND_BITS, vdd)
-    lines.append(f"vdiv div_en 0 {vdd if div_en else 0}")
+    # The running divider has no DC solution, so it is enabled just after the operating point.
+    if div_en:
+        lines.append(f"vdiv div_en 0 pwl(0 0 0.5n 0 0.7n {vdd})")
+    else:
+        lines.append("vdiv div_en 0 0")
 
     # reference through 50 ohm with 200 ps edges
     high = T_REF / 2 - 200e-12
@@ -200,3 +205,72 @@ def release_phase(edges, f, t):
     if before.size == 0:
         raise measure.MeasurementError("no tank crossing before the release edge")
     return (360.0 * f * (t - before[-1])) % 360.0
+
+
+def vco_deck(title, vdd, band, vctrl, tstop):
+    """Deck of the oscillator with the detector on its tank and vctrl set through the filter's R and C1."""
+    lines = [f"* {title}", spice.header_includes().rstrip(),
+             f".include {spice.PROJECT_ROOT}/cells/vco.spice"]
+    lines.append(f"vsupply vdd 0 {vdd}")
+    lines.append(f"ven en 0 pwl(0 0 0.5n 0 0.7n {vdd})")
+    lines += bits("b", band, BAND_BITS, vdd)
+    lines.append(f"vset vctrl_source 0 {vctrl:.6f}")
+    lines.append("xrset vctrl_source vctrl 0 sky130_fd_pr__res_high_po_0p69 l=40")
+    lines.append("xcset vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5")
+    lines.append("xvco outp outn vctrl b3 b2 b1 b0 en vdd 0 vco")
+    lines.append("xmsspd outp outn 0 held_p held_n en vdd 0 msspd")
+    lines.append(f"cbuffer_p outp 0 {LOAD_BUFFER}")
+    lines.append(f"cbuffer_n outn 0 {LOAD_BUFFER}")
+    lines.append("ikick outn outp pulse(0 2m 1n 50p 50p 400p 1)")
+    lines += [".control", "set num_threads=1", "save outp outn",
+              f"tran {STEP_PS}p {tstop:.6e} 0 {STEP_PS}p",
+              f"wrdata {title}.txt v(outp) v(outn)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def vco_count(name, vdd, band, vctrl):
+    folder = spice.work_folder()
+    stop = 1e-9 + SETTLE + COUNT_SPAN
+    spice.run(vco_deck(name, vdd, band, vctrl, stop), folder, name)
+    time, diff = tank(spice.read_wrdata(folder / f"{name}.txt", ["outp", "outn"]))
+    f = measure.frequency(time, diff, stop - COUNT_SPAN, stop)
+    print(f"  {name}: band {band} vctrl {vctrl:.4f} V -> {f / 1e9:.5f} GHz", flush=True)
+    return f
+
+
+def vco_state(vdd=None):
+    """KVCO and gsel near the frozen state, from oscillator runs with vctrl set directly.
+
+    The band comes from the same search as band select's, and the preset from two secant
+    steps on vctrl, so it lands within a few preset steps of the full search."""
+    vdd = spice.corner_vdd() if vdd is None else vdd
+    top = preset_volts(PRESET_TOP, vdd)
+    bottom = preset_volts(0, vdd)
+    band = 0
+    f_top = None
+    for bit in reversed(range(BAND_BITS)):
+        trial = band | (1 << bit)
+        f = vco_count(f"vband_{trial}", vdd, trial, top)
+        if f >= F_TARGET:
+            band, f_top = trial, f
+    if f_top is None:
+        f_top = vco_count(f"vband_{band}", vdd, band, top)
+    low, f_low = bottom, vco_count("vlow", vdd, band, bottom)
+    high = top
+    if not f_low < F_TARGET <= f_top:
+        raise measure.MeasurementError(f"band {band} does not bracket the target over the window")
+    vctrl = f = None
+    for step in range(2):
+        vctrl = low + (F_TARGET - f_low) * (high - low) / (f_top - f_low)
+        f = vco_count(f"vsecant_{step}", vdd, band, vctrl)
+        if f < F_TARGET:
+            low, f_low = vctrl, f
+        else:
+            high, f_top = vctrl, f
+    delta = KVCO_STEPS * (top - bottom) / PRESET_TOP
+    f_below = vco_count("vkvco", vdd, band, vctrl - delta)
+    kvco = (f - f_below) / delta
+    gsel = gsel_for(kvco)
+    print(f"oscillator state: band {band} vctrl {vctrl:.4f} V kvco {kvco / 1e6:.1f} MHz/V "
+          f"gsel {gsel}", flush=True)
+    return Frozen(band, int(round((vctrl - bottom) / (top - bottom) * PRESET_TOP)), gsel, kvco, f)

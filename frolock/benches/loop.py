@@ -86,6 +86,7 @@ def main():
         "preset": frozen.preset,
         "gsel": frozen.gsel,
         "kvco_mhz_per_v": frozen.kvco / 1e6,
+        "preset_step_mhz": frozen.kvco * (search.preset_volts(1, vdd) - search.preset_volts(0, vdd)) / 1e6,
         "start_error_mhz": start_error / 1e6,
         "release_from_null_deg": from_null,
         "release_target_deg": wrap(target - search.NULL_UNSTABLE_DEG),

@@ -5,15 +5,16 @@ import sys
 from pathlib import Path
 
 
-from frolock import loopgain, spice
+from frolock import loopgain, search, spice
 from frolock.benches.pn_inband import REFERENCE_PERIOD, gsel_sources, measure_detector
 
 
 def frozen_state():
     """KVCO (Hz/V) and gsel of the frozen band-select state."""
-    kvco, gsel = 60e6, 6
-    print(f"# frozen state assumed, not searched: KVCO {kvco / 1e6:.0f} MHz/V, gsel {gsel}", flush=True)
-    return kvco, gsel
+    state = search.vco_state()
+    print(f"# KVCO and gsel from oscillator runs near the frozen state: band {state.band}, "
+          f"vctrl code {state.preset}", flush=True)
+    return state.kvco, state.gsel
 
 
 def measure_gm(folder, gsel, common_mode):

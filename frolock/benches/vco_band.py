@@ -16,15 +16,32 @@ T_STOP = 15e-9
 F_TARGET = 2.4e9
 CODES = range(16)
 
-# Tank loads of the finished design. These stand in for the MSSPD masters, the divider
-# input and the LO buffer until the real blocks are placed.
+# Tank loads of the finished design
 LOADS = """\
-XMsample_p p 0 hold_p vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XChold_p hold_p 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XMsample_n n 0 hold_n vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XChold_n hold_n 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCdivider_p p 0 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XCdivider_n n 0 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+* Reference through 50 ohm with 200 ps edges
+Vref ref_source 0 pulse(0 {vdd} 0 200p 200p 12.3n 25n)
+Rref ref_source ref 50
+
+* Raise the detector enable at 0.5 ns. A low en resets the toggle flip-flop, so the
+* operating point starts from a known state.
+Vdetector_en detector_en 0 pwl(0 0 0.5n 0 0.7n {vdd})
+
+* Detector into gm at gsel 6
+Xmsspd p n ref held_p held_n detector_en vdd 0 msspd
+Xgm held_n held_p icp 0 vdd vdd 0 detector_en vdd 0 gm
+
+* Filter node held near 1.1 V
+Vicp icp_source 0 1.1
+XRicp icp_source icp 0 sky130_fd_pr__res_high_po_0p35 l=10.5
+XCicp icp 0 sky130_fd_pr__cap_mim_m3_1 w=67 l=67
+
+* Divider running into a flip-flop on its own supply, enabled with the detector because the
+* running divider has no DC solution
+Xdivider p n divider_out detector_en vdd 0 divider
+Vload vload 0 {vdd}
+Xflop divider_out 0 0 0 vload vload flop_q sky130_fd_sc_hd__dfxtp_1
+
+* LO buffer input
 XCbuffer_p p 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 XCbuffer_n n 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 """
@@ -36,6 +53,8 @@ def deck(runs, folder):
         "* vco_band",
         spice.header_includes().rstrip(),
         ".include cells/vco.spice",
+        ".include cells/divider.spice",
+        f".include {spice.standard_cells()}",
         ".param code3=0 code2=0 code1=0 code0=0 vctrl_set=1.0",
         "",
         "* Supply, enable and bank code through 50 ohm",
