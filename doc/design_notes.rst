@@ -57,8 +57,10 @@ Master A and B sample at different instants
    The masters' gates come from q and from an inverted copy of q, so the two masters open about an
    inverter delay apart. In the locked loop at tt the tank's zero crossings alternate by about
    0.75 ps between reference periods, and vctrl carries a 3.9 mV tone at 20 MHz (a -42 dBc
-   sideband). The 40 MHz spur, which the specification's row measures, is -78 dBc. The fix is a
-   pair of matched paths for both gates.
+   sideband). The 40 MHz spur, which the specification's row measures, is -78 dBc. Both masters
+   now open on the falling edge of one shared pulse, taken from the buffered reference, through
+   identical gates. In an msspd deck at tt the opening skew fell from 7.5 ps to 0.06 ps and the
+   difference between the values held in A and B periods from 3.7 mV to 0.23 mV.
 
 Divider
 -------
@@ -96,3 +98,13 @@ Search runs start before vctrl settles
    the varactor gates, so counts taken over 6 to 14 ns read up to 0.5 MHz high against counts over
    12 to 24 ns. The search counts over 12 to 24 ns. The frozen start error is measured separately
    with the divider off and goes into the printed start error.
+
+Start-up time of a tank that never starts
+   The start-up bench took the 90 % level from the settled amplitude, so a tank that never started
+   gave a level inside its own seed and a start-up time under 1 ns. The planted tail fault showed
+   it. A tank that stays under ten times its seed now reads the whole 160 ns after the ramp.
+
+Operating point with the divider running
+   The running CML divider has no DC solution. At ff_cold ngspice's gmin and source stepping both
+   failed and its fallback transient operating point ran for more than ten minutes on a 24 ns run.
+   Every bench now enables the divider 0.5 ns after the operating point.

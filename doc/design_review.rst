@@ -90,3 +90,52 @@ First review
      - The zero is raised to 0.88 MHz, and the loop bench releases at a printed phase 40 degrees
        from the unstable null on the slower side.
      - loop prints the release phase against the lock phase it finds. The model's sweep is open.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR-1
+     - While preset_on is high, nothing keeps gm off vctrl, so gm phase-locks the VCO during the
+       preset search. Every preset near the target then counts as exactly 2.4 GHz and the KVCO
+       count reads zero, which sets gsel far too high.
+     - blocker
+     - The loop filter steers the gm output to a dummy node held near mid-window while preset_on
+       is high, and joins it to vctrl only at release.
+     - Every search run of the loop bench has the detector and gm running. The row search_kvco
+       holds the measured KVCO between 25 and 120 MHz/V.
+   * - SR-2
+     - The preset is released at an arbitrary tank phase, so a few percent of starts near the
+       detector's unstable null can miss lock within 30 cycles, and no row sees it.
+     - major
+     - band_select will release only when the held detector voltage exceeds a threshold (about
+       0.2 V), stepping the preset if that never happens, and the model's lock sweep must lock at
+       all 48 phases.
+     - Open, because band_select and the model are not built yet.
+   * - SR-3
+     - Rows that the specification judges on the extracted core were planned on schematics only.
+     - major
+     - A configuration of kind analog for the drawn core, with pn_inband and pn_vco at every corner
+       and loop at tt on its extracted netlist.
+     - Open until the core is drawn. The rows stand in signoff/pending under extracted_core.
+   * - SR-4
+     - A difference between ping-pong masters A and B repeats at 20 MHz, and no bench looked there.
+     - major
+     - The loop bench prints vctrl ripple and tank phase modulation at 20 MHz, held to -50 dBc by
+       the rows spur_20mhz and tank_pm_20mhz. The first locked run showed the case on the matched
+       schematic, because master B opened an inverter delay after master A (-42 dBc). Both masters
+       now open on one shared pulse.
+     - loop at every corner. Mismatch samples and the extracted core are open.
+   * - SR-5
+     - A 7-bit preset cannot give both half a bank step of overlap and a 0.5 MHz step.
+     - major
+     - The preset is 8 bits wide, and the KVCO counts are taken 16 steps apart.
+     - vco_band (bank_gap) and loop (preset_step, at most 0.5 MHz).

@@ -28,6 +28,8 @@ def deck(body_lines, control_lines):
         "* pn_vco",
         spice.header_includes().rstrip(),
         ".include cells/vco.spice",
+        ".include cells/divider.spice",
+        f".include {spice.standard_cells()}",
         ".param inject_diff=0 inject_tail=0",
         "",
         "* Supply, enable and bank code through 50 ohm",
