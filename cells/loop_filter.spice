@@ -11,16 +11,16 @@ XC1 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5 $ five 1.82 pF plates give
 XC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6 $ 0.28 pF puts the ripple pole at 28 MHz
 
 * preset tie to the DAC tap
-XMtien vctrl preset_on tap vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts at the low end of the window
-XMtiep vctrl preset_b tap vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ conducts at the high end, under 2 k in series with the tap
+XMtien vctrl preset_on tap vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low vt so the gate overlaps the pfet at mid window at ss_cold and 1.62 V
+XMtiep vctrl preset_b tap vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ conducts at the high end, under 2 k in series with the tap, low vt as XMtien
 
 * gm current to vctrl in normal operation
-XMrunn iin preset_b vctrl vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, carries microamps, keeps the release kick small
-XMrunp iin preset_on vctrl vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched charge to XMrunn at mid window
+XMrunn iin preset_b vctrl vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, carries microamps, keeps the release kick small, low vt for mid window at ss_cold
+XMrunp iin preset_on vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ low vt as XMrunn, shortest lvt length
 
 * gm current to the dummy during band select
-XMdumn iin preset_on dummy vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ mirror of XMrunn so the gm output sees one load
-XMdump iin preset_b dummy vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ mirror of XMrunp
+XMdumn iin preset_on dummy vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ mirror of XMrunn so the gm output sees one load
+XMdump iin preset_b dummy vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ mirror of XMrunp
 
 * dummy held at mid window, only while preset_on is high
 XMdiv divtop preset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cuts the divider current in normal operation

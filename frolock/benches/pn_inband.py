@@ -125,7 +125,7 @@ def noise_deck(gsel, width, length):
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 
-* tank at rest, reference low, master A holding and copied to the slave
+* tank at rest, reference low, one master holding and copied to the slave
 rtp vdd vp 100
 rtn vdd vn 100
 rref ref 0 50
@@ -150,7 +150,9 @@ set num_threads=1
 op
 let gate_a_level = v(xmsspd.gate_a)
 let gate_sa_level = v(xmsspd.gate_sa)
-print gate_a_level gate_sa_level
+let gate_b_level = v(xmsspd.gate_b)
+let gate_sb_level = v(xmsspd.gate_sb)
+print gate_a_level gate_sa_level gate_b_level gate_sb_level
 ac lin 1 1meg 1meg
 let hold_cap = 1/(2*pi*1e6*mag(v(cprobe)))
 print hold_cap
@@ -170,11 +172,19 @@ def measure_noise(folder, gsel):
     values = spice.prints(log)
     if "hold_cap" not in values:
         raise spice.SimulationError("hold capacitance not printed")
-    gate_a = values.get("gate_a_level")
-    gate_sa = values.get("gate_sa_level")
+    # accept either master holding, because the toggle's operating point may land in both
     vdd = spice.corner_vdd()
-    if gate_a is None or gate_sa is None or gate_a < 0.8 * vdd or gate_sa > 0.2 * vdd:
-        raise spice.SimulationError("noise operating point is not master A holding with slave A on")
+    holding = []
+    for master in ("a", "b"):
+        gate = values.get(f"gate_{master}_level")
+        slave = values.get(f"gate_s{master}_level")
+        if gate is None or slave is None:
+            raise spice.SimulationError("sampler gate levels not printed")
+        if gate > 0.8 * vdd and slave < 0.2 * vdd:
+            holding.append(master)
+    if len(holding) != 1:
+        raise spice.SimulationError("noise operating point does not have one master holding "
+                                    "and copied to the slave")
     spectrum = spice.read_wrdata(Path(folder) / "noise.txt", ["inoise"])
     density = float(np.interp(math.log10(OFFSET), np.log10(spectrum["x"]), spectrum["inoise"]))
     return {"hold_cap": values["hold_cap"], "density": density ** 2}
