@@ -17,15 +17,18 @@ def main(folder, picture):
     time = data["x"]
     edges = measure.crossings(time, data["outp"] - data["outn"])
 
-    # average the frequency over eight tank cycles
+    # average frequency and vctrl over groups of eight tank cycles
     group = 8
-    spans = edges[group::group] - edges[:-group:group]
-    centres = 0.5 * (edges[group::group] + edges[:-group:group])
-    frequency = group / spans
+    starts = edges[:-group:group]
+    stops = edges[group::group]
+    centres = 0.5 * (starts + stops)
+    frequency = group / (stops - starts)
+    vctrl = np.array([np.mean(data["vctrl"][(time >= start) & (time < stop)])
+                      for start, stop in zip(starts, stops)])
 
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(7, 5))
-    upper.plot(time * 1e9, data["vctrl"], linewidth=0.8)
-    upper.set_ylabel("vctrl (V)")
+    upper.plot(centres * 1e9, vctrl, linewidth=0.8)
+    upper.set_ylabel("vctrl, 8-cycle mean (V)")
     lower.plot(centres * 1e9, (frequency / 2.4e9 - 1) * 1e6, linewidth=0.8)
     lower.axhline(10, color="grey", linestyle=":")
     lower.axhline(-10, color="grey", linestyle=":")
