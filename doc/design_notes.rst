@@ -108,3 +108,10 @@ Operating point with the divider running
    The running CML divider has no DC solution. At ff_cold ngspice's gmin and source stepping both
    failed and its fallback transient operating point ran for more than ten minutes on a 24 ns run.
    Every bench now enables the divider 0.5 ns after the operating point.
+
+Release phase away from tt
+   The loop bench plans its release from the gate-threshold estimate of the sampling instant and
+   a lock phase taken from the first tt run. The lock phase it then measures moves by up to 44
+   degrees over the corners, so the release landed 37.5 degrees from the unstable null at tt but
+   0.3 degrees at ss_cold. That run still locked (4.4 ppm). The planning must take the lock phase
+   at each corner, for example from a short detector run, before the figure means what it says.
