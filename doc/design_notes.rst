@@ -115,3 +115,59 @@ Release phase away from tt
    degrees over the corners, so the release landed 37.5 degrees from the unstable null at tt but
    0.3 degrees at ss_cold. That run still locked (4.4 ppm). The planning must take the lock phase
    at each corner, for example from a short detector run, before the figure means what it says.
+
+CPU time
+--------
+
+The table gives each bench's time in the whole sign-off run of 2026-12-20 on a clean clone,
+taken from the first and last file of each run folder. Every ngspice run uses one thread, so the
+time is close to CPU time. The whole run took 75 minutes on 8 cores. It has not been timed on two
+cores, where its 560 CPU minutes would take well over the 120 minutes that CI allows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes each
+     - Minutes in all
+   * - loop (search, frozen run, 50 cycles after release)
+     - 4 corners
+     - 53.5 to 55.5
+     - 216.5
+   * - vco_band (92 runs of 15 ns with the real tank loads)
+     - 4 corners
+     - 30.9 to 31.6
+     - 124.8
+   * - pn_vco
+     - 4 corners
+     - 9.2 to 9.6
+     - 37.9
+   * - loopgain (oscillator search and detector transient)
+     - 10 samples at tt
+     - 3.7 to 4.1
+     - 38.3
+   * - startup
+     - 10 samples at ss_hot
+     - 3.3 to 4.0
+     - 36.7
+   * - pn_inband
+     - 4 corners
+     - 5.0 to 5.2
+     - 20.4
+   * - divider
+     - 10 samples at ss_hot
+     - 1.5 to 2.3
+     - 19.6
+   * - power
+     - tt
+     - 2.6
+     - 2.6
+   * - faults (divider and startup rows again, 10 samples each)
+     - 20
+     - about 2 to 4
+     - about 57
+
+A whole-circuit time point costs about 3.5 ms (388 devices, three Newton iterations), so the
+loop's 500,000 points at the fixed 2.5 ps step set its time. The loop and vco_band benches need
+the most work before the run fits two cores.
