@@ -133,16 +133,15 @@ def preset_volts(code, vdd):
     return vdd * (WINDOW_LOW + (WINDOW_HIGH - WINDOW_LOW) * code / PRESET_TOP)
 
 
-def band_search(vdd, counts):
-    """Largest band code that still reaches the target at the window's top."""
-    band = 0
+def band_search(frequency_at_top):
+    """Largest band code that still reaches the target at the window's top, and its frequency."""
+    band, f_band = 0, None
     for bit in reversed(range(BAND_BITS)):
         trial = band | (1 << bit)
-        f = count(f"band_{trial}", vdd, trial, PRESET_TOP)
-        counts.append(("band", trial, PRESET_TOP, f))
+        f = frequency_at_top(trial)
         if f >= F_TARGET:
-            band = trial
-    return band
+            band, f_band = trial, f
+    return band, f_band
 
 
 def preset_search(vdd, band, counts):
@@ -170,7 +169,13 @@ def frozen_state(vdd=None):
     vdd = spice.corner_vdd() if vdd is None else vdd
     counts = []
     print("band search", flush=True)
-    band = band_search(vdd, counts)
+
+    def at_top(code):
+        f = count(f"band_{code}", vdd, code, PRESET_TOP)
+        counts.append(("band", code, PRESET_TOP, f))
+        return f
+
+    band, _ = band_search(at_top)
     print("preset search", flush=True)
     preset, measured = preset_search(vdd, band, counts)
     other = preset - KVCO_STEPS if preset >= KVCO_STEPS else preset + KVCO_STEPS
@@ -246,13 +251,7 @@ def vco_state(vdd=None):
     vdd = spice.corner_vdd() if vdd is None else vdd
     top = preset_volts(PRESET_TOP, vdd)
     bottom = preset_volts(0, vdd)
-    band = 0
-    f_top = None
-    for bit in reversed(range(BAND_BITS)):
-        trial = band | (1 << bit)
-        f = vco_count(f"vband_{trial}", vdd, trial, top)
-        if f >= F_TARGET:
-            band, f_top = trial, f
+    band, f_top = band_search(lambda code: vco_count(f"vband_{code}", vdd, code, top))
     if f_top is None:
         f_top = vco_count(f"vband_{band}", vdd, band, top)
     low, f_low = bottom, vco_count("vlow", vdd, band, bottom)

@@ -73,3 +73,38 @@ def test_sampling_delay_takes_the_opening_edge_only():
     data[search.SAMPLER_GATES[0]] = data[search.SAMPLER_GATES[0]] * 0
     with pytest.raises(measure.MeasurementError):
         search.sampling_delay(data, 1.8)
+
+
+def model_frequency(band, preset, vdd=1.8):
+    """Oscillator falling 30 MHz a band code and rising 80 MHz/V over the window."""
+    return 2.60e9 - 30e6 * band + 80e6 * (search.preset_volts(preset, vdd) - 1.2)
+
+
+def test_band_search_keeps_largest_code_that_reaches_target():
+    band, f = search.band_search(lambda code: model_frequency(code, search.PRESET_TOP))
+    assert band == 7
+    assert f == pytest.approx(model_frequency(7, search.PRESET_TOP))
+    assert model_frequency(8, search.PRESET_TOP) < search.F_TARGET
+    assert search.band_search(lambda code: 2.0e9) == (0, None)
+
+
+def test_frozen_state_on_a_model_oscillator(monkeypatch):
+    monkeypatch.setattr(search, "count",
+                        lambda name, vdd, band, preset, gsel=6, div_en=True: model_frequency(band, preset))
+    frozen = search.frozen_state(1.8)
+    assert frozen.band == 7
+    step = model_frequency(7, 1) - model_frequency(7, 0)
+    assert abs(frozen.f_search - search.F_TARGET) <= step / 2 + 1
+    assert frozen.kvco == pytest.approx(80e6, rel=1e-6)
+    assert frozen.gsel == search.gsel_for(80e6) == 4
+    assert [kind for kind, *_ in frozen.counts].count("band") == 4
+
+
+def test_oscillator_state_on_a_model_oscillator(monkeypatch):
+    monkeypatch.setattr(search, "vco_count",
+                        lambda name, vdd, band, vctrl: 2.60e9 - 30e6 * band + 80e6 * (vctrl - 1.2))
+    state = search.vco_state(1.8)
+    assert state.band == 7
+    assert state.f_search == pytest.approx(search.F_TARGET, abs=1e3)
+    assert state.kvco == pytest.approx(80e6, rel=1e-6)
+    assert state.gsel == 4
