@@ -6,11 +6,8 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from frolock import measure, spice
+from frolock.design import F_REF, F_TARGET, STEP_PS, T_REF, WINDOW_HIGH, WINDOW_LOW
 
-F_TARGET = 2.4e9
-F_REF = 40e6
-T_REF = 1.0 / F_REF
-STEP_PS = 2.5
 BAND_BITS = 4
 PRESET_BITS = 8
 PRESET_TOP = (1 << PRESET_BITS) - 1
@@ -19,9 +16,6 @@ GM_UNIT = 1.0e-6
 GM_KVCO_NOMINAL = 7.0e-6 * 60e6
 SETTLE = 12e-9
 COUNT_SPAN = 12e-9
-# Preset window ends as fractions of VDD, from the preset DAC's resistors
-WINDOW_LOW = 0.40
-WINDOW_HIGH = 0.88
 LOAD_BUFFER = "30f"
 # The detector is wired so that the loop settles near a rising crossing of outp - outn. The
 # first whole-loop run at tt settled 22 degrees before the gate-threshold estimate of the

@@ -8,10 +8,11 @@ from pathlib import Path
 import numpy as np
 
 from frolock import inband, spice
+from frolock.design import STEP_PS
 
 TANK_FREQUENCY = 2.4e9
 REFERENCE_PERIOD = 25e-9
-TIME_STEP = 2.5e-12
+TIME_STEP = STEP_PS * 1e-12
 PHASES = 16
 WARM_UP_CYCLES = 2
 OFFSET = 100e3

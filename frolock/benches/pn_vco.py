@@ -7,7 +7,8 @@ import sys
 import numpy as np
 
 from frolock import isf, measure, spice
-from frolock.benches.vco_band import LOADS, STEP_PS
+from frolock.benches.vco_band import LOADS
+from frolock.design import STEP_PS
 
 CODE = 7
 VCTRL_FRACTION = 0.64

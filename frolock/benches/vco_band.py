@@ -6,14 +6,11 @@ import sys
 import numpy as np
 
 from frolock import measure, spice
+from frolock.design import F_TARGET, STEP_PS, WINDOW_HIGH, WINDOW_LOW
 
-STEP_PS = 2.5
-WINDOW_LOW = 0.40
-WINDOW_HIGH = 0.88
 SWEEP_STEPS = 16
 T_SETTLE = 5e-9
 T_STOP = 15e-9
-F_TARGET = 2.4e9
 CODES = range(16)
 
 # Tank loads of the finished design
