@@ -1,6 +1,5 @@
 * Divide-by-60 divider at 2.6 GHz from a tank-like drive
 .include cells/divider.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param fin=2.6g
 .param amplitude=0.15

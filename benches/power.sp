@@ -2,7 +2,6 @@
 .include cells/vco.spice
 .include cells/divider.spice
 .include cells/frolock.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * band-select state, mid codes
 vsupply vdd 0 {vdd}

@@ -206,7 +206,7 @@ def release_phase(edges, f, t):
     return (360.0 * f * (t - before[-1])) % 360.0
 
 
-def vco_deck(title, vdd, band, vctrl, tstop):
+def vco_deck(title, vdd, band, vctrl, tstop, step_ps=STEP_PS):
     """Deck of the oscillator with the detector on its tank and vctrl set through the filter's R and C1."""
     lines = [f"* {title}", spice.header_includes().rstrip(),
              f".include {spice.PROJECT_ROOT}/cells/vco.spice"]
@@ -222,15 +222,15 @@ def vco_deck(title, vdd, band, vctrl, tstop):
     lines.append(f"cbuffer_n outn 0 {LOAD_BUFFER}")
     lines.append("ikick outn outp pulse(0 2m 1n 50p 50p 400p 1)")
     lines += [".control", "set num_threads=1", "save outp outn",
-              f"tran {STEP_PS}p {tstop:.6e} 0 {STEP_PS}p",
+              f"tran {step_ps}p {tstop:.6e} 0 {step_ps}p",
               f"wrdata {title}.txt v(outp) v(outn)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def vco_count(name, vdd, band, vctrl):
+def vco_count(name, vdd, band, vctrl, step_ps=STEP_PS):
     folder = spice.work_folder()
     stop = 1e-9 + SETTLE + COUNT_SPAN
-    spice.run(vco_deck(name, vdd, band, vctrl, stop), folder, name)
+    spice.run(vco_deck(name, vdd, band, vctrl, stop, step_ps), folder, name)
     time, diff = tank(spice.read_wrdata(folder / f"{name}.txt", ["outp", "outn"]))
     f = measure.frequency(time, diff, stop - COUNT_SPAN, stop)
     print(f"  {name}: band {band} vctrl {vctrl:.4f} V -> {f / 1e9:.5f} GHz", flush=True)

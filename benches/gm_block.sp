@@ -17,6 +17,11 @@ vin inn 0 {vcm}
 vo out 0 {vout}
 xdut inp inn out g3 g2 g1 g0 en vdd vss gm
 
+* copy of the loop filter's zero resistor, for gm·R per unit
+xrcopy rcopy 0 vss sky130_fd_pr__res_high_po_0p69 l=41.35
+vrcopy rcopy_source 0 0.1
+rsense rcopy_source rcopy 1m
+
 .control
 set num_threads=1
 op
@@ -52,6 +57,18 @@ foreach state 0 6 15
   echo gsel $state
   print gm_us limit_pos_ua limit_neg_ua lin02_pct lin04_pct
 end
+
+* gm·R per unit at gsel 6, with R from the copy of the filter resistor
+alter vg3 dc = 0
+alter vg2 dc = $supply
+alter vg1 dc = $supply
+alter vg0 dc = 0
+dc vip 1.19 1.21 0.01
+let r_filter = 0.1/(-i(vrcopy)[1])
+let gm_gsel6 = (i(vo)[2] - i(vo)[0])/0.02
+let gm_r_unit = gm_gsel6*r_filter/7
+let r_filter_kohm = r_filter/1e3
+print r_filter_kohm gm_r_unit
 
 * output range at gsel 6, sourcing then sinking with 0.4 V drive
 alter vg3 dc = 0

@@ -53,6 +53,7 @@ let drift_mv_per_us = 1e3*(zlater - zsettled)/0.8
 let kick_mv = 1e3*(zafter - zbefore) - drift_mv_per_us*0.04
 let ir_step_mv = 1e3*(vafter - zafter)
 let preset_err_mv = 1e3*(vctrl_hold - vtap_hold)
-print vtap_hold vdummy preset_err_mv kick_mv ir_step_mv drift_mv_per_us
+let kick_abs_mv = abs(kick_mv)
+print vtap_hold vdummy preset_err_mv kick_mv ir_step_mv drift_mv_per_us kick_abs_mv
 .endc
 .end
