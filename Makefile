@@ -3,29 +3,49 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/frolock.toml
+SWEEPS = sweeps/frolock.sweeps.toml
 CORNER ?= tt
+CROSSED_BENCHES = vco_band startup divider pn_inband loopgain handover release_guard gm_block filter_block preset_block
+STAMP = build/.requirements
 
-.PHONY: test unit signoff pending loop bench clean
+.PHONY: test unit signoff pending loop bench step-check crossed clean
+
+# Python packages that the targets import
+$(STAMP): requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@mkdir -p build && touch $@
 
 # unit tests, whole sign-off run, open items
 test: unit
 	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-unit:
+unit: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
 pending:
 	@cat signoff/pending
 
 # whole loop locking at one corner, with its plot
-loop:
+loop: $(STAMP)
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 	$(PYTHON) -m frolock.plot_loop build/signoff/frolock.sim.loop/spec/loop/$(CORNER) doc/loop_$(CORNER).png
 
 # one bench at one corner: make bench BENCH=vco_band CORNER=ss_hot
-bench:
+bench: $(STAMP)
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# tank frequency at the fixed step and at half of it, against the trapezoidal prediction
+step-check: $(STAMP)
+	$(SIGNOFF) sim $(SWEEPS) step_check --corner tt
+
+# each block's shortest bench at the crossed corners, outside the sign-off run
+crossed: $(STAMP)
+	@status=0; for corner in ff_hot_low ss_rc_low ff_rc_high; do \
+	  for bench in $(CROSSED_BENCHES); do \
+	    $(SIGNOFF) sim $(SWEEPS) $$bench --corner $$corner || status=1; \
+	  done; \
+	done; exit $$status
 
 clean:
 	rm -rf build

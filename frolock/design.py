@@ -11,3 +11,6 @@ STEP_PS = 10.0
 # Preset window ends as fractions of VDD, set by the preset DAC's window resistors
 WINDOW_LOW = 0.40
 WINDOW_HIGH = 0.88
+
+# Release guard threshold on the slave's differential held voltage
+GUARD_THRESHOLD = 0.15

@@ -48,6 +48,15 @@ def frequency(t, v, t0, t1, rising=True):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def amplitude(t, v, t0, t1):
+    """Half the peak-to-peak swing of v inside [t0, t1]."""
+    t, v = _checked(t, v)
+    inside = v[(t >= t0) & (t <= t1)]
+    if inside.size < 2:
+        raise MeasurementError(f"fewer than two points between {t0:g} and {t1:g} s")
+    return 0.5 * (inside.max() - inside.min())
+
+
 def ppm_error(f, f_target):
     if f_target <= 0:
         raise MeasurementError("target frequency must be positive")

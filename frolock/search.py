@@ -3,27 +3,19 @@
 import math
 from dataclasses import dataclass, field
 
-import numpy as np
-
 from frolock import measure, spice
-from frolock.design import F_REF, F_TARGET, STEP_PS, T_REF, WINDOW_HIGH, WINDOW_LOW
+from frolock.design import F_TARGET, STEP_PS, T_REF, WINDOW_HIGH, WINDOW_LOW
 
 BAND_BITS = 4
 PRESET_BITS = 8
 PRESET_TOP = (1 << PRESET_BITS) - 1
 KVCO_STEPS = 16
+PRESET_SEARCH_COUNTS = 8
 GM_UNIT = 1.0e-6
 GM_KVCO_NOMINAL = 7.0e-6 * 60e6
 SETTLE = 12e-9
 COUNT_SPAN = 12e-9
 LOAD_BUFFER = "30f"
-# The detector is wired so that the loop settles near a rising crossing of outp - outn. The
-# first whole-loop run at tt settled 22 degrees before the gate-threshold estimate of the
-# sampling instant, so the nulls are placed there and the bench prints the phase it reached.
-NULL_UNSTABLE_DEG = 158.0
-SAMPLER_GATES = ("xdut.xmsspd.gate_a", "xdut.xmsspd.gate_b")
-# A sampler pfet with its channel near VDD is off once its gate is within a threshold of VDD.
-SAMPLER_OFF_BELOW_VDD = 0.5
 CELLS = ("vco", "divider", "frolock")
 
 
@@ -35,6 +27,8 @@ class Frozen:
     kvco: float
     f_search: float
     counts: list = field(default_factory=list)
+    vctrl: float = None
+    amplitude: float = None
 
 
 def bits(name, value, width, vdd):
@@ -45,14 +39,14 @@ def bits(name, value, width, vdd):
     return lines
 
 
-def top_deck(title, vdd, band, preset, gsel, *, div_en, tstop, ref_delay=0.0,
+def top_deck(title, vdd, band, preset, gsel, *, tstop, div_en=True, div_off=None, ref_delay=0.0,
              release=None, save=("outp", "outn"), kick=True):
     """Deck of the whole circuit with static band-select outputs.
 
-    release is the time at which preset_on falls, or None to hold the preset."""
+    div_off is the time at which the running divider is powered down, release the time at
+    which preset_on falls; None leaves either as it is."""
     lines = [f"* {title}", spice.header_includes().rstrip()]
     lines += [f".include {spice.PROJECT_ROOT}/cells/{cell}.spice" for cell in CELLS]
-    lines.append(f".include {spice.standard_cells()}")
 
     # supplies and static controls
     lines.append(f"vsupply vdd 0 {vdd}")
@@ -61,7 +55,9 @@ def top_deck(title, vdd, band, preset, gsel, *, div_en, tstop, ref_delay=0.0,
     lines += bits("p", preset, PRESET_BITS, vdd)
     lines += bits("g", gsel, BAND_BITS, vdd)
     # The running divider has no DC solution, so it is enabled just after the operating point.
-    if div_en:
+    if div_en and div_off is not None:
+        lines.append(f"vdiv div_en 0 pwl(0 0 0.5n 0 0.7n {vdd} {div_off:.6e} {vdd} {div_off + 200e-12:.6e} 0)")
+    elif div_en:
         lines.append(f"vdiv div_en 0 pwl(0 0 0.5n 0 0.7n {vdd})")
     else:
         lines.append("vdiv div_en 0 0")
@@ -138,24 +134,58 @@ def band_search(frequency_at_top):
     return band, f_band
 
 
-def preset_search(vdd, band, counts):
-    """Largest preset at or below the target, then the nearer of the two bracketing codes."""
+def successive_approximation(frequency_at):
+    """Preset that the band-select logic keeps: largest code at or below the target, then the nearer of it and the next."""
     preset = 0
-    measured = {}
     for bit in reversed(range(PRESET_BITS)):
         trial = preset | (1 << bit)
-        f = count(f"preset_{trial}", vdd, band, trial)
-        measured[trial] = f
-        counts.append(("preset", band, trial, f))
-        if f <= F_TARGET:
+        if frequency_at(trial) <= F_TARGET:
             preset = trial
     candidates = [preset] + ([preset + 1] if preset < PRESET_TOP else [])
-    for code in candidates:
+    return min(candidates, key=lambda code: abs(frequency_at(code) - F_TARGET))
+
+
+def preset_search(frequency_at, f_top=None):
+    """Nearer of the two neighbouring presets that bracket the target, in a few counts.
+
+    Secant steps through the two latest counts, kept inside the bracket, reach the same pair
+    as the band-select logic's successive approximation on a monotonic oscillator in about
+    half the counts. Returns the preset and every count taken."""
+    measured = {}
+
+    def at(code):
         if code not in measured:
-            measured[code] = count(f"preset_{code}", vdd, band, code)
-            counts.append(("preset", band, code, measured[code]))
-    best = min(candidates, key=lambda code: abs(measured[code] - F_TARGET))
-    return best, measured
+            if len(measured) >= PRESET_SEARCH_COUNTS + (f_top is not None):
+                raise measure.MeasurementError(f"preset not bracketed within {PRESET_SEARCH_COUNTS} counts")
+            f = frequency_at(code)
+            if not math.isfinite(f) or f <= 0:
+                raise measure.MeasurementError(f"count at preset {code} gave {f}")
+            measured[code] = f
+        return measured[code]
+
+    if f_top is not None:
+        measured[PRESET_TOP] = f_top
+    low, high = 0, PRESET_TOP
+    if at(high) <= F_TARGET:
+        return high, measured
+    if at(low) > F_TARGET:
+        return min((0, 1), key=lambda code: abs(at(code) - F_TARGET)), measured
+
+    # Close the bracket, f(low) <= target < f(high)
+    previous, latest = low, high
+    while high - low > 1:
+        span = at(latest) - at(previous)
+        if span != 0:
+            guess = latest + (F_TARGET - at(latest)) * (latest - previous) / span
+        else:
+            guess = 0.5 * (low + high)
+        code = min(high - 1, max(low + 1, int(round(guess))))
+        previous, latest = latest, code
+        if at(code) <= F_TARGET:
+            low = code
+        else:
+            high = code
+    return min((low, high), key=lambda code: abs(at(code) - F_TARGET)), measured
 
 
 def frozen_state(vdd=None):
@@ -169,9 +199,15 @@ def frozen_state(vdd=None):
         counts.append(("band", code, PRESET_TOP, f))
         return f
 
-    band, _ = band_search(at_top)
+    band, f_band = band_search(at_top)
     print("preset search", flush=True)
-    preset, measured = preset_search(vdd, band, counts)
+
+    def at_preset(code):
+        f = count(f"preset_{code}", vdd, band, code)
+        counts.append(("preset", band, code, f))
+        return f
+
+    preset, measured = preset_search(at_preset, f_band)
     other = preset - KVCO_STEPS if preset >= KVCO_STEPS else preset + KVCO_STEPS
     f_other = count(f"kvco_{other}", vdd, band, other)
     counts.append(("kvco", band, other, f_other))
@@ -179,31 +215,6 @@ def frozen_state(vdd=None):
     gsel = gsel_for(kvco)
     print(f"frozen: band {band} preset {preset} kvco {kvco / 1e6:.1f} MHz/V gsel {gsel}", flush=True)
     return Frozen(band, preset, gsel, kvco, measured[preset], counts)
-
-
-def sampling_delay(data, vdd):
-    """Delay from a rising REF edge at the pin to the moment a master sampler opens."""
-    time = data["x"]
-    ref_edges = measure.crossings(time, data["ref"], level=vdd / 2)
-    opens = np.sort(np.concatenate([
-        measure.crossings(time, data[gate], level=vdd - SAMPLER_OFF_BELOW_VDD)
-        for gate in SAMPLER_GATES]))
-    delays = []
-    for edge in ref_edges:
-        later = opens[opens > edge]
-        if later.size and later[0] - edge < T_REF / 2:
-            delays.append(later[0] - edge)
-    if len(delays) < 2:
-        raise measure.MeasurementError("no sampler opening follows the reference edges")
-    return float(np.median(delays))
-
-
-def release_phase(edges, f, t):
-    """Tank phase in degrees at time t, from the rising crossings before it."""
-    before = edges[edges <= t]
-    if before.size == 0:
-        raise measure.MeasurementError("no tank crossing before the release edge")
-    return (360.0 * f * (t - before[-1])) % 360.0
 
 
 def vco_deck(title, vdd, band, vctrl, tstop, step_ps=STEP_PS):
@@ -227,14 +238,21 @@ def vco_deck(title, vdd, band, vctrl, tstop, step_ps=STEP_PS):
     return "\n".join(lines) + "\n"
 
 
-def vco_count(name, vdd, band, vctrl, step_ps=STEP_PS):
+def vco_tone(name, vdd, band, vctrl, step_ps=STEP_PS):
+    """Frequency (Hz) and differential peak amplitude (V) of the oscillator with vctrl set."""
     folder = spice.work_folder()
     stop = 1e-9 + SETTLE + COUNT_SPAN
     spice.run(vco_deck(name, vdd, band, vctrl, stop, step_ps), folder, name)
     time, diff = tank(spice.read_wrdata(folder / f"{name}.txt", ["outp", "outn"]))
     f = measure.frequency(time, diff, stop - COUNT_SPAN, stop)
-    print(f"  {name}: band {band} vctrl {vctrl:.4f} V -> {f / 1e9:.5f} GHz", flush=True)
-    return f
+    amplitude = measure.amplitude(time, diff, stop - COUNT_SPAN, stop)
+    print(f"  {name}: band {band} vctrl {vctrl:.4f} V -> {f / 1e9:.5f} GHz, "
+          f"{amplitude * 1e3:.0f} mV", flush=True)
+    return f, amplitude
+
+
+def vco_count(name, vdd, band, vctrl, step_ps=STEP_PS):
+    return vco_tone(name, vdd, band, vctrl, step_ps)[0]
 
 
 def vco_state(vdd=None):
@@ -252,10 +270,10 @@ def vco_state(vdd=None):
     high = top
     if not f_low < F_TARGET <= f_top:
         raise measure.MeasurementError(f"band {band} does not bracket the target over the window")
-    vctrl = f = None
+    vctrl = f = amplitude = None
     for step in range(2):
         vctrl = low + (F_TARGET - f_low) * (high - low) / (f_top - f_low)
-        f = vco_count(f"vsecant_{step}", vdd, band, vctrl)
+        f, amplitude = vco_tone(f"vsecant_{step}", vdd, band, vctrl)
         if f < F_TARGET:
             low, f_low = vctrl, f
         else:
@@ -265,5 +283,6 @@ def vco_state(vdd=None):
     kvco = (f - f_below) / delta
     gsel = gsel_for(kvco)
     print(f"oscillator state: band {band} vctrl {vctrl:.4f} V kvco {kvco / 1e6:.1f} MHz/V "
-          f"gsel {gsel}", flush=True)
-    return Frozen(band, int(round((vctrl - bottom) / (top - bottom) * PRESET_TOP)), gsel, kvco, f)
+          f"gsel {gsel} amplitude {amplitude * 1e3:.0f} mV", flush=True)
+    preset = int(round((vctrl - bottom) / (top - bottom) * PRESET_TOP))
+    return Frozen(band, preset, gsel, kvco, f, vctrl=vctrl, amplitude=amplitude)

@@ -43,13 +43,6 @@ def header_includes():
     return f".include {header}\n.include {netlist}\n"
 
 
-def standard_cells():
-    path = Path(environment("PDK_ROOT")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    if not path.is_file():
-        raise SimulationError(f"missing {path}")
-    return path
-
-
 def work_folder():
     folder = Path(environment("SIGNOFF_DIR"))
     folder.mkdir(parents=True, exist_ok=True)

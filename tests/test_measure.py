@@ -84,3 +84,16 @@ def test_missing_or_garbled_input_fails():
         measure.frequency(t, v * 0, 0, 10e-9)
     with pytest.raises(measure.MeasurementError):
         measure.spur_from_ripple(0.0, 60e6, 40e6)
+
+
+def test_amplitude_of_a_sine_inside_the_window():
+    t = np.linspace(0, 10e-9, 20001)
+    v = 0.3 * np.sin(2 * np.pi * 2.4e9 * t) + 0.9 * (t > 8e-9)
+    assert measure.amplitude(t, v, 1e-9, 7e-9) == pytest.approx(0.3, rel=1e-3)
+    assert measure.amplitude(t, v, 1e-9, 9e-9) > 0.6
+
+
+def test_amplitude_needs_points_in_the_window():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(measure.MeasurementError):
+        measure.amplitude(t, np.sin(t), 2e-9, 3e-9)

@@ -4,7 +4,6 @@ import numpy as np
 import pytest
 
 from frolock import measure, search
-from frolock.benches import loop
 
 
 def test_gsel_keeps_gm_times_kvco_near_nominal():
@@ -21,58 +20,6 @@ def test_preset_window_tracks_vdd():
     assert search.preset_volts(0, 1.8) == pytest.approx(0.72)
     assert search.preset_volts(255, 1.8) == pytest.approx(1.584)
     assert search.preset_volts(255, 1.62) < search.preset_volts(255, 1.8)
-
-
-def test_release_phase_from_crossings():
-    f = 2.4e9
-    edges = np.arange(100) / f + 1e-9
-    assert search.release_phase(edges, f, 1e-9 + 10.25 / f) == pytest.approx(90.0, abs=1e-6)
-    assert search.release_phase(edges, f, 1e-9 + 10.75 / f) == pytest.approx(270.0, abs=1e-6)
-    with pytest.raises(measure.MeasurementError):
-        search.release_phase(edges, f, 0.5e-9)
-
-
-@pytest.mark.parametrize("start_error, side", [(0.3e6, -1), (-0.3e6, 1)])
-def test_planned_release_lands_on_the_slower_side(start_error, side):
-    f = 2.4e9 + start_error
-    edges = np.arange(200) / f + 0.123e-9
-    delay = 0.37e-9
-    null = 180.0
-    ref_delay, release, target = loop.planned_release(edges, f, delay, null, start_error)
-    assert target == pytest.approx((null + side * 40.0) % 360.0)
-    assert search.release_phase(edges, f, release + delay) == pytest.approx(target, abs=1e-6)
-    assert release >= loop.RELEASE_EARLIEST
-    assert release < loop.RELEASE_EARLIEST + 1 / f + 1e-15
-    assert 0 <= ref_delay < search.T_REF
-
-
-def test_wrap_angles():
-    assert loop.wrap(350.0) == pytest.approx(-10.0)
-    assert loop.wrap(-190.0) == pytest.approx(170.0)
-    assert loop.wrap(40.0) == pytest.approx(40.0)
-
-
-def gate_waveforms(delay_a, delay_b, vdd=1.8):
-    time = np.arange(0, 100e-9, 5e-12)
-    ref = vdd * (((time % search.T_REF) > 1e-9) & ((time % search.T_REF) < 13.5e-9))
-    phase = (time - 1e-9) % (2 * search.T_REF)
-    gate_a = vdd * ((phase > delay_a) & (phase < search.T_REF + delay_b))
-    gate_b = vdd - gate_a
-    return {"x": time, "ref": ref.astype(float), search.SAMPLER_GATES[0]: gate_a.astype(float),
-            search.SAMPLER_GATES[1]: gate_b.astype(float)}
-
-
-def test_sampling_delay_from_gate_edges():
-    data = gate_waveforms(0.4e-9, 0.4e-9)
-    assert search.sampling_delay(data, 1.8) == pytest.approx(0.4e-9, abs=10e-12)
-
-
-def test_sampling_delay_takes_the_opening_edge_only():
-    data = gate_waveforms(0.3e-9, 0.3e-9)
-    data[search.SAMPLER_GATES[1]] = data[search.SAMPLER_GATES[1]] * 0
-    data[search.SAMPLER_GATES[0]] = data[search.SAMPLER_GATES[0]] * 0
-    with pytest.raises(measure.MeasurementError):
-        search.sampling_delay(data, 1.8)
 
 
 def model_frequency(band, preset, vdd=1.8):
@@ -101,10 +48,70 @@ def test_frozen_state_on_a_model_oscillator(monkeypatch):
 
 
 def test_oscillator_state_on_a_model_oscillator(monkeypatch):
-    monkeypatch.setattr(search, "vco_count",
-                        lambda name, vdd, band, vctrl: 2.60e9 - 30e6 * band + 80e6 * (vctrl - 1.2))
+    def tone(name, vdd, band, vctrl, step_ps=search.STEP_PS):
+        return 2.60e9 - 30e6 * band + 80e6 * (vctrl - 1.2), 0.5 + 0.01 * band
+
+    monkeypatch.setattr(search, "vco_tone", tone)
     state = search.vco_state(1.8)
+    assert state.amplitude == pytest.approx(0.57)
+    assert state.vctrl == pytest.approx(1.2 + (search.F_TARGET - 2.39e9) / 80e6, abs=1e-6)
     assert state.band == 7
     assert state.f_search == pytest.approx(search.F_TARGET, abs=1e3)
     assert state.kvco == pytest.approx(80e6, rel=1e-6)
     assert state.gsel == 4
+
+
+def curved_frequency(preset, vdd=1.8):
+    """Model varactor edge: steep at the window bottom, flat at the top."""
+    volts = search.preset_volts(preset, vdd)
+    return 2.35e9 + 120e6 * np.tanh((volts - 1.0) / 0.4)
+
+
+@pytest.mark.parametrize("model", [
+    lambda code: model_frequency(7, code),
+    lambda code: model_frequency(6, code),
+    curved_frequency,
+    lambda code: curved_frequency(code) + 40e6,
+    lambda code: curved_frequency(code) - 30e6,
+])
+def test_preset_search_reaches_the_successive_approximation_code(model):
+    calls = []
+
+    def counted(code):
+        calls.append(code)
+        return model(code)
+
+    preset, measured = search.preset_search(counted)
+    assert preset == search.successive_approximation(model)
+    assert len(set(calls)) <= 8
+    assert all(measured[code] == model(code) for code in measured)
+
+
+def test_preset_search_at_the_window_ends():
+    assert search.preset_search(lambda code: 2.3e9 + code)[0] == search.PRESET_TOP
+    assert search.preset_search(lambda code: 2.5e9 + 1e6 * code)[0] == 0
+    assert search.successive_approximation(lambda code: 2.3e9 + code) == search.PRESET_TOP
+
+
+def test_preset_search_uses_the_band_search_count():
+    calls = []
+
+    def counted(code):
+        calls.append(code)
+        return model_frequency(7, code)
+
+    search.preset_search(counted, model_frequency(7, search.PRESET_TOP))
+    assert search.PRESET_TOP not in calls
+
+
+def test_preset_search_fails_on_a_garbled_count():
+    with pytest.raises(measure.MeasurementError):
+        search.preset_search(lambda code: float("nan") if code == 0 else 2.5e9)
+
+
+def test_preset_search_fails_when_the_bracket_does_not_close():
+    # a flat oscillator with a cliff at the window top leaves secant steps creeping up the codes
+    def cliff(code):
+        return 2.5e9 if code >= 250 else search.F_TARGET - 1e6 + 1e3 * code
+    with pytest.raises(measure.MeasurementError):
+        search.preset_search(cliff)

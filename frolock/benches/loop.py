@@ -1,83 +1,90 @@
-"""Whole-loop lock from the frozen band-select state."""
+"""Whole-loop lock from the frozen band-select state, released by the release guard."""
 
 import sys
 
 import numpy as np
 
-from frolock import measure, search, spice
+from frolock import detector, measure, release, search, spice
+from frolock.design import GUARD_THRESHOLD, T_REF
 
-T_REF = search.T_REF
-PRE_RUN = 34e-9
-RELEASE_EARLIEST = 35e-9
-RELEASE_OFFSET = 40.0
-FLOP_DELAY = 0.5e-9
+DIVIDER_OFF = 10e-9
+FROZEN_STOP = 40e-9
+EARLIEST_EDGE = 42e-9
+REQUEST_AFTER = 3e-9
+# The REF source's edge is 200 ps long and the detector's phase is taken at its middle
+REF_RISE = 200e-12
+GUARD_MARGIN_DEG = 3.0
+SPARE_CYCLES = 2
 WINDOW = (30, 50)
-
-
-def planned_release(edges, f, sampling_delay, null_deg, start_error):
-    """REF delay and release edge that put the tank 40 degrees from the unstable null.
-
-    The slower side is the one towards which the start error drifts the phase, so the loop
-    has to work against the drift first."""
-    side = -1.0 if start_error > 0 else 1.0
-    target = (null_deg + side * RELEASE_OFFSET) % 360.0
-    start = RELEASE_EARLIEST + sampling_delay
-    phase = search.release_phase(edges, f, start)
-    sample = start + ((target - phase) % 360.0) / (360.0 * f)
-    release = sample - sampling_delay
-    return release % T_REF, release, target
-
-
-def sampled_phases(edges, f, ref_edges, sampling_delay):
-    return np.array([search.release_phase(edges, f, t + sampling_delay) for t in ref_edges])
-
-
-def wrap(angle):
-    return (angle + 180.0) % 360.0 - 180.0
+MODULATIONS = (20e6, 40e6, 80e6)
 
 
 def main():
     vdd = spice.corner_vdd()
+    folder = spice.work_folder()
     frozen = search.frozen_state(vdd)
 
-    # measure the frozen start error with the divider powered down
+    # frozen state with the divider powered down and the preset held
     print("frozen run", flush=True)
     data = search.run_top("frozen", vdd, frozen.band, frozen.preset, frozen.gsel,
-                          div_en=False, tstop=PRE_RUN,
-                          save=("outp", "outn", "ref") + search.SAMPLER_GATES)
+                          div_off=DIVIDER_OFF, tstop=FROZEN_STOP)
     time, diff = search.tank(data)
-    f_frozen = measure.frequency(time, diff, search.SETTLE, PRE_RUN)
+    settled = DIVIDER_OFF + 4e-9
+    f_frozen = measure.frequency(time, diff, settled, FROZEN_STOP)
     start_error = f_frozen - search.F_TARGET
+    amplitude = measure.amplitude(time, diff, settled, FROZEN_STOP)
     edges = measure.crossings(time, diff)
-    delay = search.sampling_delay(data, vdd)
 
-    # plan the release at the test phase
-    ref_delay, release, target = planned_release(edges, f_frozen, delay, search.NULL_UNSTABLE_DEG,
-                                                 start_error)
-    stop = release + WINDOW[1] * T_REF + 1e-9
-    print(f"loop run: release at {release * 1e9:.3f} ns, REF delay {ref_delay * 1e9:.3f} ns", flush=True)
-    data = search.run_top("loop", vdd, frozen.band, frozen.preset, frozen.gsel, div_en=False,
-                          tstop=stop, ref_delay=ref_delay, release=release + FLOP_DELAY,
-                          save=("outp", "outn", "vctrl"))
+    # detector curve, Kpd and nulls at this corner's own tank amplitude
+    print("phase-stepped detector run", flush=True)
+    curve = detector.measure_detector(folder, frozen.gsel, amplitude)
+    stable, unstable = release.detector_nulls(curve["phases"], curve["values"])
+    kpd = curve["kpd"]
+    guard = release.guard_angle(GUARD_THRESHOLD, kpd)
+
+    # request the release so that the guard decides on a sample just beyond its threshold
+    ref_delay, sample_edge, target = release.plan_request(
+        edges, f_frozen, unstable, start_error, guard + GUARD_MARGIN_DEG, EARLIEST_EDGE)
+    ref_delay = (ref_delay - REF_RISE / 2) % T_REF
+    request = sample_edge + REQUEST_AFTER
+    stop = sample_edge + (WINDOW[1] + SPARE_CYCLES) * T_REF
+    print(f"loop run: sample at {sample_edge * 1e9:.3f} ns, request at {request * 1e9:.3f} ns, "
+          f"REF delay {ref_delay * 1e9:.3f} ns", flush=True)
+    data = search.run_top("loop", vdd, frozen.band, frozen.preset, frozen.gsel, div_off=DIVIDER_OFF,
+                          tstop=stop, ref_delay=ref_delay, release=request,
+                          save=("outp", "outn", "vctrl", "ref", "xdut.preset_tie"))
     time, diff = search.tank(data)
     vctrl = data["vctrl"]
     edges = measure.crossings(time, diff)
 
-    # mean frequency and ripple over cycles 30 to 50
-    t0 = release + WINDOW[0] * T_REF
-    t1 = release + WINDOW[1] * T_REF
-    f = measure.frequency(time, diff, t0, t1)
-    ripple = {f_mod: abs(measure.tone(time, vctrl, f_mod, t0, t1)) for f_mod in (20e6, 40e6, 80e6)}
-    in_window = measure.window(edges, t0, t1)
-    deviation = {f_mod: measure.phase_deviation(in_window, f_mod) for f_mod in (20e6, 40e6, 80e6)}
-    settled = np.mean(vctrl[(time >= t0) & (time <= t1)])
+    # REF edge at which the guard opened the tie
+    ties = measure.crossings(time, data["xdut.preset_tie"], rising=False, level=vdd / 2)
+    ties = ties[ties > request]
+    if ties.size == 0:
+        raise measure.MeasurementError("the release guard never opened the preset tie")
+    ref_edges = measure.crossings(time, data["ref"], level=vdd / 2)
+    release_edge = ref_edges[ref_edges <= ties[0]][-1]
+    waited = int(np.sum((ref_edges > request) & (ref_edges < release_edge)))
+    t0 = release_edge + WINDOW[0] * T_REF
+    t1 = release_edge + WINDOW[1] * T_REF
+    if t1 > time[-1]:
+        raise measure.MeasurementError(f"the guard waited {waited} cycles, beyond the run's spare cycles")
 
-    # release phase against the lock phase that the loop found
-    ref_edges = release + T_REF * np.arange(40, 50)
+    # mean frequency, ripple and tank modulation over cycles 30 to 50
+    f = measure.frequency(time, diff, t0, t1)
+    ripple = {f_mod: abs(measure.tone(time, vctrl, f_mod, t0, t1)) for f_mod in MODULATIONS}
+    in_window = measure.window(edges, t0, t1)
+    deviation = {f_mod: measure.phase_deviation(in_window, f_mod) for f_mod in MODULATIONS}
+    locked = (time >= t0) & (time <= t1)
+    locked_amplitude = measure.amplitude(time, diff, t0, t1)
+
+    # phases of the deciding sample and of the first loop sample against the loop's own null
+    lock_edges = release_edge + T_REF * np.arange(40, 50)
     lock_phase = np.degrees(np.angle(np.mean(np.exp(1j * np.radians(
-        sampled_phases(edges, f, ref_edges, delay))))))
-    released = search.release_phase(edges, f_frozen, release + delay)
-    from_null = wrap(released - (lock_phase + 180.0))
+        [release.tank_phase(edges, f, t) for t in lock_edges])))))
+    loop_unstable = lock_phase + (unstable - stable)
+    decided = release.tank_phase(edges, f_frozen, release_edge - T_REF)
+    first = release.tank_phase(edges, f_frozen, release_edge)
 
     print("# frequencies from interpolated zero crossings of the tank, fixed step "
           f"{search.STEP_PS} ps; spur is an estimate from the vctrl ripple")
@@ -88,9 +95,16 @@ def main():
         "kvco_mhz_per_v": frozen.kvco / 1e6,
         "preset_step_mhz": frozen.kvco * (search.preset_volts(1, vdd) - search.preset_volts(0, vdd)) / 1e6,
         "start_error_mhz": start_error / 1e6,
-        "release_from_null_deg": from_null,
-        "release_target_deg": wrap(target - search.NULL_UNSTABLE_DEG),
-        "lock_phase_deg": lock_phase % 360.0,
+        "search_counts": len(frozen.counts),
+        "amp_frozen_mv": amplitude * 1e3,
+        "kpd_v_per_rad": kpd,
+        "null_error_deg": release.wrap(lock_phase - stable),
+        "guard_angle_deg": guard,
+        "planned_from_unstable_deg": abs(release.wrap(target - 180.0)),
+        "waited_cycles": waited,
+        "released_from_unstable_deg": abs(release.wrap(decided - loop_unstable)),
+        "first_sample_from_unstable_deg": abs(release.wrap(first - loop_unstable)),
+        "lock_phase_deg": release.wrap(lock_phase),
         "ferr_ppm": abs(measure.ppm_error(f, search.F_TARGET)),
         "ferr_signed_ppm": measure.ppm_error(f, search.F_TARGET),
         "spur_dbc": measure.spur_from_ripple(ripple[40e6], frozen.kvco, 40e6),
@@ -99,7 +113,9 @@ def main():
         "pm20_dbc": measure.sideband_dbc(deviation[20e6]),
         "pm40_dbc": measure.sideband_dbc(deviation[40e6]),
         "pm80_dbc": measure.sideband_dbc(deviation[80e6]),
-        "vctrl_v": settled,
+        "amp_mv": locked_amplitude * 1e3,
+        "kpd_lock_v_per_rad": kpd * locked_amplitude / amplitude,
+        "vctrl_v": float(np.mean(vctrl[locked])),
         "tstep_ps": search.STEP_PS,
     }
     for name, value in figures.items():
@@ -108,4 +124,8 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, measure.MeasurementError) as error:
+        print(f"loop failed: {error}", file=sys.stderr)
+        sys.exit(1)

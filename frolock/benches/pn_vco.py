@@ -30,7 +30,6 @@ def deck(body_lines, control_lines):
         spice.header_includes().rstrip(),
         ".include cells/vco.spice",
         ".include cells/divider.spice",
-        f".include {spice.standard_cells()}",
         ".param inject_diff=0 inject_tail=0",
         "",
         "* Supply, enable and bank code through 50 ohm",

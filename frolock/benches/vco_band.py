@@ -51,7 +51,6 @@ def deck(runs, folder):
         spice.header_includes().rstrip(),
         ".include cells/vco.spice",
         ".include cells/divider.spice",
-        f".include {spice.standard_cells()}",
         ".param code3=0 code2=0 code1=0 code0=0 vctrl_set=1.0",
         "",
         "* Supply, enable and bank code through 50 ohm",
