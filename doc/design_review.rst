@@ -139,3 +139,126 @@ Second review
      - major
      - The preset is 8 bits wide, and the KVCO counts are taken 16 steps apart.
      - vco_band (bank_gap) and loop (preset_step, at most 0.5 MHz).
+
+Review of the first transistor loop
+-----------------------------------
+
+The first whole loop was read as a design review: its netlists, its benches, the figures of the
+whole sign-off run and the locked waveform at tt, with a phase-domain model of the loop run on
+the figures that the benches measured at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR-1
+     - The lock misses at ss_hot (41.5 ppm). The tank swings 698 mV at tt but 458 mV at ss_hot in
+       lock, so Kpd and the loop gain fall to about 0.65 of tt's, and the release landed 21.9
+       degrees from the unstable null, where the loop hangs up. Kpd, the phase margin and the
+       in-band figure came from a fixed 0.45 V drive.
+     - blocker
+     - A tail reference that holds the tank amplitude at the locked code within ±20 % of tt, the
+       release guard of LR-5, and Kpd, phase margin and in-band noise taken at each corner's own
+       frozen state and tank amplitude.
+     - loop prints amp_mv and kpd_v_per_rad at every corner. loopgain and pn_inband drive the
+       detector at the amplitude that the oscillator runs measure at the corner's own state.
+       Row stability_corners.
+   * - LR-2
+     - The masters' 0.4 ns make-before-break overlap puts a second hold capacitor on the tank
+       once a period. The tank's phase modulation at 40 MHz is -34 to -43 dBc while the
+       estimate from vctrl ripple reads -69 to -76 dBc.
+     - blocker
+     - A handover that leaves the tank's load unchanged, chosen from an open-loop handover bench,
+       inside the power budget.
+     - handover at every corner and over 10 samples (rows handover_pm20, handover_pm20_mismatch,
+       handover_pm40, handover_pm80), and the loop's tank_pm rows.
+   * - LR-3
+     - The resistor-set tail falls 27 % at ss_hot, so the start-up loop gain is 1.30 and the VCO
+       phase noise -107.2 dBc/Hz, 1.2 dB from the row.
+     - major
+     - The tail reference of LR-1, and a schematic budget of -108 dBc/Hz at every corner.
+     - startup at ss_hot with 10 samples, pn_vco at every corner.
+   * - LR-4
+     - pn_vco ran at a fixed code and vctrl, not at the state that the locked PLL runs.
+     - major
+     - pn_vco finds the corner's own 2.4 GHz state and prints the frequency at which it measured.
+     - pn_vco at every corner.
+   * - LR-5
+     - The bench, not the circuit, chose the release, and it landed 0.3 to 51 degrees from the
+       unstable null across the corners.
+     - major
+     - release_guard in transistors opens the preset tie only at a REF edge where the held
+       voltage is beyond its threshold in either sign. The loop bench places the request so
+       that the guard decides on a sample just beyond its threshold on the slower side.
+     - loop at every corner prints where the circuit released. release_guard's own bench.
+   * - LR-6
+     - The varactor paired pfet_01v8 with pfet_01v8_lvt, while the specification names pfet_01v8.
+     - minor
+     - pfet_01v8 only.
+     - cells/varactor.spice, vco_band at every corner.
+   * - LR-7
+     - The whole run took 75 minutes here and 164 minutes on a slower machine of the same kind,
+       where the loop bench hit its limit at every corner.
+     - blocker
+     - A fixed step of 10 ps, a preset search in about half the counts, and each bench's time
+       limit at least twice its measured time.
+     - CPU table in doc/design_notes.rst from the whole run.
+   * - LR-8
+     - Stability was gated at tt only.
+     - minor
+     - Row stability_corners at every corner.
+     - loopgain at every corner.
+   * - LR-9
+     - Three decks included the standard cells by a fixed kit path.
+     - minor
+     - The configuration includes the kit's standard-cell netlist from $PDK_ROOT.
+     - CI on a clean clone.
+   * - LR-10
+     - Four block decks (gm, msspd, filter, preset) were run by no bench.
+     - minor
+     - gm_block, filter_block and preset_block are benches with rows of their own
+       (gm_r_unit, filter_zero, filter_pole, release_kick, preset_dac_step, preset_dac_monotonic).
+       MSSPD_NOTE
+     - signoff run.
+   * - LR-11
+     - A pfet_01v8-only varactor over the first window spread 10 to 165 MHz/V, beyond what gsel
+       absorbs.
+     - blocker
+     - VARACTOR_NOTE
+     - vco_band prints KVCO at the window top at the searched code; search_kvco and
+       stability_corners at every corner.
+   * - LR-12
+     - A one-sign guard window leaves 13 to 17 % of starts waiting beyond 256 cycles.
+     - major
+     - The guard accepts either sign. The time-out that moves the preset to the other bracketing
+       code belongs to band_select.
+     - release_guard's bench checks both signs. The time-out waits for band_select and its bench.
+   * - LR-13
+     - Releasing before the divider is powered down breaks the start condition.
+     - major
+     - The divider is powered down first, then preset_on falls.
+     - loop powers the divider down 10 ns into the run and requests the release later.
+   * - LR-14
+     - A short overlap reads low at any sampling phase but the lock phase.
+     - major
+     - The handover bench sets the REF delay from the corner's own detector null.
+     - handover at every corner and over 10 samples.
+   * - LR-15
+     - No step fits both the CPU budget and a 0.1 MHz step-halving agreement.
+     - major
+     - The step check is a known answer: the frequency shift between 10 ps and 5 ps against
+       the trapezoidal prediction (w h)^2/12 · 3/4.
+     - make step-check (row step_shift of sweeps/frolock.sweeps.toml). The model row at the
+       lowest KVCO waits for the model.
+   * - LR-16
+     - The VCO's rms ISF is 1.41, twice an ideal oscillator's, so amplitude noise becomes phase
+       noise, and the tail's noise near the offset was not counted.
+     - major
+     - AMPM_NOTE
+     - pn_vco at every corner prints each term and the rms ISF; its method is tested on an ideal
+       oscillator.
