@@ -28,8 +28,8 @@ set num_threads=1
 save v(inp) v(inn) v(out) v(vdd) i(vdd) v(srcp)
 
 * run four output periods after start-up
-tran 2.5p 125n 0 2.5p
-echo "tstep_ps = 2.5"
+tran 5p 125n 0 5p
+echo "tstep_ps = 5"
 meas tran vsup find v(vdd) at=2n
 let vhalf = vsup / 2
 meas tran t1 when v(out)=$&vhalf rise=1 from=5n
@@ -75,7 +75,7 @@ echo "p_mw = $&pmw"
 * The running CML ring has no DC operating point that ngspice can find, so the load is taken from the fundamental of a transient.
 alterparam fin = 2.4g
 reset
-tran 2.5p 20n 0 2.5p
+tran 5p 20n 0 5p
 let omega = 2 * pi * 2.4e9
 let vd = v(inp) - v(inn)
 let id = (v(srcp) - v(inp)) / 100
@@ -96,7 +96,7 @@ let c_on = (ai * bv - bi * av) / (av * av + bv * bv) / omega * 1e15
 * repeat with the divider off
 alterparam en_level = 0
 reset
-tran 2.5p 20n 0 2.5p
+tran 5p 20n 0 5p
 let omega = 2 * pi * 2.4e9
 let vd = v(inp) - v(inn)
 let id = (v(srcp) - v(inp)) / 100

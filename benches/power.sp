@@ -43,7 +43,7 @@ ikick outn outp pulse(0 2m 0 50p 50p 400p 1)
 .control
 set num_threads=1
 save vdd i(vsupply) outp outn div_out
-tran 2.5p 80n 0 2.5p
+tran 10p 80n 0 10p
 let psupply = -v(vdd) * i(vsupply)
 meas tran pavg avg psupply from=30n to=80n
 let total_mw = 1000 * pavg
