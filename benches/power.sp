@@ -31,7 +31,7 @@ vref ref_source 0 pulse(0 {vdd} 0 200p 200p 12.3n 25n)
 rref ref_source ref 50
 
 xdut ref en b3 b2 b1 b0 p7 p6 p5 p4 p3 p2 p1 p0 g3 g2 g1 g0 preset_on div_en
-+ outp outn div_out vctrl vdd 0 frolock
++ outp outn div_out released vctrl vdd 0 frolock
 cbuffer_p outp 0 30f
 cbuffer_n outn 0 30f
 vload vdd_load 0 {vdd}

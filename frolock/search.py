@@ -76,7 +76,7 @@ def top_deck(title, vdd, band, preset, gsel, *, tstop, div_en=True, div_off=None
 
     # circuit and loads
     lines.append("xdut ref en b3 b2 b1 b0 p7 p6 p5 p4 p3 p2 p1 p0 g3 g2 g1 g0 preset_on div_en "
-                 "outp outn div_out vctrl vdd 0 frolock")
+                 "outp outn div_out released vctrl vdd 0 frolock")
     lines.append(f"cbuffer_p outp 0 {LOAD_BUFFER}")
     lines.append(f"cbuffer_n outn 0 {LOAD_BUFFER}")
     lines.append("xflop div_out 0 0 0 vdd vdd flop_q sky130_fd_sc_hd__dfxtp_1")
