@@ -54,7 +54,7 @@ xloadn released_b released 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=
 .control
 set num_threads=1
 save v(held_p) v(held_n) v(released) v(preset_tie) v(preset_on) v(en) i(vguard)
-tran 10p 3985n 0 200p
+tran 10p 4300n 0 200p
 echo "tstep_ps = 200"
 
 let held = v(held_p) - v(held_n)
@@ -159,7 +159,7 @@ echo "sequence_errors = $&errors"
 
 * guard current, armed with the clock running, and off
 meas tran on_current avg i(vguard) from=127n to=177n
-meas tran off_current avg i(vguard) from=3900n to=3985n
+meas tran off_current avg i(vguard) from=4200n to=4300n
 let guard_on_ua = -on_current * 1e6
 let guard_off_na = -off_current * 1e9
 echo "guard_on_ua = $&guard_on_ua"
