@@ -12,5 +12,5 @@ STEP_PS = 10.0
 WINDOW_LOW = 0.40
 WINDOW_HIGH = 0.88
 
-# Release guard threshold on the slave's differential held voltage
-GUARD_THRESHOLD = 0.15
+# Release guard threshold on the slave's differential held voltage, as a fraction of VDD
+GUARD_THRESHOLD_FRACTION = 2.0 / 23.0

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from frolock import detector, measure, release, search, spice
-from frolock.design import GUARD_THRESHOLD, T_REF
+from frolock.design import GUARD_THRESHOLD_FRACTION, T_REF
 
 DIVIDER_OFF = 10e-9
 FROZEN_STOP = 40e-9
@@ -40,7 +40,7 @@ def main():
     curve = detector.measure_detector(folder, frozen.gsel, amplitude)
     stable, unstable = release.detector_nulls(curve["phases"], curve["values"])
     kpd = curve["kpd"]
-    guard = release.guard_angle(GUARD_THRESHOLD, kpd)
+    guard = release.guard_angle(GUARD_THRESHOLD_FRACTION * vdd, kpd)
 
     # request the release so that the guard decides on a sample just beyond its threshold
     ref_delay, sample_edge, target = release.plan_request(
