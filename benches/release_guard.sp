@@ -1,6 +1,7 @@
 * release guard block check
 .param period = 25n
 .param first_edge = 2n
+.param start = 300n
 .param transit = 0.4n
 .param step_level = 2m
 .param slave_cm = {vdd - 0.72}
@@ -13,19 +14,19 @@ vguard vdd_guard 0 {vdd}
 vref ref_source 0 pulse(0 {vdd} {first_edge} 200p 200p {period/2 - 200p} {period})
 rref ref_source ref 50
 
-* enable on at start, off in period 155
-ven en_source 0 pwl(0 0 0.3n 0 0.5n {vdd} 3887n {vdd} 3887.2n 0)
+* enable at once, off in period 155
+ven en_source 0 pwl(0 0 0.3n 0 0.5n {vdd} 4187n {vdd} 4187.2n 0)
 ren en_source en 50
 
-* preset request: high, falls in period 4, rises in 9, falls in 10, rises in 82, falls in 83
-vpreset preset_source 0 pwl(0 {vdd} 112n {vdd} 112.2n 0 237n 0 237.2n {vdd}
-+ 262n {vdd} 262.2n 0 2062n 0 2062.2n {vdd} 2087n {vdd} 2087.2n 0)
+* preset request: high through the guard's start-up, falls in period 4, rises in 9, falls in 10, rises in 82, falls in 83
+vpreset preset_source 0 pwl(0 {vdd} 412n {vdd} 412.2n 0 537n 0 537.2n {vdd}
++ 562n {vdd} 562.2n 0 2362n 0 2362.2n {vdd} 2387n {vdd} 2387.2n 0)
 rpreset preset_source preset_on 50
 
-* held level, one value a reference period
+* held level, one value a reference period, counted from the end of the start-up
 * The level moves 0.4 ns after each rising REF edge and settles through the source resistance, as the slave does when it copies the next master.
-bindex index 0 v = floor((time - {first_edge} - {transit}) / {period})
-blevel level 0 v = v(index) < 2 ? 0.3 : v(index) < 4 ? -0.3 : v(index) < 7 ? 0 : v(index) < 8 ? 0.25
+bindex index 0 v = floor((time - {start} - {first_edge} - {transit}) / {period})
+blevel level 0 v = v(index) < 2 ? 0.36 : v(index) < 4 ? -0.36 : v(index) < 7 ? 0 : v(index) < 8 ? 0.25
 + : v(index) < 11 ? 0 : v(index) < 82 ? 0.1 + {step_level} * (v(index) - 11)
 + : v(index) < 84 ? 0 : v(index) < 155 ? -0.1 - {step_level} * (v(index) - 84) : 0
 bcommon common 0 v = v(index) < 11 ? {slave_cm} : v(index) < 83 ? {slave_cm - 0.05} : {slave_cm + 0.05}
@@ -53,13 +54,40 @@ xloadn released_b released 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=
 
 .control
 set num_threads=1
-save v(held_p) v(held_n) v(released) v(preset_tie) v(preset_on) v(en) i(vguard)
-tran 10p 4300n 0 200p
+save v(held_p) v(held_n) v(released) v(preset_tie) v(preset_on) v(en) i(vguard) v(xguard.c_p) v(xguard.c_n) v(xguard.nbias)
+tran 1n 4600n 0 200p
 echo "tstep_ps = 200"
 
 let held = v(held_p) - v(held_n)
 meas tran supply find v(en) at=10n
 let half = supply / 2
+
+* bias start-up after en rises, to 90 % of the settled bias
+meas tran bias_settled find v(xguard.nbias) at=400n
+let bias_level = 0.9 * bias_settled
+meas tran bias_time when v(xguard.nbias)=$&bias_level rise=1
+let startup_ns = (bias_time - 0.5n) * 1e9
+echo "startup_ns = $&startup_ns"
+
+* comparator delays, from the held level leaving the window and from its return after -0.36 V
+meas tran trip_time when v(xguard.c_p)=$&half rise=1 from=477n
+meas tran recover_time when v(xguard.c_n)=$&half fall=1 from=402n
+let decision_ns = (trip_time - 477.4n) * 1e9
+let recovery_ns = (recover_time - 402.4n) * 1e9
+echo "decision_ns = $&decision_ns"
+echo "recovery_ns = $&recovery_ns"
+
+* guard current, armed with the clock running, and off
+meas tran on_current avg i(vguard) from=427n to=477n
+meas tran off_current avg i(vguard) from=4500n to=4600n
+let guard_on_ua = -on_current * 1e6
+let guard_off_na = -off_current * 1e9
+echo "guard_on_ua = $&guard_on_ua"
+echo "guard_off_na = $&guard_off_na"
+
+* resample on a 1 ns grid, so a check instant in ns is an index
+linearize held v(released) v(preset_tie) v(preset_on) v(en)
+let half = tran1.half
 let errors = 0
 let seen = 0
 let found_pos = 0
@@ -67,24 +95,20 @@ let found_neg = 0
 let rel_edge_pos = 0
 let rel_edge_neg = 0
 
-* check both outputs after each edge and just before the next
-let k = 1
+* check both outputs after each edge and just before the next, from the start-up on
+let k = -11
 while k < 158
   let check = 0
   while check < 2
-    let at_time = 2n + k * 25n + 5n + check * 19n
-    meas tran rel_v find v(released) at=$&at_time
-    meas tran tie_v find v(preset_tie) at=$&at_time
-    meas tran preset_v find v(preset_on) at=$&at_time
-    meas tran en_v find v(en) at=$&at_time
-    let rel = rel_v gt half
-    let tie = tie_v gt half
-    let hold = (preset_v gt half) | (en_v lt half)
+    let at_ns = 302 + k * 25 + 5 + check * 19
+    let rel = v(released)[at_ns] gt half
+    let tie = v(preset_tie)[at_ns] gt half
+    let hold = (v(preset_on)[at_ns] gt half) | (v(en)[at_ns] lt half)
 
     * complementary outputs at every check
     if rel eq tie
       let errors = errors + 1
-      echo "error: k $&k check $&check released $&rel_v preset_tie $&tie_v"
+      echo "error: k $&k check $&check released and preset_tie agree"
     end
 
     * reset by preset_on or en
@@ -101,7 +125,7 @@ while k < 158
       let want = k ge 8
       if rel ne want
         let errors = errors + 1
-        echo "error: k $&k check $&check released $&rel_v, release expected at edge 8 only"
+        echo "error: k $&k check $&check released is $&rel, release expected at edge 8 only"
       end
     end
 
@@ -134,35 +158,21 @@ end
 
 * threshold between the levels held before the release edge and the edge before it
 if found_pos
-  let before = 2n + rel_edge_pos * 25n - 1n
-  let earlier = before - 25n
-  meas tran level_at find held at=$&before
-  meas tran level_earlier find held at=$&earlier
-  let thr_pos = 1e3 * (level_at + level_earlier) / 2
+  let before = 302 + rel_edge_pos * 25 - 1
+  let thr_pos = 1e3 * (held[before] + held[before - 25]) / 2
   echo "thr_pos_mv = $&thr_pos"
 else
   let errors = errors + 1
   echo "error: no release on the positive staircase up to 240 mV"
 end
 if found_neg
-  let before = 2n + rel_edge_neg * 25n - 1n
-  let earlier = before - 25n
-  meas tran level_at find held at=$&before
-  meas tran level_earlier find held at=$&earlier
-  let thr_neg = -1e3 * (level_at + level_earlier) / 2
+  let before = 302 + rel_edge_neg * 25 - 1
+  let thr_neg = -1e3 * (held[before] + held[before - 25]) / 2
   echo "thr_neg_mv = $&thr_neg"
 else
   let errors = errors + 1
   echo "error: no release on the negative staircase down to -240 mV"
 end
 echo "sequence_errors = $&errors"
-
-* guard current, armed with the clock running, and off
-meas tran on_current avg i(vguard) from=127n to=177n
-meas tran off_current avg i(vguard) from=4200n to=4300n
-let guard_on_ua = -on_current * 1e6
-let guard_off_na = -off_current * 1e9
-echo "guard_on_ua = $&guard_on_ua"
-echo "guard_off_na = $&guard_off_na"
 .endc
 .end
