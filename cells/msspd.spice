@@ -53,22 +53,38 @@ XMov2p overlap clock_late ov1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=
 XMov1n overlap ref_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor2 pull-down
 XMov2n overlap clock_late vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-down so the state-dependent master gate loads barely move the fall
 
-* master A gate, low while q or the overlap pulse is high
-* The nor turns the incoming master on at the clock edge and the outgoing one off when the pulse ends, so the masters hand over make-before-break.
-XMga1p ga1 q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nor2 pull-up, doubled for the stack
-XMga2p ga_n overlap ga1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nor2 pull-up, doubled for the stack
-XMga1n ga_n q vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor2 pull-down
-XMga2n ga_n overlap vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor2 pull-down
+* handover clock, the complement of the overlap pulse
+* It rises from ref_delay_b, one gate ahead of the pulse's fall, so the incoming master can be timed to turn on as the outgoing one turns off.
+XMhc1p overlap_b clock vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand2 pull-up, idle edge
+XMhc2p overlap_b ref_delay_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the clock side, so overlap_b rises just ahead of the pulse fall and the sampler edges meet
+XMhc1n overlap_b clock hc1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ falls with the clock, ahead of the toggle
+XMhc2n hc1 ref_delay_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ doubled for the stack
+
+* master A gate, high (holding) unless q with overlap_b or the pre-toggle mb with the pulse
+* The outgoing master turns off on the pulse's fall and the incoming one turns on as overlap_b rises, so both change at one edge with no overlap in between.
+* mb holds the pre-toggle q while REF is high, so the toggle inside the pulse does not glitch the gate.
+XMga1p ga1 q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ aoi22 pull-up, doubled for the stack
+XMga2p ga1 overlap_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ aoi22 pull-up
+XMga3p ga_n mb ga1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ aoi22 pull-up
+XMga4p ga_n overlap ga1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ aoi22 pull-up, sets the sampling edge
+XMga1n ga_n q ga2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ aoi22 pull-down, doubled for the stack
+XMga2n ga2 overlap_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ aoi22 pull-down, sets the incoming edge
+XMga3n ga_n mb ga3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ aoi22 pull-down
+XMga4n ga3 overlap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ aoi22 pull-down
 XMgb1p gab ga_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ buffer stage, fanout 4
 XMgb1n gab ga_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ buffer stage
 XMgc1p gate_a gab vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives 40 um of sampler gate with a 40 ps edge
 XMgc1n gate_a gab vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pfet
 
-* master B gate, the same from qb
+* master B gate, the same from qb and the pre-toggle ma
 XMgd1p gb1 qb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as master A
-XMgd2p gb_n overlap gb1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as master A
-XMgd1n gb_n qb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as master A
-XMgd2n gb_n overlap vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as master A
+XMgd2p gb1 overlap_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as master A
+XMgd3p gb_n ma gb1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as master A
+XMgd4p gb_n overlap gb1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as master A
+XMgd1n gb_n qb gb2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as master A
+XMgd2n gb2 overlap_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as master A
+XMgd3n gb_n ma gb3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as master A
+XMgd4n gb3 overlap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as master A
 XMge1p gbb gb_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as master A
 XMge1n gbb gb_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as master A
 XMgf1p gate_b gbb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as master A

@@ -1,0 +1,144 @@
+"""Tank phase modulation from the sampler handover, loop open."""
+
+import sys
+
+import numpy as np
+
+from frolock import handover, measure, search, spice
+from frolock.design import F_TARGET, STEP_PS, T_REF
+
+BAND_SETTLE = 3e-9
+BAND_SPAN = 3e-9
+SECANT_SETTLE = 7e-9
+SECANT_SPAN = 4e-9
+SECANT_STEPS = 4
+# 4 ppm drifts the sampling phase by about one degree over the window.
+SECANT_TOLERANCE_PPM = 4.0
+AMPLITUDE_GUESS = 0.65
+GSEL_SEARCH = 6
+FIRST_EDGE = 4e-9
+WINDOW_PERIODS = 12
+OFFSETS = (20e6, 40e6, 80e6)
+# A sample further than this from the null no longer reads the disturbance of the lock phase.
+PLACEMENT_LIMIT_DEG = 10.0
+
+
+def tank(data):
+    return data["x"], data["outp"] - data["outn"]
+
+
+class Oscillator:
+    """Short runs of the oscillator with REF held low, each kicked to the last amplitude."""
+
+    def __init__(self, vdd):
+        self.vdd = vdd
+        self.amplitude = AMPLITUDE_GUESS
+
+    def count(self, name, band, vctrl, settle, span):
+        stop = handover.KICK_AT + settle + span
+        time, diff = tank(handover.run(name, self.vdd, band, GSEL_SEARCH, vctrl, stop, self.amplitude))
+        f = measure.frequency(time, diff, stop - span, stop)
+        inside = time >= stop - span
+        self.amplitude = 0.5 * (diff[inside].max() - diff[inside].min())
+        print(f"  {name}: band {band} vctrl {vctrl:.5f} V -> {f / 1e9:.7f} GHz, "
+              f"{self.amplitude * 1e3:.0f} mV", flush=True)
+        return f, measure.crossings(time, diff)
+
+
+def oscillator_state(oscillator, vdd):
+    """Band by the band-select rule, then vctrl by secant steps to the target."""
+    top = search.preset_volts(search.PRESET_TOP, vdd)
+    bottom = search.preset_volts(0, vdd)
+    band, f_top = search.band_search(
+        lambda code: oscillator.count(f"band_{code}", code, top, BAND_SETTLE, BAND_SPAN)[0])
+    if f_top is None:
+        raise measure.MeasurementError("no band reaches the target at the window top")
+    f_bottom = oscillator.count("vctrl_low", band, bottom, BAND_SETTLE, BAND_SPAN)[0]
+    if not f_bottom < F_TARGET <= f_top:
+        raise measure.MeasurementError(f"band {band} does not bracket the target over the window")
+
+    # secant steps on vctrl
+    points = [(bottom, f_bottom), (top, f_top)]
+    edges = None
+    for step in range(SECANT_STEPS):
+        (v0, f0), (v1, f1) = points[-2], points[-1]
+        vctrl = min(max(v1 + (F_TARGET - f1) * (v1 - v0) / (f1 - f0), bottom), top)
+        f, edges = oscillator.count(f"vctrl_{step}", band, vctrl, SECANT_SETTLE, SECANT_SPAN)
+        points.append((vctrl, f))
+        if abs(measure.ppm_error(f, F_TARGET)) < SECANT_TOLERANCE_PPM:
+            break
+    (v0, f0), (v1, f1) = points[-2], points[-1]
+    kvco = (f1 - f0) / (v1 - v0)
+    if kvco <= 0:
+        raise measure.MeasurementError(f"KVCO {kvco / 1e6:.1f} MHz/V has the wrong sign")
+    return band, v1, f1, kvco, edges
+
+
+def main():
+    vdd = spice.corner_vdd()
+    folder = spice.work_folder()
+    print(f"# open-loop handover at corner {spice.environment('SIGNOFF_CORNER')}, "
+          f"fixed step {STEP_PS} ps", flush=True)
+
+    # oscillator state with REF held low
+    print("oscillator state", flush=True)
+    oscillator = Oscillator(vdd)
+    band, vctrl, f_static, kvco, static_edges = oscillator_state(oscillator, vdd)
+    gsel = search.gsel_for(kvco)
+    print(f"band {band} vctrl {vctrl:.5f} V kvco {kvco / 1e6:.1f} MHz/V gsel {gsel}", flush=True)
+
+    # stable null at this tank amplitude
+    print("detector null", flush=True)
+    phases, values = handover.detector_curve(folder, vdd, gsel, oscillator.amplitude)
+    null_deg, kpd = handover.stable_null(phases, values)
+    print(f"stable null at {null_deg:.1f} deg, slope {kpd:.3f} V/rad", flush=True)
+
+    # handover run, first REF edge on the null in the last oscillator run's trajectory
+    ref_delay = handover.plan_delay(static_edges, FIRST_EDGE, null_deg)
+    ref = ref_delay + handover.REF_EDGE / 2 + T_REF * np.arange(WINDOW_PERIODS + 1)
+    stop = ref[-1] + handover.REF_EDGE
+    print(f"handover run, REF delay {ref_delay * 1e9:.4f} ns", flush=True)
+    data = handover.run("handover", vdd, band, gsel, vctrl, stop, oscillator.amplitude, ref_delay=ref_delay)
+    time, diff = tank(data)
+    edges = measure.crossings(time, diff)
+    t0, t1 = ref[0], ref[-1]
+    f_run = handover.periodic_frequency(edges, t0, WINDOW_PERIODS - 1)
+    sampled = handover.wrap(handover.tank_phase(edges, ref[:-1]) - null_deg)
+    sidebands = handover.modulation(edges, t0, t1, OFFSETS)
+
+    print("# phase modulation from the tank's zero crossings over "
+          f"{WINDOW_PERIODS} reference periods; sampling phase at the REF edge against the stable null")
+    figures = {
+        "band": band,
+        "gsel": gsel,
+        "vctrl_v": vctrl,
+        "kvco_mhz_per_v": kvco / 1e6,
+        "amplitude_mv": oscillator.amplitude * 1e3,
+        "kpd_v_per_rad": kpd,
+        "null_deg": null_deg,
+        "static_ppm": measure.ppm_error(f_static, F_TARGET),
+        "ferr_ppm": measure.ppm_error(f_run, F_TARGET),
+        "phase_from_null_deg": float(np.mean(sampled)),
+        "phase_first_deg": sampled[0],
+        "phase_last_deg": sampled[-1],
+        "ho_pm20_dbc": sidebands[20e6],
+        "ho_pm40_dbc": sidebands[40e6],
+        "ho_pm80_dbc": sidebands[80e6],
+        "tstep_ps": STEP_PS,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+    worst = float(np.max(np.abs(sampled)))
+    if worst > PLACEMENT_LIMIT_DEG:
+        raise measure.MeasurementError(
+            f"sampling phase reached {worst:.1f} deg from the null, beyond {PLACEMENT_LIMIT_DEG:.0f} deg")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, ValueError) as error:
+        print(f"handover failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,201 @@
+"""Open-loop handover runs of the sampling detector on the oscillator."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from frolock import inband, measure, search, spice
+from frolock.design import F_TARGET, STEP_PS, T_REF
+
+REF_EDGE = 200e-12
+KICK_AT = 0.5e-9
+KICK_WIDTH = 80e-12
+KICK_CHARGE_PER_VOLT = 1.8e-12
+FIT_CROSSINGS = 8
+# 25 tank cycles, so each clock edge meets the sine a whole number of cycles plus the slip later
+NULL_PERIOD = 25 / F_TARGET
+
+
+def deck(title, vdd, band, gsel, vctrl, tstop, amplitude, ref_delay=None, save=("outp", "outn")):
+    """Oscillator, detector, gm and filter as in the top cell, preset held.
+
+    ref_delay None holds REF low, so one master tracks the tank for the whole run. The
+    tank is kicked to about the given differential peak amplitude."""
+    lines = [f"* {title}", spice.header_includes().rstrip(),
+             f".include {spice.PROJECT_ROOT}/cells/vco.spice"]
+
+    # supplies and static controls
+    lines.append(f"vsupply vdd 0 {vdd}")
+    lines.append(f"ven en 0 {vdd}")
+    lines += search.bits("b", band, search.BAND_BITS, vdd)
+    lines += search.bits("g", gsel, search.BAND_BITS, vdd)
+    lines.append(f"vpreset preset_source 0 {vdd}")
+    lines.append("rpreset preset_source preset_on 50")
+    lines.append(f"vtap tap_source 0 {vctrl:.6f}")
+    lines.append("rtap tap_source tap 50")
+
+    # reference through 50 ohm with 200 ps edges
+    if ref_delay is None:
+        lines.append("vref ref_source 0 0")
+    else:
+        high = T_REF / 2 - REF_EDGE
+        lines.append(f"vref ref_source 0 pulse(0 {vdd} {ref_delay:.6e} {REF_EDGE:.0e} {REF_EDGE:.0e} "
+                     f"{high:.6e} {T_REF:.6e})")
+    lines.append("rref ref_source ref 50")
+
+    # blocks as wired in the top cell
+    lines.append("xvco outp outn vctrl b3 b2 b1 b0 en vdd 0 vco")
+    lines.append("xmsspd outp outn ref held_p held_n en vdd 0 msspd")
+    lines.append("xgm held_n held_p icp g3 g2 g1 g0 en vdd 0 gm")
+    lines.append("xfilter icp vctrl tap preset_on vdd 0 loop_filter")
+
+    # wire loads of the top cell and the LO buffer
+    lines += ["cw_outp outp 0 8f", "cw_outn outn 0 8f", "cw_held_p held_p 0 2f", "cw_held_n held_n 0 2f",
+              "cw_icp icp 0 3f", "cw_vctrl vctrl 0 5f", "cw_ref ref 0 5f",
+              f"cbuffer_p outp 0 {search.LOAD_BUFFER}", f"cbuffer_n outn 0 {search.LOAD_BUFFER}"]
+
+    # kick the tank to its amplitude within a tenth of a cycle
+    # A smaller, longer kick left the amplitude, and with it the frequency, settling for 10 ns.
+    kick = KICK_CHARGE_PER_VOLT * amplitude / KICK_WIDTH
+    lines.append(f"ikick outn outp pulse(0 {kick:.5f} {KICK_AT:.1e} 10p 10p {KICK_WIDTH - 10e-12:.1e} 1)")
+
+    vectors = " ".join(f"v({node})" for node in save)
+    lines += [".control", "set num_threads=1", f"save {' '.join(save)}",
+              f"tran {STEP_PS}p {tstop:.6e} 0 {STEP_PS}p",
+              f"wrdata {title}.txt {vectors}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(name, vdd, band, gsel, vctrl, tstop, amplitude, **options):
+    folder = spice.work_folder()
+    save = options.setdefault("save", ("outp", "outn"))
+    spice.run(deck(name, vdd, band, gsel, vctrl, tstop, amplitude, **options), folder, name)
+    return spice.read_wrdata(folder / f"{name}.txt", list(save))
+
+
+def tank_phase(edges, times, span=FIT_CROSSINGS):
+    """Tank phase (deg) at each time from a line through the rising crossings before it.
+
+    Only earlier crossings are used, so the handover that each REF edge starts does not
+    move the phase read at that edge."""
+    edges = np.asarray(edges, dtype=float)
+    times = np.atleast_1d(np.asarray(times, dtype=float))
+    if edges.ndim != 1 or edges.size < span or span < 2:
+        raise measure.MeasurementError(f"need at least {max(span, 2)} tank crossings")
+    if np.any(np.diff(edges) <= 0):
+        raise measure.MeasurementError("tank crossings must rise strictly")
+    phases = []
+    for time in times:
+        last = int(np.searchsorted(edges, time, side="right"))
+        if last < span:
+            raise measure.MeasurementError(f"fewer than {span} tank crossings before {time:g} s")
+        slope, offset = np.polyfit(np.arange(span), edges[last - span:last], 1)
+        phases.append((360.0 * (time - offset) / slope) % 360.0)
+    return np.array(phases)
+
+
+def wrap(angle):
+    """Angle (deg) folded into -180 to 180."""
+    return (np.asarray(angle, dtype=float) + 180.0) % 360.0 - 180.0
+
+
+def periodic_frequency(edges, t0, periods, cycles_per_period=60):
+    """Mean tank frequency over whole reference periods from crossing counts.
+
+    The first crossing after t0 and the crossing a whole number of reference periods of
+    cycles later sit at about the same point of the reference period, so a disturbance
+    that repeats every period cancels."""
+    edges = np.asarray(edges, dtype=float)
+    if periods < 1:
+        raise measure.MeasurementError("need at least one reference period")
+    first = int(np.searchsorted(edges, t0))
+    last = first + periods * cycles_per_period
+    if last >= edges.size:
+        raise measure.MeasurementError(f"only {edges.size - first} crossings after {t0:g} s")
+    return periods * cycles_per_period / (edges[last] - edges[first])
+
+
+def stable_null(phases_deg, values):
+    """Tank phase (deg) of the detector's stable null, and the slope there (V/rad).
+
+    The loop settles where the held voltage rises with the tank phase, because the top cell
+    feeds the slave to gm inverted and KVCO is positive."""
+    coefficients, _ = inband.fit_detector_curve(np.radians(phases_deg), values, harmonics=2)
+    rising = [(phase, slope) for phase, slope in inband.detector_slopes(coefficients) if slope > 0]
+    if len(rising) != 1:
+        raise measure.MeasurementError(f"{len(rising)} rising nulls in the detector curve")
+    phase, slope = rising[0]
+    return math.degrees(phase) % 360.0, slope
+
+
+def plan_delay(edges, earliest, phase_deg):
+    """REF delay whose first edge, at or after `earliest`, meets the tank at the given phase.
+
+    The tank is extrapolated by a line through the crossings before `earliest`. The delay is
+    counted to the start of the 200 ps edge, whose middle is the instant that matters."""
+    edges = np.asarray(edges, dtype=float)
+    last = int(np.searchsorted(edges, earliest, side="right"))
+    if last < FIT_CROSSINGS:
+        raise measure.MeasurementError(f"fewer than {FIT_CROSSINGS} tank crossings before {earliest:g} s")
+    slope, offset = np.polyfit(np.arange(FIT_CROSSINGS), edges[last - FIT_CROSSINGS:last], 1)
+    cycles = math.ceil((earliest - offset) / slope - phase_deg / 360.0)
+    return offset + slope * (cycles + phase_deg / 360.0) - REF_EDGE / 2
+
+
+def modulation(edges, t0, t1, offsets):
+    """Single-sideband phase modulation (dBc) at each offset from the crossings in [t0, t1]."""
+    inside = measure.window(edges, t0, t1)
+    return {f_mod: measure.sideband_dbc(measure.phase_deviation(inside, f_mod)) for f_mod in offsets}
+
+
+def detector_curve(folder, vdd, gsel, amplitude, phases=8):
+    """Held voltage against the tank phase at the REF edge, from a sine drive.
+
+    The clock runs at NULL_PERIOD, because the sampling instant follows the REF edge by a
+    fixed delay whatever the period. The phase is read from the detector's own input nodes,
+    because the sampler load shifts them against the 100 ohm source."""
+    slip = 1.0 / (F_TARGET * phases)
+    warm_up = 1
+    period = NULL_PERIOD + slip
+    stop = 1e-9 + (warm_up + phases + 1) * period
+    text = f"""* detector null at the corner's own tank amplitude
+{spice.header_includes()}
+vsupply vdd 0 {vdd}
+ven en 0 pwl(0 0 0.5n 0 0.7n {vdd})
+
+* tank drive about VDD through 100 ohm a side
+vtp tp 0 sin({vdd} {amplitude / 2:.6f} {F_TARGET})
+vtn tn 0 sin({vdd} {-amplitude / 2:.6f} {F_TARGET})
+rtp tp vp 100
+rtn tn vn 100
+
+* clock through 50 ohm, 200 ps edges, slipping by 1/{phases} of a tank cycle a period
+vref ref_source 0 pulse(0 {vdd} 1n {REF_EDGE:.0e} {REF_EDGE:.0e} {NULL_PERIOD / 2 - REF_EDGE:.6e} {period:.6e})
+rref ref_source ref 50
+
+xmsspd vp vn ref held_p held_n en vdd 0 msspd
+{chr(10).join(search.bits("g", gsel, search.BAND_BITS, vdd))}
+xgm held_n held_p icp g3 g2 g1 g0 en vdd 0 gm
+vcp icp 0 {0.64 * vdd:.4f}
+cw_held_p held_p 0 2f
+cw_held_n held_n 0 2f
+
+.control
+set num_threads=1
+save vp vn held_p held_n
+tran {STEP_PS}p {stop:.6e} 0 {STEP_PS}p
+wrdata detector_null.txt v(vp) v(vn) v(held_p) v(held_n)
+.endc
+.end
+"""
+    spice.run(text, folder, "detector_null")
+    waves = spice.read_wrdata(Path(folder) / "detector_null.txt", ["vp", "vn", "held_p", "held_n"])
+    time = waves["x"]
+    edges = measure.crossings(time, waves["vp"] - waves["vn"])
+    held = waves["held_p"] - waves["held_n"]
+    cycles = np.arange(warm_up, warm_up + phases)
+    ref_edges = 1e-9 + REF_EDGE / 2 + cycles * period
+    sampled = tank_phase(edges, ref_edges)
+    values = np.interp(ref_edges + period - 0.3e-9, time, held)
+    return sampled, values

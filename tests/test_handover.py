@@ -1,0 +1,135 @@
+"""Tests of the open-loop handover measurements."""
+
+import math
+
+import numpy as np
+import pytest
+
+from frolock import handover, measure
+
+F_VCO = 2.4e9
+STEP = 2.5e-12
+
+
+def carrier(f, span, phase_deg=0.0, deviation=0.0, f_mod=40e6, step_at=None, step_deg=0.0):
+    t = np.arange(0.0, span, STEP)
+    theta = 2 * math.pi * f * t + math.radians(phase_deg) + deviation * np.sin(2 * math.pi * f_mod * t)
+    if step_at is not None:
+        theta = theta + np.where(t >= step_at, math.radians(step_deg), 0.0)
+    return t, 0.3 * np.sin(theta)
+
+
+def rising_edges(*args, **kwargs):
+    t, v = carrier(*args, **kwargs)
+    return measure.crossings(t, v)
+
+
+def test_tank_phase_of_known_carrier():
+    print("phase of a 2.4 GHz carrier started at 30 deg")
+    edges = rising_edges(F_VCO, 20e-9, phase_deg=30.0)
+    times = np.array([5e-9, 7.3e-9, 12.01e-9])
+    expected = (360.0 * F_VCO * times + 30.0) % 360.0
+    assert handover.tank_phase(edges, times) == pytest.approx(expected, abs=0.01)
+
+
+def test_tank_phase_reads_only_earlier_crossings():
+    print("a phase step just after the read time does not move the phase read")
+    at = 8e-9
+    steady = handover.tank_phase(rising_edges(F_VCO, 20e-9), [at])[0]
+    stepped = handover.tank_phase(rising_edges(F_VCO, 20e-9, step_at=at + 1e-12, step_deg=40.0), [at])[0]
+    assert stepped == pytest.approx(steady, abs=0.01)
+    later = handover.tank_phase(rising_edges(F_VCO, 20e-9, step_at=at + 1e-12, step_deg=40.0), [at + 5e-9])[0]
+    assert handover.wrap(later - (steady + 360.0 * F_VCO * 5e-9)) == pytest.approx(40.0, abs=0.05)
+
+
+def test_tank_phase_refuses_too_few_crossings():
+    print("a read before enough crossings fails")
+    edges = rising_edges(F_VCO, 20e-9)
+    with pytest.raises(measure.MeasurementError):
+        handover.tank_phase(edges, [1e-9])
+    with pytest.raises(measure.MeasurementError):
+        handover.tank_phase(edges[::-1], [10e-9])
+
+
+def test_wrap_folds_both_ways():
+    print("angles fold into -180 to 180")
+    assert handover.wrap([190.0, -190.0, 30.0, 360.0]) == pytest.approx([-170.0, 170.0, 30.0, 0.0])
+
+
+def test_periodic_frequency_cancels_a_repeating_disturbance():
+    print("20 ppm carrier with a large 40 MHz modulation")
+    f = F_VCO * (1 + 20e-6)
+    edges = rising_edges(f, 120e-9, deviation=0.05, f_mod=40e6)
+    assert measure.ppm_error(handover.periodic_frequency(edges, 10e-9, 4), F_VCO) == pytest.approx(20.0, abs=0.2)
+    edges = rising_edges(F_VCO * (1 - 35e-6), 120e-9, deviation=0.05)
+    assert measure.ppm_error(handover.periodic_frequency(edges, 10e-9, 4), F_VCO) == pytest.approx(-35.0, abs=0.2)
+
+
+def test_periodic_frequency_refuses_a_short_record():
+    print("too few crossings for the periods asked fail")
+    edges = rising_edges(F_VCO, 60e-9)
+    with pytest.raises(measure.MeasurementError):
+        handover.periodic_frequency(edges, 10e-9, 2)
+    with pytest.raises(measure.MeasurementError):
+        handover.periodic_frequency(edges, 10e-9, 0)
+
+
+def detector(phases_deg, null_deg, gain, sign=1.0):
+    x = np.radians(np.asarray(phases_deg) - null_deg)
+    return sign * (gain * np.sin(x) + 0.2 * gain * np.sin(2 * x)) + 0.0
+
+
+def test_stable_null_is_the_rising_one():
+    print("detector curve with a second harmonic, null at 40 deg")
+    phases = np.arange(8) * 45.0 + 3.0
+    null, slope = handover.stable_null(phases, detector(phases, 40.0, 0.3))
+    assert null == pytest.approx(40.0, abs=0.01)
+    assert slope == pytest.approx(0.3 * 1.4, rel=1e-3)
+
+
+def test_stable_null_follows_an_inverted_detector():
+    print("inverted curve puts the stable null half a turn away")
+    phases = np.arange(8) * 45.0 + 3.0
+    null, slope = handover.stable_null(phases, detector(phases, 40.0, 0.3, sign=-1.0))
+    assert null == pytest.approx(220.0, abs=0.01)
+    assert slope == pytest.approx(0.3 * 0.6, rel=1e-3)
+
+
+def test_stable_null_refuses_garbled_curves():
+    print("curves with no null or a bad value fail")
+    phases = np.arange(8) * 45.0
+    with pytest.raises(ValueError):
+        handover.stable_null(phases, 1.0 + detector(phases, 40.0, 0.3))
+    values = detector(phases, 40.0, 0.3)
+    values[2] = float("nan")
+    with pytest.raises(ValueError):
+        handover.stable_null(phases, values)
+    with pytest.raises(ValueError):
+        handover.stable_null(phases[:4], detector(phases[:4], 40.0, 0.3))
+
+
+def test_plan_delay_lands_the_edge_middle_on_the_phase():
+    print("REF edge planned on 90 and on 270 deg of a known carrier")
+    edges = rising_edges(F_VCO, 20e-9, phase_deg=10.0)
+    earliest = 4e-9
+    middles = {}
+    for phase in (90.0, 270.0):
+        middle = handover.plan_delay(edges, earliest, phase) + handover.REF_EDGE / 2
+        assert earliest <= middle < earliest + 1 / F_VCO
+        assert (360.0 * F_VCO * middle + 10.0) % 360.0 == pytest.approx(phase, abs=0.01)
+        middles[phase] = middle
+    assert abs(middles[270.0] - middles[90.0]) == pytest.approx(0.5 / F_VCO, abs=1e-14)
+    with pytest.raises(measure.MeasurementError):
+        handover.plan_delay(edges, 1e-9, 90.0)
+
+
+def test_modulation_of_a_known_sideband():
+    print("0.01 rad at 40 MHz and 0.002 rad at 20 MHz")
+    t = np.arange(0.0, 330e-9, STEP)
+    theta = (2 * math.pi * F_VCO * t + 0.01 * np.sin(2 * math.pi * 40e6 * t)
+             + 0.002 * np.sin(2 * math.pi * 20e6 * t))
+    edges = measure.crossings(t, np.sin(theta))
+    sidebands = handover.modulation(edges, 10e-9, 310e-9, (20e6, 40e6, 80e6))
+    assert sidebands[40e6] == pytest.approx(20 * math.log10(0.005), abs=0.1)
+    assert sidebands[20e6] == pytest.approx(20 * math.log10(0.001), abs=0.2)
+    assert sidebands[80e6] < -80.0
