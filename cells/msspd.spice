@@ -56,7 +56,7 @@ XMov2n overlap clock_late vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=
 * handover clock, the complement of the overlap pulse
 * It rises from ref_delay_b, one gate ahead of the pulse's fall, so the incoming master can be timed to turn on as the outgoing one turns off.
 XMhc1p overlap_b clock vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand2 pull-up, idle edge
-XMhc2p overlap_b ref_delay_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the clock side, so overlap_b rises just ahead of the pulse fall and the sampler edges meet
+XMhc2p overlap_b ref_delay_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong, so overlap_b rises ahead of the pulse fall and the incoming sampler crosses its threshold as the outgoing one does
 XMhc1n overlap_b clock hc1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ falls with the clock, ahead of the toggle
 XMhc2n hc1 ref_delay_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ doubled for the stack
 

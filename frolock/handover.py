@@ -13,8 +13,10 @@ KICK_AT = 0.5e-9
 KICK_WIDTH = 80e-12
 KICK_CHARGE_PER_VOLT = 1.8e-12
 FIT_CROSSINGS = 8
-# 25 tank cycles, so each clock edge meets the sine a whole number of cycles plus the slip later
-NULL_PERIOD = 25 / F_TARGET
+# 12 tank cycles, so each clock edge meets the sine a whole number of cycles plus the slip later
+NULL_PERIOD = 12 / F_TARGET
+NULL_READ = 2e-9
+HOLD_STILL_FACTOR = 10.0
 
 
 def deck(title, vdd, band, gsel, vctrl, tstop, amplitude, ref_delay=None, save=("outp", "outn")):
@@ -149,16 +151,20 @@ def modulation(edges, t0, t1, offsets):
     return {f_mod: measure.sideband_dbc(measure.phase_deviation(inside, f_mod)) for f_mod in offsets}
 
 
-def detector_curve(folder, vdd, gsel, amplitude, phases=8):
-    """Held voltage against the tank phase at the REF edge, from a sine drive.
+def detector_curve(folder, vdd, amplitude, phases=8):
+    """Held master voltage against the tank phase at the REF edge, from a sine drive.
 
-    The clock runs at NULL_PERIOD, because the sampling instant follows the REF edge by a
-    fixed delay whatever the period. The phase is read from the detector's own input nodes,
-    because the sampler load shifts them against the 100 ohm source."""
+    The holding master is read just after it samples, so the clock can run at NULL_PERIOD,
+    because the sampling instant follows the REF edge by a fixed delay whatever the period.
+    The slave would need most of a reference period to slew through these large steps. The
+    phase is read from the detector's own input nodes, because the sampler load shifts them
+    against the 100 ohm source."""
     slip = 1.0 / (F_TARGET * phases)
-    warm_up = 1
+    warm_up = 2
     period = NULL_PERIOD + slip
-    stop = 1e-9 + (warm_up + phases + 1) * period
+    stop = 1e-9 + (warm_up + phases) * period
+    masters = ["hold_ap", "hold_an", "hold_bp", "hold_bn"]
+    vectors = " ".join(f"v(xmsspd.{node})" for node in masters)
     text = f"""* detector null at the corner's own tank amplitude
 {spice.header_includes()}
 vsupply vdd 0 {vdd}
@@ -175,27 +181,43 @@ vref ref_source 0 pulse(0 {vdd} 1n {REF_EDGE:.0e} {REF_EDGE:.0e} {NULL_PERIOD / 
 rref ref_source ref 50
 
 xmsspd vp vn ref held_p held_n en vdd 0 msspd
-{chr(10).join(search.bits("g", gsel, search.BAND_BITS, vdd))}
-xgm held_n held_p icp g3 g2 g1 g0 en vdd 0 gm
-vcp icp 0 {0.64 * vdd:.4f}
 cw_held_p held_p 0 2f
 cw_held_n held_n 0 2f
 
 .control
 set num_threads=1
-save vp vn held_p held_n
+save vp vn {" ".join(f"xmsspd.{node}" for node in masters)}
 tran {STEP_PS}p {stop:.6e} 0 {STEP_PS}p
-wrdata detector_null.txt v(vp) v(vn) v(held_p) v(held_n)
+wrdata detector_null.txt v(vp) v(vn) {vectors}
 .endc
 .end
 """
     spice.run(text, folder, "detector_null")
-    waves = spice.read_wrdata(Path(folder) / "detector_null.txt", ["vp", "vn", "held_p", "held_n"])
+    waves = spice.read_wrdata(Path(folder) / "detector_null.txt", ["vp", "vn"] + masters)
     time = waves["x"]
     edges = measure.crossings(time, waves["vp"] - waves["vn"])
-    held = waves["held_p"] - waves["held_n"]
     cycles = np.arange(warm_up, warm_up + phases)
     ref_edges = 1e-9 + REF_EDGE / 2 + cycles * period
     sampled = tank_phase(edges, ref_edges)
-    values = np.interp(ref_edges + period - 0.3e-9, time, held)
+    values = held_master(time, waves["hold_ap"] - waves["hold_an"], waves["hold_bp"] - waves["hold_bn"],
+                         ref_edges + NULL_READ)
     return sampled, values
+
+
+def held_master(time, master_a, master_b, reads):
+    """Value of whichever master holds at each read time.
+
+    The tracking master sweeps at least the tank's peak over half a tank cycle, while the
+    holding one stays still, so the stiller of the two is taken."""
+    grid = np.linspace(0.0, 0.5 / F_TARGET, 11)
+    values = []
+    for read in reads:
+        spans, levels = [], []
+        for master in (master_a, master_b):
+            trace = np.interp(read + grid, time, master)
+            spans.append(trace.max() - trace.min())
+            levels.append(trace[0])
+        if max(spans) < HOLD_STILL_FACTOR * min(spans):
+            raise measure.MeasurementError(f"neither master holds at {read:g} s")
+        values.append(levels[int(np.argmin(spans))])
+    return np.array(values)

@@ -133,3 +133,21 @@ def test_modulation_of_a_known_sideband():
     assert sidebands[40e6] == pytest.approx(20 * math.log10(0.005), abs=0.1)
     assert sidebands[20e6] == pytest.approx(20 * math.log10(0.001), abs=0.2)
     assert sidebands[80e6] < -80.0
+
+
+def test_held_master_takes_the_still_one_in_both_orders():
+    print("a held level beside a tracking sine, in both orders")
+    t = np.arange(0.0, 5e-9, STEP)
+    tracking = 0.3 * np.sin(2 * math.pi * F_VCO * t)
+    held = np.full_like(t, -0.12)
+    reads = [1e-9, 2.1e-9]
+    assert handover.held_master(t, held, tracking, reads) == pytest.approx([-0.12, -0.12])
+    assert handover.held_master(t, tracking, held, reads) == pytest.approx([-0.12, -0.12])
+
+
+def test_held_master_refuses_two_moving_masters():
+    print("two tracking masters fail")
+    t = np.arange(0.0, 5e-9, STEP)
+    tracking = 0.3 * np.sin(2 * math.pi * F_VCO * t)
+    with pytest.raises(measure.MeasurementError):
+        handover.held_master(t, tracking, 0.9 * tracking, [1e-9])

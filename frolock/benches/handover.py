@@ -17,7 +17,7 @@ SECANT_TOLERANCE_PPM = 4.0
 AMPLITUDE_GUESS = 0.65
 GSEL_SEARCH = 6
 FIRST_EDGE = 4e-9
-WINDOW_PERIODS = 12
+WINDOW_PERIODS = 10
 OFFSETS = (20e6, 40e6, 80e6)
 # A sample further than this from the null no longer reads the disturbance of the lock phase.
 PLACEMENT_LIMIT_DEG = 10.0
@@ -57,16 +57,23 @@ def oscillator_state(oscillator, vdd):
     if not f_bottom < F_TARGET <= f_top:
         raise measure.MeasurementError(f"band {band} does not bracket the target over the window")
 
-    # secant steps on vctrl
-    points = [(bottom, f_bottom), (top, f_top)]
+    # secant steps on vctrl, first on the bracket's slope because its short runs read a little high
+    slope = (f_top - f_bottom) / (top - bottom)
+    vctrl = bottom + (F_TARGET - f_bottom) / slope
+    points = []
     edges = None
     for step in range(SECANT_STEPS):
-        (v0, f0), (v1, f1) = points[-2], points[-1]
-        vctrl = min(max(v1 + (F_TARGET - f1) * (v1 - v0) / (f1 - f0), bottom), top)
+        vctrl = min(max(vctrl, bottom), top)
         f, edges = oscillator.count(f"vctrl_{step}", band, vctrl, SECANT_SETTLE, SECANT_SPAN)
         points.append((vctrl, f))
         if abs(measure.ppm_error(f, F_TARGET)) < SECANT_TOLERANCE_PPM:
             break
+        if len(points) > 1:
+            (v0, f0), (v1, f1) = points[-2], points[-1]
+            slope = (f1 - f0) / (v1 - v0)
+        vctrl = vctrl + (F_TARGET - f) / slope
+    if len(points) < 2:
+        points.insert(0, (bottom, f_bottom))
     (v0, f0), (v1, f1) = points[-2], points[-1]
     kvco = (f1 - f0) / (v1 - v0)
     if kvco <= 0:
@@ -89,17 +96,20 @@ def main():
 
     # stable null at this tank amplitude
     print("detector null", flush=True)
-    phases, values = handover.detector_curve(folder, vdd, gsel, oscillator.amplitude)
-    null_deg, kpd = handover.stable_null(phases, values)
-    print(f"stable null at {null_deg:.1f} deg, slope {kpd:.3f} V/rad", flush=True)
+    phases, values = handover.detector_curve(folder, vdd, oscillator.amplitude)
+    null_deg, slope = handover.stable_null(phases, values)
+    print(f"stable null at {null_deg:.1f} deg, master slope {slope:.3f} V/rad", flush=True)
 
     # handover run, first REF edge on the null in the last oscillator run's trajectory
     ref_delay = handover.plan_delay(static_edges, FIRST_EDGE, null_deg)
     ref = ref_delay + handover.REF_EDGE / 2 + T_REF * np.arange(WINDOW_PERIODS + 1)
     stop = ref[-1] + handover.REF_EDGE
     print(f"handover run, REF delay {ref_delay * 1e9:.4f} ns", flush=True)
-    data = handover.run("handover", vdd, band, gsel, vctrl, stop, oscillator.amplitude, ref_delay=ref_delay)
+    data = handover.run("handover", vdd, band, gsel, vctrl, stop, oscillator.amplitude, ref_delay=ref_delay,
+                        save=("outp", "outn", "held_p", "held_n"))
     time, diff = tank(data)
+    inside = (time >= ref[0]) & (time <= ref[-1])
+    held = np.mean(data["held_p"][inside] - data["held_n"][inside])
     edges = measure.crossings(time, diff)
     t0, t1 = ref[0], ref[-1]
     f_run = handover.periodic_frequency(edges, t0, WINDOW_PERIODS - 1)
@@ -114,11 +124,12 @@ def main():
         "vctrl_v": vctrl,
         "kvco_mhz_per_v": kvco / 1e6,
         "amplitude_mv": oscillator.amplitude * 1e3,
-        "kpd_v_per_rad": kpd,
+        "master_slope_v_per_rad": slope,
         "null_deg": null_deg,
         "static_ppm": measure.ppm_error(f_static, F_TARGET),
         "ferr_ppm": measure.ppm_error(f_run, F_TARGET),
         "phase_from_null_deg": float(np.mean(sampled)),
+        "held_mv": held * 1e3,
         "phase_first_deg": sampled[0],
         "phase_last_deg": sampled[-1],
         "ho_pm20_dbc": sidebands[20e6],
