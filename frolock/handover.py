@@ -19,17 +19,21 @@ NULL_READ = 2e-9
 HOLD_STILL_FACTOR = 10.0
 
 
-def deck(title, vdd, band, gsel, vctrl, tstop, amplitude, ref_delay=None, save=("outp", "outn")):
+def deck(title, vdd, band, gsel, vctrl, tstop, amplitude, ref_delay=None, save=("outp", "outn"),
+         sine=False, ref_period=T_REF):
     """Oscillator, detector, gm and filter as in the top cell, preset held.
 
     ref_delay None holds REF low, so one master tracks the tank for the whole run. The
-    tank is kicked to about the given differential peak amplitude."""
+    tank is kicked to about the given differential peak amplitude. With sine, a sine of that
+    amplitude drives outp and outn through 100 ohm a side instead, and the oscillator idles
+    off on nodes of its own."""
     lines = [f"* {title}", spice.header_includes().rstrip(),
              f".include {spice.PROJECT_ROOT}/cells/vco.spice"]
 
     # supplies and static controls
     lines.append(f"vsupply vdd 0 {vdd}")
     lines.append(f"ven en 0 {vdd}")
+    lines.append(f"vvco_en vco_en 0 {0 if sine else vdd}")
     lines += search.bits("b", band, search.BAND_BITS, vdd)
     lines += search.bits("g", gsel, search.BAND_BITS, vdd)
     lines.append(f"vpreset preset_source 0 {vdd}")
@@ -41,13 +45,16 @@ def deck(title, vdd, band, gsel, vctrl, tstop, amplitude, ref_delay=None, save=(
     if ref_delay is None:
         lines.append("vref ref_source 0 0")
     else:
-        high = T_REF / 2 - REF_EDGE
+        high = T_REF / 2 - REF_EDGE if ref_period == T_REF else ref_period / 2 - REF_EDGE
         lines.append(f"vref ref_source 0 pulse(0 {vdd} {ref_delay:.6e} {REF_EDGE:.0e} {REF_EDGE:.0e} "
-                     f"{high:.6e} {T_REF:.6e})")
+                     f"{high:.6e} {ref_period:.6e})")
     lines.append("rref ref_source ref 50")
 
     # blocks as wired in the top cell
-    lines.append("xvco outp outn vctrl b3 b2 b1 b0 en vdd 0 vco")
+    # The instance order stays the same in every deck, because each instance draws its
+    # mismatch in turn and a mismatch sample must be one circuit across the runs.
+    tank = "idle_p idle_n" if sine else "outp outn"
+    lines.append(f"xvco {tank} vctrl b3 b2 b1 b0 vco_en vdd 0 vco")
     lines.append("xmsspd outp outn ref held_p held_n en vdd 0 msspd")
     lines.append("xgm held_n held_p icp g3 g2 g1 g0 en vdd 0 gm")
     lines.append("xfilter icp vctrl tap preset_on vdd 0 loop_filter")
@@ -57,10 +64,16 @@ def deck(title, vdd, band, gsel, vctrl, tstop, amplitude, ref_delay=None, save=(
               "cw_icp icp 0 3f", "cw_vctrl vctrl 0 5f", "cw_ref ref 0 5f",
               f"cbuffer_p outp 0 {search.LOAD_BUFFER}", f"cbuffer_n outn 0 {search.LOAD_BUFFER}"]
 
-    # kick the tank to its amplitude within a tenth of a cycle
-    # A smaller, longer kick left the amplitude, and with it the frequency, settling for 10 ns.
-    kick = KICK_CHARGE_PER_VOLT * amplitude / KICK_WIDTH
-    lines.append(f"ikick outn outp pulse(0 {kick:.5f} {KICK_AT:.1e} 10p 10p {KICK_WIDTH - 10e-12:.1e} 1)")
+    if sine:
+        # drive the detector about VDD through 100 ohm a side
+        lines.append(f"vtp tp 0 sin({vdd} {amplitude / 2:.6f} {F_TARGET})")
+        lines.append(f"vtn tn 0 sin({vdd} {-amplitude / 2:.6f} {F_TARGET})")
+        lines += ["rtp tp outp 100", "rtn tn outn 100"]
+    else:
+        # kick the tank to its amplitude within a tenth of a cycle
+        # A smaller, longer kick left the amplitude, and with it the frequency, settling for 10 ns.
+        kick = KICK_CHARGE_PER_VOLT * amplitude / KICK_WIDTH
+        lines.append(f"ikick outn outp pulse(0 {kick:.5f} {KICK_AT:.1e} 10p 10p {KICK_WIDTH - 10e-12:.1e} 1)")
 
     vectors = " ".join(f"v({node})" for node in save)
     lines += [".control", "set num_threads=1", f"save {' '.join(save)}",
@@ -151,7 +164,7 @@ def modulation(edges, t0, t1, offsets):
     return {f_mod: measure.sideband_dbc(measure.phase_deviation(inside, f_mod)) for f_mod in offsets}
 
 
-def detector_curve(folder, vdd, amplitude, phases=8):
+def detector_curve(vdd, band, gsel, vctrl, amplitude, phases=8):
     """Held master voltage against the tank phase at the REF edge, from a sine drive.
 
     The holding master is read just after it samples, so the clock can run at NULL_PERIOD,
@@ -163,44 +176,16 @@ def detector_curve(folder, vdd, amplitude, phases=8):
     warm_up = 2
     period = NULL_PERIOD + slip
     stop = 1e-9 + (warm_up + phases) * period
-    masters = ["hold_ap", "hold_an", "hold_bp", "hold_bn"]
-    vectors = " ".join(f"v(xmsspd.{node})" for node in masters)
-    text = f"""* detector null at the corner's own tank amplitude
-{spice.header_includes()}
-vsupply vdd 0 {vdd}
-ven en 0 pwl(0 0 0.5n 0 0.7n {vdd})
-
-* tank drive about VDD through 100 ohm a side
-vtp tp 0 sin({vdd} {amplitude / 2:.6f} {F_TARGET})
-vtn tn 0 sin({vdd} {-amplitude / 2:.6f} {F_TARGET})
-rtp tp vp 100
-rtn tn vn 100
-
-* clock through 50 ohm, 200 ps edges, slipping by 1/{phases} of a tank cycle a period
-vref ref_source 0 pulse(0 {vdd} 1n {REF_EDGE:.0e} {REF_EDGE:.0e} {NULL_PERIOD / 2 - REF_EDGE:.6e} {period:.6e})
-rref ref_source ref 50
-
-xmsspd vp vn ref held_p held_n en vdd 0 msspd
-cw_held_p held_p 0 2f
-cw_held_n held_n 0 2f
-
-.control
-set num_threads=1
-save vp vn {" ".join(f"xmsspd.{node}" for node in masters)}
-tran {STEP_PS}p {stop:.6e} 0 {STEP_PS}p
-wrdata detector_null.txt v(vp) v(vn) {vectors}
-.endc
-.end
-"""
-    spice.run(text, folder, "detector_null")
-    waves = spice.read_wrdata(Path(folder) / "detector_null.txt", ["vp", "vn"] + masters)
+    masters = ["xmsspd.hold_ap", "xmsspd.hold_an", "xmsspd.hold_bp", "xmsspd.hold_bn"]
+    waves = run("detector_null", vdd, band, gsel, vctrl, stop, amplitude, ref_delay=1e-9,
+                save=["outp", "outn"] + masters, sine=True, ref_period=period)
     time = waves["x"]
-    edges = measure.crossings(time, waves["vp"] - waves["vn"])
+    edges = measure.crossings(time, waves["outp"] - waves["outn"])
     cycles = np.arange(warm_up, warm_up + phases)
     ref_edges = 1e-9 + REF_EDGE / 2 + cycles * period
     sampled = tank_phase(edges, ref_edges)
-    values = held_master(time, waves["hold_ap"] - waves["hold_an"], waves["hold_bp"] - waves["hold_bn"],
-                         ref_edges + NULL_READ)
+    values = held_master(time, waves["xmsspd.hold_ap"] - waves["xmsspd.hold_an"],
+                         waves["xmsspd.hold_bp"] - waves["xmsspd.hold_bn"], ref_edges + NULL_READ)
     return sampled, values
 
 

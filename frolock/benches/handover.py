@@ -72,18 +72,18 @@ def oscillator_state(oscillator, vdd):
             (v0, f0), (v1, f1) = points[-2], points[-1]
             slope = (f1 - f0) / (v1 - v0)
         vctrl = vctrl + (F_TARGET - f) / slope
+    # take KVCO over the widest pair of long runs, so that close steps do not read noise
     if len(points) < 2:
         points.insert(0, (bottom, f_bottom))
-    (v0, f0), (v1, f1) = points[-2], points[-1]
+    (v0, f0), (v1, f1) = points[0], points[-1]
     kvco = (f1 - f0) / (v1 - v0)
     if kvco <= 0:
         raise measure.MeasurementError(f"KVCO {kvco / 1e6:.1f} MHz/V has the wrong sign")
-    return band, v1, f1, kvco, edges
+    return band, points[-1][0], points[-1][1], kvco, edges
 
 
 def main():
     vdd = spice.corner_vdd()
-    folder = spice.work_folder()
     print(f"# open-loop handover at corner {spice.environment('SIGNOFF_CORNER')}, "
           f"fixed step {STEP_PS} ps", flush=True)
 
@@ -96,7 +96,7 @@ def main():
 
     # stable null at this tank amplitude
     print("detector null", flush=True)
-    phases, values = handover.detector_curve(folder, vdd, oscillator.amplitude)
+    phases, values = handover.detector_curve(vdd, band, gsel, vctrl, oscillator.amplitude)
     null_deg, slope = handover.stable_null(phases, values)
     print(f"stable null at {null_deg:.1f} deg, master slope {slope:.3f} V/rad", flush=True)
 
