@@ -1,7 +1,6 @@
 * VCO start-up
 .include cells/vco.spice
 .include cells/divider.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * Supply ramp, enable and bank code 15 through 50 ohm
 Vdd vdd 0 pwl(0 0 10n {vdd})
@@ -52,28 +51,28 @@ XCbuffer_n n 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 .control
 set num_threads=1
 save p n vdd#branch
-tran 2.5p 170n 0 2.5p
+tran 10p 125n 0 10p
 
-* Settled amplitude over the last 20 ns
+* Settled amplitude over the last 10 ns
 let diff = v(p) - v(n)
-meas tran top max diff from=150n to=170n
-meas tran bottom min diff from=150n to=170n
+meas tran top max diff from=115n to=125n
+meas tran bottom min diff from=115n to=125n
 let amp = (top - bottom) / 2
 let level = 0.9 * amp
 
 * Time to 90 % of the settled amplitude after the ramp
 * A tank that never grows past ten times its seed has not started, so it reads the whole
-* 160 ns after the ramp, since a level taken from its noise would give a short time.
+* 115 ns after the ramp, since a level taken from its noise would give a short time.
 if amp < 10m
-  let t_ns = 160
+  let t_ns = 115
 else
   meas tran t90 when diff=$&level rise=1 td=10n
   let t_ns = (t90 - 10n) * 1e9
 end
-meas tran idd avg vdd#branch from=150n to=170n
+meas tran idd avg vdd#branch from=115n to=125n
 let amp_mv = amp * 1e3
 let idd_ma = -idd * 1e3
 print t_ns amp_mv idd_ma
-echo "tstep_ps = 2.5"
+echo "tstep_ps = 10"
 .endc
 .end

@@ -9,5 +9,5 @@ T_REF = 1.0 / F_REF
 STEP_PS = 10.0
 
 # Preset window ends as fractions of VDD, set by the preset DAC's window resistors
-WINDOW_LOW = 0.40
-WINDOW_HIGH = 0.88
+WINDOW_LOW = 0.15
+WINDOW_HIGH = 0.62

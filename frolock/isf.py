@@ -22,6 +22,18 @@ def _array(values, name):
     return array
 
 
+def rising_points(t, v):
+    """The waveform without the repeated time points that ngspice writes at breakpoints."""
+    t = _array(t, "time")
+    v = _array(v, "value")
+    if t.shape != v.shape:
+        raise IsfError("time and value differ in length")
+    if np.any(np.diff(t) < 0):
+        raise IsfError("time runs backwards")
+    keep = np.concatenate(([True], np.diff(t) > 0))
+    return t[keep], v[keep]
+
+
 def phase_steps(t, v, injections, guard):
     """Phase at each injection (rad, 0 at a rising zero crossing) and the phase step it caused.
 
@@ -31,6 +43,7 @@ def phase_steps(t, v, injections, guard):
     injections = _array(injections, "injection times")
     if np.any(np.diff(injections) <= guard):
         raise IsfError("injections must rise and lie further apart than the guard")
+    t, v = rising_points(t, v)
     edges = measure.crossings(t, v, rising=True)
     if edges.size < 4:
         raise IsfError(f"only {edges.size} rising crossings")
@@ -93,3 +106,63 @@ def dbc(noise_linear):
     if noise_linear <= 0:
         raise IsfError("phase noise must be positive")
     return 10.0 * math.log10(noise_linear)
+
+
+def injection_times(period, count, cycles_apart, first):
+    """Injection instants that step through the cycle in count even phase increments."""
+    if period <= 0 or count < 8 or cycles_apart < 1:
+        raise IsfError("period must be positive, with at least 8 injections a cycle apart")
+    spacing = (cycles_apart + 1.0 / count) * period
+    return first + spacing * np.arange(count)
+
+
+def pulse_train(times, parameter, charge, half_width):
+    """PWL text of triangular current pulses, each carrying charge, scaled by a parameter."""
+    points = ["0 0"]
+    for time in times:
+        points += [f"{time - half_width:.6e} 0",
+                   f"{time:.6e} {{{parameter}*{charge / half_width:.6e}}}",
+                   f"{time + half_width:.6e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def _on_grid(phases, steps, charge):
+    sensitivity_rms(phases, steps, charge)
+    wrapped = np.mod(_array(phases, "phases"), 2.0 * math.pi)
+    grid = np.linspace(0.0, 2.0 * math.pi, GRID_POINTS, endpoint=False)
+    return grid, np.interp(grid, wrapped, _array(steps, "steps") / charge, period=2.0 * math.pi)
+
+
+def sensitivity_mean(phases, steps, charge):
+    """Mean over one cycle of the phase step per injected charge (rad/C), signed."""
+    _, sensitivity = _on_grid(phases, steps, charge)
+    return float(np.mean(sensitivity))
+
+
+def sensitivity_harmonic(phases, steps, charge, order):
+    """Peak amplitude of the order-th harmonic of the phase step per charge (rad/C)."""
+    if order < 1:
+        raise IsfError("harmonic order must be 1 or more")
+    grid, sensitivity = _on_grid(phases, steps, charge)
+    return float(2.0 * abs(np.mean(sensitivity * np.exp(-1j * order * grid))))
+
+
+def phase_noise_baseband(mean, current_psd, offset):
+    """Single-sideband phase noise (linear, 1/Hz) from a source's density near the offset.
+
+    Noise close to the carrier offset reaches the phase through the ISF's mean value alone."""
+    return phase_noise(abs(mean), current_psd, offset)
+
+
+def phase_noise_harmonic(amplitude, current_psd, offset):
+    """Single-sideband phase noise (linear, 1/Hz) from a source's density near a harmonic.
+
+    Both sidebands of the harmonic fold onto the offset, each through half its amplitude."""
+    return phase_noise(amplitude / math.sqrt(2.0), current_psd, offset)
+
+
+def normalised_rms(sensitivity, capacitance, amplitude):
+    """Dimensionless rms ISF: the rms phase step per charge times the tank's peak charge."""
+    if sensitivity < 0 or capacitance <= 0 or amplitude <= 0:
+        raise IsfError("sensitivity must not be negative, capacitance and amplitude positive")
+    return sensitivity * capacitance * amplitude

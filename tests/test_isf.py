@@ -94,3 +94,57 @@ def test_garbled_inputs_fail():
         isf.phase_steps(t, np.zeros_like(t), [1e-9, 3e-9], guard=0.5e-9)
     with pytest.raises(isf.IsfError):
         isf.phase_steps(t, np.sin(2 * math.pi * FREQUENCY * t), [3e-9, 1e-9], guard=0.5e-9)
+
+
+def test_mean_and_second_harmonic_of_a_known_sensitivity():
+    print("checking the mean and the 2f0 component of a known sensitivity")
+    phases = np.linspace(0.0, 2.0 * math.pi, 32, endpoint=False) + 0.05
+    steps = 0.003 + 0.01 * np.cos(2 * phases + 0.4)
+    assert isf.sensitivity_mean(phases, steps, CHARGE) == pytest.approx(0.003 / CHARGE, rel=0.01)
+    assert isf.sensitivity_mean(phases, -steps, CHARGE) == pytest.approx(-0.003 / CHARGE, rel=0.01)
+    assert isf.sensitivity_harmonic(phases, steps, CHARGE, 2) == pytest.approx(0.01 / CHARGE, rel=0.02)
+    assert isf.sensitivity_harmonic(phases, steps, CHARGE, 1) < 0.0005 / CHARGE
+    with pytest.raises(isf.IsfError):
+        isf.sensitivity_harmonic(phases, steps, CHARGE, 0)
+
+
+def test_baseband_and_harmonic_terms_against_the_white_formula():
+    print("checking the folding factors of the mean and harmonic terms")
+    white = isf.phase_noise(1e11, 1e-22, 1e6)
+    assert isf.phase_noise_baseband(-1e11, 1e-22, 1e6) == pytest.approx(white, rel=1e-12)
+    assert isf.phase_noise_harmonic(1e11, 1e-22, 1e6) == pytest.approx(white / 2, rel=1e-12)
+    assert isf.phase_noise_harmonic(2e11, 1e-22, 1e6) == pytest.approx(2 * white, rel=1e-12)
+
+
+def test_normalised_rms_of_the_first_cut():
+    print("checking the rms ISF scaling against the first cut's figures")
+    assert isf.normalised_rms(9.69e11, 2.2e-12, 0.663) == pytest.approx(1.413, abs=0.002)
+    with pytest.raises(isf.IsfError):
+        isf.normalised_rms(9.69e11, 0.0, 0.663)
+    with pytest.raises(isf.IsfError):
+        isf.normalised_rms(-1.0, 2.2e-12, 0.663)
+
+
+def test_injection_times_step_through_the_cycle():
+    print("checking that the injections cover the cycle evenly")
+    times = isf.injection_times(PERIOD, 24, 12, 6e-9)
+    offsets = np.sort(np.mod(times - 6e-9, PERIOD) / PERIOD)
+    assert np.allclose(np.diff(offsets), 1 / 24, atol=1e-9)
+    assert np.all(np.diff(times) > 12 * PERIOD)
+    with pytest.raises(isf.IsfError):
+        isf.injection_times(PERIOD, 4, 12, 6e-9)
+    with pytest.raises(isf.IsfError):
+        isf.injection_times(-PERIOD, 24, 12, 6e-9)
+
+
+def test_repeated_time_points_are_dropped():
+    print("checking that repeated breakpoint times are dropped and reversed time fails")
+    t = np.array([0.0, 1.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 1.0, 1.5, 2.0, 3.0])
+    kept_t, kept_v = isf.rising_points(t, v)
+    assert list(kept_t) == [0.0, 1.0, 2.0, 3.0]
+    assert list(kept_v) == [0.0, 1.0, 2.0, 3.0]
+    with pytest.raises(isf.IsfError):
+        isf.rising_points([0.0, 2.0, 1.0], [0.0, 1.0, 2.0])
+    with pytest.raises(isf.IsfError):
+        isf.rising_points([0.0, 1.0], [0.0])

@@ -1,30 +1,32 @@
 """VCO phase noise at 1 MHz from the impulse sensitivity."""
 
+import math
 import re
 import resource
 import sys
 
 import numpy as np
 
-from frolock import isf, measure, spice
-from frolock.benches.vco_band import LOADS
-from frolock.design import STEP_PS
+from frolock import isf, measure, spice, tank
+from frolock.design import F_TARGET, STEP_PS, WINDOW_HIGH, WINDOW_LOW
+from frolock.tank import COIL_HENRY, LOADS
 
-CODE = 7
-VCTRL_FRACTION = 0.64
 OFFSET = 1e6
 CHARGE = 20e-15
 PULSE_HALF = 5e-12
-INJECTIONS = 32
+INJECTIONS = 24
 CYCLES_APART = 12
 T_FIRST = 6e-9
 GUARD = 2e-9
 TAIL_DEVICES = ("m.xvco.xtail.", "r.xvco.xtail.", "c.xvco.xtail.")
 CONTRIBUTION = re.compile(r"^\s*onoise[._](\S+?)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 SUMMARY_NAMES = ("spectrum", "total")
+BAND_BITS = 4
+COUNT_SETTLE = 4e-9
+COUNT_STOP = 9e-9
 
 
-def deck(body_lines, control_lines):
+def deck(band, vctrl, body_lines, control_lines):
     lines = [
         "* pn_vco",
         spice.header_includes().rstrip(),
@@ -39,12 +41,12 @@ def deck(body_lines, control_lines):
         "Ren en_source en 50",
     ]
     for bit in range(4):
-        level = "{vdd}" if (CODE >> bit) & 1 else "0"
+        level = "{vdd}" if (band >> bit) & 1 else "0"
         lines += [f"Vb{bit} b{bit}_source 0 {level}", f"Rb{bit} b{bit}_source b{bit} 50"]
     lines += [
         "",
         "* Control voltage through a loop-filter-like source impedance",
-        f"Vvctrl vctrl_source 0 {{{VCTRL_FRACTION}*vdd}}",
+        f"Vvctrl vctrl_source 0 {vctrl:.6f}",
         "XRvctrl vctrl_source vctrl 0 sky130_fd_pr__res_high_po_0p35 l=10.5",
         "XCvctrl vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=67 l=67",
         "",
@@ -68,34 +70,35 @@ def kick():
     return ["* Kick the tank near its final amplitude", "Ikick n p pulse(0 10m 0 20p 20p 160p 1)"]
 
 
-def measure_period(folder):
+def count(folder, band, vctrl):
+    """Tank frequency in a short run with the bench's own loads."""
+    name = f"count_{band}_{vctrl:.4f}".replace(".", "p")
+    control = [
+        "save p n",
+        f"tran {STEP_PS}p {COUNT_STOP * 1e9:g}n 0 {STEP_PS}p",
+        f"wrdata {folder}/{name}.txt v(p) v(n)",
+    ]
+    spice.run(deck(band, vctrl, kick(), control), folder, name)
+    wave = spice.read_wrdata(folder / f"{name}.txt", ["p", "n"])
+    t, d = isf.rising_points(wave["x"], wave["p"] - wave["n"])
+    f = measure.frequency(t, d, COUNT_SETTLE, COUNT_STOP)
+    print(f"  band {band} vctrl {vctrl:.4f} V -> {f / 1e9:.5f} GHz", flush=True)
+    return f
+
+
+def measure_period(folder, band, vctrl):
     """Period (s) and differential amplitude (V) of the free-running tank."""
     control = [
         "save p n",
         f"tran {STEP_PS}p 15n 0 {STEP_PS}p",
         f"wrdata {folder}/tone.txt v(p) v(n)",
     ]
-    spice.run(deck(kick(), control), folder, "tone")
+    spice.run(deck(band, vctrl, kick(), control), folder, "tone")
     wave = spice.read_wrdata(folder / "tone.txt", ["p", "n"])
-    d = wave["p"] - wave["n"]
-    frequency = measure.frequency(wave["x"], d, 5e-9, 15e-9)
-    settled = d[wave["x"] >= 5e-9]
+    t, d = isf.rising_points(wave["x"], wave["p"] - wave["n"])
+    frequency = measure.frequency(t, d, 5e-9, 15e-9)
+    settled = d[t >= 5e-9]
     return 1.0 / frequency, 0.5 * (settled.max() - settled.min())
-
-
-def injection_times(period):
-    """Injection instants that step through the cycle in 32 even phase increments."""
-    spacing = (CYCLES_APART + 1.0 / INJECTIONS) * period
-    return T_FIRST + spacing * np.arange(INJECTIONS)
-
-
-def pulse_train(times, parameter):
-    points = ["0 0"]
-    for time in times:
-        points += [f"{time - PULSE_HALF:.6e} 0",
-                   f"{time:.6e} {{{parameter}*{CHARGE / PULSE_HALF:.6e}}}",
-                   f"{time + PULSE_HALF:.6e} 0"]
-    return "pwl(" + " ".join(points) + ")"
 
 
 def contributions(log):
@@ -132,29 +135,40 @@ def input_referred(log, tag):
 
 def main():
     folder = spice.work_folder()
-    print(f"pn_vco: code {CODE}, vctrl {VCTRL_FRACTION} VDD, fixed step {STEP_PS} ps", flush=True)
+    vdd = spice.corner_vdd()
+    print(f"pn_vco: fixed step {STEP_PS} ps", flush=True)
+
+    # Find this corner's own 2.4 GHz state
+    try:
+        band, vctrl, _ = tank.find_state(lambda code, value: count(folder, code, value), BAND_BITS,
+                                         WINDOW_LOW * vdd, WINDOW_HIGH * vdd, F_TARGET)
+    except ValueError as error:
+        raise measure.MeasurementError(str(error)) from error
+    print(f"state: band {band}, vctrl {vctrl:.4f} V", flush=True)
 
     # Measure the carrier
-    period, amplitude = measure_period(folder)
+    period, amplitude = measure_period(folder, band, vctrl)
     f0 = 1.0 / period
-    print(f"carrier {f0 / 1e9:.4f} GHz, {amplitude * 1e3:.0f} mV", flush=True)
+    print(f"carrier {f0 / 1e9:.5f} GHz, {amplitude * 1e3:.0f} mV", flush=True)
 
-    # Densities at the operating point and injections at 32 phases
-    times = injection_times(period)
+    # Densities at the operating point and injections across the cycle
+    times = isf.injection_times(period, INJECTIONS, CYCLES_APART, T_FIRST)
     t_stop = times[-1] + CYCLES_APART * period
     body = kick() + [
         "",
         "* Charge injected across the tank or into the tail node",
-        f"Iinject_diff n p {pulse_train(times, 'inject_diff')}",
-        f"Iinject_tail 0 xvco.tail {pulse_train(times, 'inject_tail')}",
+        f"Iinject_diff n p {isf.pulse_train(times, 'inject_diff', CHARGE, PULSE_HALF)}",
+        f"Iinject_tail 0 xvco.tail {isf.pulse_train(times, 'inject_tail', CHARGE, PULSE_HALF)}",
         "",
         "* Small-signal inputs for the noise analysis",
         "Iac_diff n p dc 0 ac 1",
         "Iac_tail 0 xvco.tail dc 0 ac 1",
     ]
     control = []
-    for tag, output, source, frequency in (("diff", "v(p,n)", "Iac_diff", f0),
-                                           ("tail", "v(xvco.tail)", "Iac_tail", 2 * f0)):
+    noise_runs = (("diff", "v(p,n)", "Iac_diff", f0),
+                  ("tail", "v(xvco.tail)", "Iac_tail", 2 * f0),
+                  ("tail_low", "v(xvco.tail)", "Iac_tail", OFFSET))
+    for tag, output, source, frequency in noise_runs:
         control += [
             f"noise {output} {source} lin 1 {frequency:.6e} {frequency:.6e} 1",
             f"echo noise_{tag}_start",
@@ -175,25 +189,48 @@ def main():
             f"wrdata {folder}/isf_{tag}.txt v(p) v(n)",
             "destroy all",
         ]
-    log = spice.run(deck(body, control), folder, "isf")
+    log = spice.run(deck(band, vctrl, body, control), folder, "isf")
 
-    # Apply each sensitivity to its own density
-    total = 0.0
+    # Sensitivities from the injections
+    sensitivity = {}
     for tag in ("diff", "tail"):
-        tail_psd, other_psd = input_referred(log, tag)
-        psd = other_psd if tag == "diff" else tail_psd
         wave = spice.read_wrdata(folder / f"isf_{tag}.txt", ["p", "n"])
         phases, steps, _ = isf.phase_steps(wave["x"], wave["p"] - wave["n"], times, GUARD)
-        sensitivity = isf.sensitivity_rms(phases, steps, CHARGE)
-        part = isf.phase_noise(sensitivity, psd, OFFSET)
-        total += part
-        print(f"{tag}: {np.sqrt(psd) * 1e12:.2f} pA/rtHz, sensitivity {sensitivity:.3e} rad/C, "
+        sensitivity[tag] = (isf.sensitivity_rms(phases, steps, CHARGE),
+                            isf.sensitivity_mean(phases, steps, CHARGE),
+                            isf.sensitivity_harmonic(phases, steps, CHARGE, 2))
+    capacitance = 1.0 / ((2.0 * math.pi * f0) ** 2 * COIL_HENRY)
+    rms_isf = isf.normalised_rms(sensitivity["diff"][0], capacitance, amplitude)
+    print(f"diff ISF: rms {sensitivity['diff'][0]:.3e} rad/C, mean {sensitivity['diff'][1]:.3e} rad/C",
+          flush=True)
+    print(f"tail ISF: mean {sensitivity['tail'][1]:.3e} rad/C, 2f0 {sensitivity['tail'][2]:.3e} rad/C",
+          flush=True)
+
+    # Apply each sensitivity to its own density
+    _, tank_psd = input_referred(log, "diff")
+    tail_high_psd, _ = input_referred(log, "tail")
+    tail_low_psd, _ = input_referred(log, "tail_low")
+    terms = {
+        "tank": isf.phase_noise(sensitivity["diff"][0], tank_psd, OFFSET),
+        "tail_2f0": isf.phase_noise_harmonic(sensitivity["tail"][2], tail_high_psd, OFFSET),
+        "tail_low": isf.phase_noise_baseband(sensitivity["tail"][1], tail_low_psd, OFFSET),
+    }
+    densities = {"tank": tank_psd, "tail_2f0": tail_high_psd, "tail_low": tail_low_psd}
+    for name, part in terms.items():
+        print(f"{name}: {math.sqrt(densities[name]) * 1e12:.2f} pA/rtHz, "
               f"{isf.dbc(part):.1f} dBc/Hz at 1 MHz", flush=True)
+    total = sum(terms.values())
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"pn_vco: ngspice CPU {usage.ru_utime + usage.ru_stime:.1f} s")
     print("* l1m_dbc is an estimate: ISF from charge injection applied to .noise densities "
           "at the DC operating point")
+    print(f"f_ghz = {f0 / 1e9:.5f}")
+    print(f"band = {band}")
+    print(f"amp_mv = {amplitude * 1e3:.1f}")
+    print(f"rms_isf = {rms_isf:.3f}")
+    for name, part in terms.items():
+        print(f"{name}_dbc = {isf.dbc(part):.2f}")
     print(f"l1m_dbc = {isf.dbc(total):.2f}")
     print(f"tstep_ps = {STEP_PS}")
     return 0

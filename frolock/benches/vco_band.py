@@ -6,42 +6,15 @@ import sys
 import numpy as np
 
 from frolock import measure, spice
+from frolock.tank import LOADS
 from frolock.design import F_TARGET, STEP_PS, WINDOW_HIGH, WINDOW_LOW
 
-SWEEP_STEPS = 16
-T_SETTLE = 5e-9
-T_STOP = 15e-9
+SWEEP_STEPS = 5
+T_SETTLE = 4e-9
+T_STOP = 9e-9
 CODES = range(16)
-
-# Tank loads of the finished design
-LOADS = """\
-* Reference through 50 ohm with 200 ps edges
-Vref ref_source 0 pulse(0 {vdd} 0 200p 200p 12.3n 25n)
-Rref ref_source ref 50
-
-* Raise the detector enable at 0.5 ns. A low en resets the toggle flip-flop, so the
-* operating point starts from a known state.
-Vdetector_en detector_en 0 pwl(0 0 0.5n 0 0.7n {vdd})
-
-* Detector into gm at gsel 6
-Xmsspd p n ref held_p held_n detector_en vdd 0 msspd
-Xgm held_n held_p icp 0 vdd vdd 0 detector_en vdd 0 gm
-
-* Filter node held near 1.1 V
-Vicp icp_source 0 1.1
-XRicp icp_source icp 0 sky130_fd_pr__res_high_po_0p35 l=10.5
-XCicp icp 0 sky130_fd_pr__cap_mim_m3_1 w=67 l=67
-
-* Divider running into a flip-flop on its own supply, enabled with the detector because the
-* running divider has no DC solution
-Xdivider p n divider_out detector_en vdd 0 divider
-Vload vload 0 {vdd}
-Xflop divider_out 0 0 0 vload vload flop_q sky130_fd_sc_hd__dfxtp_1
-
-* LO buffer input
-XCbuffer_p p 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-XCbuffer_n n 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-"""
+PRESET_STEPS = 255
+KVCO_STEPS = 16
 
 
 def deck(runs, folder):
@@ -126,6 +99,14 @@ def codes_around(f_low, f_high, f_target):
     return nearest, nearest + 1
 
 
+def searched_code(f_high, f_target):
+    """Largest code that still reaches f_target at the window top, as band select picks it."""
+    reaching = [code for code, f in enumerate(f_high) if f >= f_target]
+    if not reaching:
+        raise measure.MeasurementError("no code reaches the target at the window top")
+    return max(reaching)
+
+
 def kvco_range(vctrl, frequencies):
     """Smallest and largest slope (Hz/V) between neighbouring vctrl steps."""
     slopes = np.diff(np.asarray(frequencies)) / np.diff(np.asarray(vctrl))
@@ -144,11 +125,13 @@ def main():
     f_low = [results[2 * code][0] for code in CODES]
     f_high = [results[2 * code + 1][0] for code in CODES]
 
-    # Sweep vctrl at the end codes and the two codes around 2.4 GHz
-    sweep_codes = sorted({0, 15, *codes_around(f_low, f_high, F_TARGET)})
+    # Sweep vctrl at the searched code and the one below it in frequency
+    searched = searched_code(f_high, F_TARGET)
+    sweep_codes = sorted({searched, min(searched + 1, CODES[-1])})
     vctrl = np.linspace(low, high, SWEEP_STEPS + 1)
     inner = vctrl[1:-1]
-    runs = [(code, value) for code in sweep_codes for value in inner]
+    delta = KVCO_STEPS * (high - low) / PRESET_STEPS
+    runs = [(code, value) for code in sweep_codes for value in inner] + [(searched, high - delta)]
     inner_results = simulate(runs, folder, "sweep")
     slopes = []
     for position, code in enumerate(sweep_codes):
@@ -157,17 +140,22 @@ def main():
         slopes += kvco_range(vctrl, sweep)
         print(f"code {code:2d}: KVCO {min(slopes[-2:]) / 1e6:.1f} to "
               f"{max(slopes[-2:]) / 1e6:.1f} MHz/V", flush=True)
+    kvco_top = (f_high[searched] - inner_results[-1][0]) / delta
 
     amplitudes = [a for _, a in results + inner_results]
     ngspice_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"vco_band: {len(results) + len(inner_results)} runs, ngspice CPU "
           f"{ngspice_cpu.ru_utime + ngspice_cpu.ru_stime:.1f} s")
+    print(f"searched code {searched}")
     print(f"fmin_ghz = {min(f_low + f_high) / 1e9:.5f}")
     print(f"fmax_ghz = {max(f_low + f_high) / 1e9:.5f}")
     print(f"overlap_mhz = {overlap(f_low, f_high) / 1e6:.3f}")
     print(f"kvco_min = {min(slopes) / 1e6:.2f}")
     print(f"kvco_max = {max(slopes) / 1e6:.2f}")
+    print(f"kvco_top_mhz_per_v = {kvco_top / 1e6:.2f}")
     print(f"amp_min_mv = {min(amplitudes) * 1e3:.1f}")
+    print(f"amp_low_mv = {results[2 * searched][1] * 1e3:.1f}")
+    print(f"amp_high_mv = {results[2 * searched + 1][1] * 1e3:.1f}")
     print(f"tstep_ps = {STEP_PS}")
     return 0
 
