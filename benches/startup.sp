@@ -51,7 +51,8 @@ XCbuffer_n n 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 .control
 set num_threads=1
 save p n vdd#branch
-tran 10p 125n 0 10p
+* No figure of this bench depends on the tank frequency, so it runs at twice the fixed step.
+tran 20p 125n 0 20p
 
 * Settled amplitude over the last 10 ns
 let diff = v(p) - v(n)
@@ -73,6 +74,6 @@ meas tran idd avg vdd#branch from=115n to=125n
 let amp_mv = amp * 1e3
 let idd_ma = -idd * 1e3
 print t_ns amp_mv idd_ma
-echo "tstep_ps = 10"
+echo "tstep_ps = 20"
 .endc
 .end
