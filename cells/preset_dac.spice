@@ -82,6 +82,6 @@ XRser0 n0 n1 vss sky130_fd_pr__res_high_po_1p41 l=85.85 $ R
 * VDD*Gup/G at code 0 to VDD*(Gup + 0.996*Gl)/G at code 255, and the tap resistance is 1/G.
 * Change XRup and XRdown alone to move the window.
 XMup up en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cuts the window current when en is low, 850 ohm on
-XRup up tap vss sky130_fd_pr__res_high_po_1p41 l=268.3 $ 62.1 k with XMup puts code 0 at 0.15 VDD
-XRdown tap vss vss sky130_fd_pr__res_high_po_1p41 l=107.1 $ 25.0 k puts code 255 at 0.62 VDD
+XRup up tap vss sky130_fd_pr__res_high_po_1p41 l=251.6 $ 58.2 k with XMup puts code 0 at 0.15 VDD
+XRdown tap vss vss sky130_fd_pr__res_high_po_1p41 l=93.0 $ 21.7 k puts code 255 at 0.59 VDD
 .ends preset_dac

@@ -10,4 +10,4 @@ STEP_PS = 10.0
 
 # Preset window ends as fractions of VDD, set by the preset DAC's window resistors
 WINDOW_LOW = 0.15
-WINDOW_HIGH = 0.62
+WINDOW_HIGH = 0.59

@@ -1,14 +1,27 @@
 """Tank loads and the oscillator's operating state."""
 
-# Tank loads of the finished design
-LOADS = """\
+DIVIDER_RUNNING = """\
+* Divider running into a flip-flop on its own supply, enabled with the detector because the
+* running divider has no DC solution
+Xdivider p n divider_out detector_en vdd 0 divider
+"""
+
+DIVIDER_OFF = """\
+* Divider powered down, as in lock
+Xdivider p n divider_out 0 vdd 0 divider
+"""
+
+
+def loads(divider_running):
+    """Tank loads of the finished design, with the divider running (band select) or off (lock)."""
+    return f"""\
 * Reference through 50 ohm with 200 ps edges
-Vref ref_source 0 pulse(0 {vdd} 0 200p 200p 12.3n 25n)
+Vref ref_source 0 pulse(0 {{vdd}} 0 200p 200p 12.3n 25n)
 Rref ref_source ref 50
 
 * Raise the detector enable at 0.5 ns. A low en resets the toggle flip-flop, so the
 * operating point starts from a known state.
-Vdetector_en detector_en 0 pwl(0 0 0.5n 0 0.7n {vdd})
+Vdetector_en detector_en 0 pwl(0 0 0.5n 0 0.7n {{vdd}})
 
 * Detector into gm at gsel 6
 Xmsspd p n ref held_p held_n detector_en vdd 0 msspd
@@ -19,10 +32,7 @@ Vicp icp_source 0 1.1
 XRicp icp_source icp 0 sky130_fd_pr__res_high_po_0p35 l=10.5
 XCicp icp 0 sky130_fd_pr__cap_mim_m3_1 w=67 l=67
 
-* Divider running into a flip-flop on its own supply, enabled with the detector because the
-* running divider has no DC solution
-Xdivider p n divider_out detector_en vdd 0 divider
-Vload vload 0 {vdd}
+{DIVIDER_RUNNING if divider_running else DIVIDER_OFF}Vload vload 0 {{vdd}}
 Xflop divider_out 0 0 0 vload vload flop_q sky130_fd_sc_hd__dfxtp_1
 
 * LO buffer input

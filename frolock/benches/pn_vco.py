@@ -9,13 +9,13 @@ import numpy as np
 
 from frolock import isf, measure, spice, tank
 from frolock.design import F_TARGET, STEP_PS, WINDOW_HIGH, WINDOW_LOW
-from frolock.tank import COIL_HENRY, LOADS
+from frolock.tank import COIL_HENRY, loads
 
 OFFSET = 1e6
 CHARGE = 20e-15
 PULSE_HALF = 5e-12
-INJECTIONS = 24
-CYCLES_APART = 12
+INJECTIONS = 20
+CYCLES_APART = 10
 T_FIRST = 6e-9
 GUARD = 2e-9
 TAIL_DEVICES = ("m.xvco.xtail.", "r.xvco.xtail.", "c.xvco.xtail.")
@@ -54,7 +54,7 @@ def deck(band, vctrl, body_lines, control_lines):
         "",
         *body_lines,
         "",
-        LOADS.rstrip(),
+        loads(divider_running=False).rstrip(),
         "",
         ".control",
         "set num_threads=1",
@@ -180,7 +180,7 @@ def main():
             "destroy all",
         ]
     control.append("save p n")
-    for tag in ("diff", "tail"):
+    for tag in ("diff", "tail", "baseline"):
         control += [
             "alterparam inject_diff=" + ("1" if tag == "diff" else "0"),
             "alterparam inject_tail=" + ("1" if tag == "tail" else "0"),
@@ -192,10 +192,17 @@ def main():
     log = spice.run(deck(band, vctrl, body, control), folder, "isf")
 
     # Sensitivities from the injections
+    # The detector's master handover kicks the tank's phase at every reference edge, as large
+    # as an injection's own step, so the steps of a run without injection are subtracted.
+    wave = spice.read_wrdata(folder / "isf_baseline.txt", ["p", "n"])
+    _, baseline, _ = isf.phase_steps(wave["x"], wave["p"] - wave["n"], times, GUARD)
+    print(f"baseline: rms step {np.sqrt(np.mean(baseline ** 2)) * 1e3:.2f} mrad without injection",
+          flush=True)
     sensitivity = {}
     for tag in ("diff", "tail"):
         wave = spice.read_wrdata(folder / f"isf_{tag}.txt", ["p", "n"])
         phases, steps, _ = isf.phase_steps(wave["x"], wave["p"] - wave["n"], times, GUARD)
+        steps = steps - baseline
         sensitivity[tag] = (isf.sensitivity_rms(phases, steps, CHARGE),
                             isf.sensitivity_mean(phases, steps, CHARGE),
                             isf.sensitivity_harmonic(phases, steps, CHARGE, 2))

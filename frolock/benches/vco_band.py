@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from frolock import measure, spice
-from frolock.tank import LOADS
+from frolock.tank import loads
 from frolock.design import F_TARGET, STEP_PS, WINDOW_HIGH, WINDOW_LOW
 
 SWEEP_STEPS = 5
@@ -46,7 +46,7 @@ def deck(runs, folder):
         "* Kick the tank near its final amplitude",
         "Ikick n p pulse(0 10m 0 20p 20p 160p 1)",
         "",
-        LOADS.rstrip(),
+        loads(divider_running=True).rstrip(),
         "",
         ".control",
         "set num_threads=1",
