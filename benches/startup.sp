@@ -12,7 +12,7 @@ Rb0 vdd b0 50
 
 * Control voltage held at the window bottom, where the tank is slowest to start
 * The preset is applied from t = 0 so that the 90 ns filter settling does not mask start-up
-Vvctrl vctrl_source 0 {0.40*vdd}
+Vvctrl vctrl_source 0 {0.15*vdd}
 XRvctrl vctrl_source vctrl 0 sky130_fd_pr__res_high_po_0p35 l=10.5
 XCvctrl vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=67 l=67
 
