@@ -14,16 +14,16 @@ from frolock.tank import COIL_HENRY, loads
 OFFSET = 1e6
 CHARGE = 20e-15
 PULSE_HALF = 5e-12
-INJECTIONS = 20
-CYCLES_APART = 10
+INJECTIONS = 16
+CYCLES_APART = 9
 T_FIRST = 6e-9
 GUARD = 2e-9
 TAIL_DEVICES = ("m.xvco.xtail.", "r.xvco.xtail.", "c.xvco.xtail.")
 CONTRIBUTION = re.compile(r"^\s*onoise[._](\S+?)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 SUMMARY_NAMES = ("spectrum", "total")
 BAND_BITS = 4
-COUNT_SETTLE = 4e-9
-COUNT_STOP = 9e-9
+COUNT_SETTLE = 3.5e-9
+COUNT_STOP = 8e-9
 
 
 def deck(band, vctrl, body_lines, control_lines):

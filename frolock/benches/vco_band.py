@@ -9,9 +9,9 @@ from frolock import measure, spice
 from frolock.tank import loads
 from frolock.design import F_TARGET, STEP_PS, WINDOW_HIGH, WINDOW_LOW
 
-SWEEP_STEPS = 5
-T_SETTLE = 4e-9
-T_STOP = 9e-9
+SWEEP_STEPS = 4
+T_SETTLE = 3.5e-9
+T_STOP = 8e-9
 CODES = range(16)
 PRESET_STEPS = 255
 KVCO_STEPS = 16
