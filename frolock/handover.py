@@ -1,7 +1,6 @@
 """Open-loop handover runs of the sampling detector on the oscillator."""
 
 import math
-from pathlib import Path
 
 import numpy as np
 

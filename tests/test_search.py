@@ -17,14 +17,20 @@ def test_gsel_keeps_gm_times_kvco_near_nominal():
 
 
 def test_preset_window_tracks_vdd():
-    assert search.preset_volts(0, 1.8) == pytest.approx(0.72)
-    assert search.preset_volts(255, 1.8) == pytest.approx(1.584)
+    assert search.preset_volts(0, 1.8) == pytest.approx(search.WINDOW_LOW * 1.8)
+    assert search.preset_volts(255, 1.8) == pytest.approx(search.WINDOW_HIGH * 1.8)
+    assert search.preset_volts(128, 1.8) == pytest.approx(
+        1.8 * (search.WINDOW_LOW + (search.WINDOW_HIGH - search.WINDOW_LOW) * 128 / 255))
     assert search.preset_volts(255, 1.62) < search.preset_volts(255, 1.8)
 
 
+def model_vctrl_frequency(band, vctrl, vdd=1.8):
+    """Oscillator falling 30 MHz a band code and rising 80 MHz/V, 2.405 GHz at band 7 and the window top."""
+    return 2.615e9 - 30e6 * band + 80e6 * (vctrl - search.preset_volts(search.PRESET_TOP, vdd))
+
+
 def model_frequency(band, preset, vdd=1.8):
-    """Oscillator falling 30 MHz a band code and rising 80 MHz/V over the window."""
-    return 2.60e9 - 30e6 * band + 80e6 * (search.preset_volts(preset, vdd) - 1.2)
+    return model_vctrl_frequency(band, search.preset_volts(preset, vdd), vdd)
 
 
 def test_band_search_keeps_largest_code_that_reaches_target():
@@ -49,12 +55,12 @@ def test_frozen_state_on_a_model_oscillator(monkeypatch):
 
 def test_oscillator_state_on_a_model_oscillator(monkeypatch):
     def tone(name, vdd, band, vctrl, step_ps=search.STEP_PS):
-        return 2.60e9 - 30e6 * band + 80e6 * (vctrl - 1.2), 0.5 + 0.01 * band
+        return model_vctrl_frequency(band, vctrl), 0.5 + 0.01 * band
 
     monkeypatch.setattr(search, "vco_tone", tone)
     state = search.vco_state(1.8)
     assert state.amplitude == pytest.approx(0.57)
-    assert state.vctrl == pytest.approx(1.2 + (search.F_TARGET - 2.39e9) / 80e6, abs=1e-6)
+    assert state.vctrl == pytest.approx(search.preset_volts(search.PRESET_TOP, 1.8) - 5e6 / 80e6, abs=1e-6)
     assert state.band == 7
     assert state.f_search == pytest.approx(search.F_TARGET, abs=1e3)
     assert state.kvco == pytest.approx(80e6, rel=1e-6)
