@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while the first-cut circuit was built, with its cause and the fix
-that the design now carries. Figures are from schematic runs at tt unless a corner is named.
+Each entry is a failure met while the circuit was built and then revised over the corners,
+with its cause and the fix that the design carries. Figures are from schematic runs at tt
+unless a corner is named.
 
 Oscillator
 ----------
@@ -21,14 +22,64 @@ Slow start-up from the bias filter
 
 No start-up at ss_hot
    A 64/0.15 pair gave a small-signal loop gain of 1.06 at ss_hot at code 15, and the oscillator
-   did not start. The pair is now 128/0.15. The loop gain at that point is 1.30, still under the
-   1.5 target, because the resistor-set tail current falls about 27 % at ss_hot instead of rising.
-   A constant-gm reference is the planned fix.
+   did not start. The pair became 128/0.15, which gave 1.30, still under the 1.5 target, because
+   the resistor-set tail current fell about 27 % at ss_hot. The tail reference and the pair were
+   revised later (below).
 
 Varactor edge outside the window
    A pfet_01v8 varactor alone gave KVCO from 10 to 165 MHz/V over the window, because its C-V edge
-   sits near 0.95 V and is flat at the top. Each side now pairs a pfet_01v8 with an equal
-   pfet_01v8_lvt, whose edge is about 0.35 V higher, which keeps KVCO within about a factor of two.
+   sits near 0.95 V and is flat at the top. The first cut paired each pfet_01v8 with an equal
+   pfet_01v8_lvt. The specification names a pfet_01v8 varactor, so that pairing was replaced
+   (below).
+
+Tail current at the slow corners
+   The resistor-set reference fell 27 % at ss_hot. A constant-gm reference (K = 4) now sets the
+   tail, which holds it within 9 % at ss_hot (3.22 mA against 3.53 mA at tt) but lets it fall
+   39 % at ss_cold (2.15 mA), where the tank swings 345 mV against 629 mV at tt. Three other
+   references were tried in DC decks at the corners: a regular and lvt threshold-difference
+   reference (-25 % at ss_hot, -22 % at ss_cold, +33 % at ff_cold), a Vgs/R reference (-20 %,
+   -9 %, +29 %) and a triode MOS in series with the reference resistor (-30 % at ss_hot). None
+   holds ±20 % at every corner, and the amplitude at ss_cold stays open. Amplitude regulation is
+   the next step.
+
+Reference stuck at zero current
+   The first start-up path of the constant-gm reference, a weak pull-up against a slow
+   pull-down, left the reference off, and the start-up bench read 0.05 mV. A 4 um pfet now kicks
+   the bias node, a full-size mirror copy releases it, and a MIM holds the kick node low while the
+   supply ramps.
+
+Start-up kick left on at ff_cold
+   The kick node sat at 0.64 V at ff_cold, so the kick stayed on and raised the tail current by
+   38 %. The sense copy is now full size and the kick's pull-down has L = 8.
+
+Filter bypass too weak near 1 V
+   The tail bias is filtered by 370 kohm and bypassed during start-up. An nfet_01v8 bypass with
+   its source at 0.95 V barely conducted at ss_hot, the tail gate lagged by 160 mV and the tank
+   did not start. The bypass is an nfet_01v8_lvt, and the separate filter capacitor was removed.
+
+Start-up loop gain 1.45 at ss_hot
+   At code 15 and the new window bottom the pair gave 1.45. It is 176 um wide now (1.57), and the
+   fixed bank capacitance was trimmed twice to keep code 0 at the window top above 2.76 GHz.
+
+Varactor of pfet_01v8 only
+   The lvt half of the first varactor is gone. One pfet_01v8 section sits directly on the tank,
+   and a second is AC-coupled through a MIM with its channel side biased at 0.85 VDD, which moves
+   its edge as a lower threshold would. With a window top of 0.62 VDD, KVCO at the window top at
+   ss_cold was 23.4 MHz/V, so the window is 0.15 to 0.59 VDD, where it reads 35.7 MHz/V. At the
+   small ss_cold swing the edge is steeper, and KVCO at lock points there reaches 114 to 134 MHz/V.
+
+Measured ISF twice an ideal oscillator's
+   The first pn_vco read an rms ISF of 1.41. The masters' handover kicked the tank phase at every
+   REF edge by about as much as the 20 fC injection, and the segment fit gave each kick to the
+   nearest injection. pn_vco now runs the same transient without injection and subtracts its
+   phase steps, and the rms ISF reads 0.69 to 0.74 at the four corners against 0.707 for an ideal
+   oscillator (0.703 in the known-answer test). The amplitude-to-frequency slope of the tank,
+   -24 MHz/V at tt with an ideal tail source, comes mostly from the varactor (-33 MHz/V), and no
+   cut was made because the ISF is already near ideal.
+
+Repeated breakpoint times
+   ngspice writes repeated time points at pulse breakpoints, which broke the crossing code of the
+   ISF measurement. Repeated points are dropped before the crossings are taken.
 
 Sampling phase detector, transconductor and filter
 --------------------------------------------------
@@ -61,6 +112,45 @@ Master A and B sample at different instants
    now open on the falling edge of one shared pulse, taken from the buffered reference, through
    identical gates. In an msspd deck at tt the opening skew fell from 7.5 ps to 0.06 ps and the
    difference between the values held in A and B periods from 3.7 mV to 0.23 mV.
+
+Sampler handover slowed the tank after every REF edge
+   The open-loop handover bench at tt showed the two tank cycles after each REF edge running
+   9500 and 3800 ppm long while both masters were on for the 0.4 ns overlap pulse, which read
+   -40.5 dBc at 40 MHz and -46.7 dBc at 80 MHz. Each master gate is now an AOI22, so the outgoing
+   master turns off on the pulse's fall and the incoming one turns on from the pulse's
+   complement at the same instant. The lines are -68.6 dBc or lower at every corner.
+
+Gap between the masters at the slow corner
+   With a 1 um pull-up on the pulse's complement, both masters were briefly off and the tank ran
+   79 ppm fast (-48 dBc at 40 MHz at tt). 2 um gave -63 dBc at tt but -52 dBc at ss_hot, where
+   the lower supply and higher pfet threshold widen the gap. 4 um makes the complement rise ahead
+   of the pulse's fall.
+
+Mismatch draws follow the instance order
+   A null deck that instantiated only the detector drew different mismatch from the oscillator
+   deck of the same sample, and at sample 5 the slave read -187 mV at the planned null. The null
+   deck now holds the same instances in the same order, with the oscillator off on nodes of its
+   own.
+
+Null read from the slave
+   The slave slews at about 70 mV/ns, so with 45 degree steps it was still moving 10 ns after each
+   clock edge and biased the fitted null. The handover bench reads the null from the holding
+   master 2 ns after its edge.
+
+Release guard comparator too slow
+   The first comparator had a pfet mirror load with a 350 ns output time constant. On a 2 mV a
+   period staircase it released at 172 mV against a DC trip of 157 mV. A 200 kohm resistor-loaded
+   input stage and a small mirror-loaded gain stage decide in 10 to 13 ns at every corner. A
+   larger gain stage tried for matching recovered too slowly from -0.3 V at the slow corners and
+   was reverted.
+
+Release guard off current
+   After en fell, the comparators' mirror nodes charged through subthreshold pfets for about
+   100 ns. Pull-ups gated by en park them at VDD, and the static off current is 2 to 4 nA at tt.
+
+Slave common mode
+   The follower output sits near VDD - 0.72 V, 0.88 V at ss_cold and 1.26 V at ff_cold, so the
+   guard's input pairs are nfet_01v8_lvt.
 
 Divider
 -------
@@ -109,12 +199,30 @@ Operating point with the divider running
    failed and its fallback transient operating point ran for more than ten minutes on a 24 ns run.
    Every bench now enables the divider 0.5 ns after the operating point.
 
+Short oscillator runs settling slowly
+   A 2 mA, 400 ps kick left the amplitude, and through the varactor the frequency, settling for
+   more than 10 ns, and a 10 kohm tap source let the rectified vctrl creep. The handover bench
+   kicks for 80 ps with a charge sized to the amplitude and holds the tap through 50 ohm.
+
+Loop filter zero and pole over the corners
+   filter_block reads the zero at 0.674 MHz at ss_hot and 1.175 MHz at ff_cold, and the C2 pole
+   at 18.8 to 39.0 MHz, so the plan's ±20 % bound on both does not hold: res_high_po and
+   cap_mim_m3_1 move together at the locked corners. The phase margin that rests on them is
+   judged at every corner by stability_corners instead.
+
+Trapezoidal step
+   The fixed step is 10 ps, because the whole-circuit deck costs about 10 ms a time point here
+   and the 50-cycle run alone needs 130,000 points. `make step-check` counts the oscillator at
+   10 ps and 5 ps: in its run of 2026-12-20 at tt the shift was 1583 ppm against 1420 ppm from
+   (w h)^2/12 · 3/4, a ratio of 1.11.
+
 Release phase away from tt
    The loop bench plans its release from the gate-threshold estimate of the sampling instant and
    a lock phase taken from the first tt run. The lock phase it then measures moves by up to 44
    degrees over the corners, so the release landed 37.5 degrees from the unstable null at tt but
-   0.3 degrees at ss_cold. That run still locked (4.4 ppm). The planning must take the lock phase
-   at each corner, for example from a short detector run, before the figure means what it says.
+   0.3 degrees at ss_cold. That run still locked (4.4 ppm). The release is now chosen by
+   release_guard, and the loop bench places the request from the detector curve of a
+   phase-stepped run at the corner's own tank amplitude.
 
 CPU time
 --------

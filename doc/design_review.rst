@@ -222,14 +222,16 @@ the figures that the benches measured at each corner.
      - Four block decks (gm, msspd, filter, preset) were run by no bench.
      - minor
      - gm_block, filter_block and preset_block are benches with rows of their own
-       (gm_r_unit, filter_zero, filter_pole, release_kick, preset_dac_step, preset_dac_monotonic).
-       MSSPD_NOTE
+       (gm_r_unit, release_kick, preset_dac_step, preset_dac_monotonic). The msspd deck was
+       removed, because the handover bench and pn_inband run the detector.
      - signoff run.
    * - LR-11
      - A pfet_01v8-only varactor over the first window spread 10 to 165 MHz/V, beyond what gsel
        absorbs.
      - blocker
-     - VARACTOR_NOTE
+     - One pfet_01v8 section on the tank and one AC-coupled through a MIM with its channel side
+       biased at 0.85 VDD, over a window moved to 0.15 to 0.59 VDD. The gsel table absorbs what is
+       left.
      - vco_band prints KVCO at the window top at the searched code; search_kvco and
        stability_corners at every corner.
    * - LR-12
@@ -259,6 +261,9 @@ the figures that the benches measured at each corner.
      - The VCO's rms ISF is 1.41, twice an ideal oscillator's, so amplitude noise becomes phase
        noise, and the tail's noise near the offset was not counted.
      - major
-     - AMPM_NOTE
+     - Most of the excess was the detector's handover kicking the tank at every REF edge, which
+       the injection fit took for sensitivity. pn_vco subtracts a run without injection (rms ISF
+       0.69 to 0.74), applies the tail's low-frequency density through the ISF's mean, and the
+       tail bias is filtered with a start-up bypass.
      - pn_vco at every corner prints each term and the rms ISF; its method is tested on an ideal
        oscillator.
