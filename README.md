@@ -7,7 +7,8 @@ classical PLL. A transconductor turns the held voltage into current for a passiv
 which sets the control voltage of an NMOS cross-coupled LC VCO with a 4-bit MIM bank and a pfet
 varactor. A divide-by-60 divider and a band-select search run only at start-up. They choose the
 bank code, a control-voltage preset and the loop-gain setting, then the divider is powered down
-and the loop locks from that frozen state.
+and a release guard lets the loop go at a REF edge where the detector is clear of both of its
+nulls. The loop locks from that frozen state.
 
 Every block is a hand-written SPICE subcircuit on sky130A transistors, resistors and capacitors.
 The coil is a lumped 2 nH, Q = 10 model outside the core.
@@ -15,8 +16,9 @@ The coil is a lumped 2 nH, Q = 10 model outside the core.
 ## Block diagram
 
 ```
- ref 40 MHz ─► msspd: ref buffer, masters A/B (ping-pong), followers, slave ─► gm ─► loop_filter ─► vctrl
-                   ▲ outp/outn                                               g[3:0]   R C1 C2, preset_dac │
+ ref 40 MHz ─► msspd: ref buffer, masters A/B (ping-pong), followers, slave ─┬─► gm ─► loop_filter ─► vctrl
+                   ▲ outp/outn                                              │  g[3:0]  R C1 C2, preset_dac │
+                   │                    preset_on ─► release_guard ◄────────┘  preset_tie ─► filter, DAC   │
    outp/outn ◄──── vco: coil, vco_pair, vco_tail, cap_bank b[3:0], varactor ◄──────────────────────────────┘
                    │
                    ▼ AC-coupled, start-up only
@@ -30,10 +32,11 @@ The coil is a lumped 2 nH, Q = 10 model outside the core.
 | b3..b0 | in | bank code, frozen after band select |
 | p7..p0 | in | vctrl preset code, used while preset_on = 1 |
 | g3..g0 | in | transconductor setting, gm = (gsel + 1) × 1 uS |
-| preset_on | in | 1 ties vctrl to the preset and steers the gm output to a dummy node |
+| preset_on | in | 1 ties vctrl to the preset and steers the gm output to a dummy node; its fall requests the release |
 | div_en | in | 1 runs the divider (band select only) |
 | outp, outn | out | LO, the tank nodes |
 | div_out | out | divide-by-60 output for band select |
+| released | out | 1 once release_guard has opened the preset tie, one REF edge after a held voltage beyond its threshold |
 | vctrl | out | control voltage, test access only |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
@@ -95,13 +98,14 @@ every reference period are the sampler handover described above.
 
 ## Running it
 
-You need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest (and
-matplotlib for the plot), and `signoff`, the project's sign-off command. Only a run whose last
+You need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with pip, and `signoff`, the
+project's sign-off command. Every make target installs the Python packages it imports from
+requirements.txt. Only a run whose last
 line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending.
 
 Lock the whole loop at the typical corner and plot vctrl and the tank frequency against time
-(about an hour of CPU):
+(about half an hour of CPU):
 
     make loop
 
@@ -113,13 +117,22 @@ One bench at one corner, while you work:
 
     make bench BENCH=vco_band CORNER=ss_hot
 
+Two design sweeps run outside the sign-off run, and their results are recorded in
+doc/design_notes.rst: the tank frequency at the fixed step and at half of it against the
+trapezoidal prediction, and each block's shortest bench at the crossed corners (fast and hot at
+the low supply, slow transistors with low resistors and capacitors, fast ones with high).
+
+    make step-check
+    make crossed
+
 ## Files
 
 | Path | Contents |
 | --- | --- |
 | cells/ | one subcircuit a block, parents vco, divider and frolock |
-| benches/ | ngspice decks (startup, divider, power) |
-| frolock/ | measurement code and the command benches (vco_band, pn_vco, pn_inband, loopgain, loop) |
+| benches/ | ngspice decks (startup, divider, power, release_guard, gm_block, filter_block, preset_block) |
+| frolock/ | measurement code and the command benches (vco_band, pn_vco, pn_inband, loopgain, handover, loop) |
 | signoff/ | the configuration, the locked limits and the open items |
+| sweeps/ | the crossed corners and the step check, run by make targets outside the sign-off run |
 | tests/ | unit tests, their inputs in tests/cases, planted faults in tests/faults |
 | doc/ | design review and design notes |
