@@ -3,7 +3,10 @@
 import math
 import sys
 
-from frolock import detector, loopgain, measure, spice
+from frolock import detector, loopgain, measure, search, spice
+
+# KVCO bounds over the window that the gsel table must absorb
+KVCO_EXTREMES = {"low": 25e6, "high": 120e6}
 
 
 def main():
@@ -22,6 +25,14 @@ def main():
     loop = loopgain.SampledLoop(gain["kpd"], gm, r, c1, c2, kvco, detector.REFERENCE_PERIOD, gain["delay"])
     crossover, margin = loop.margin()
 
+    # the same blocks at the KVCO bounds, each with the gsel that the table gives it
+    unit = gm / (gsel + 1)
+    forced = {}
+    for name, bound in KVCO_EXTREMES.items():
+        setting = search.gsel_for(bound)
+        forced[name] = loopgain.SampledLoop(gain["kpd"], unit * (setting + 1), r, c1, c2, bound,
+                                            detector.REFERENCE_PERIOD, gain["delay"]).margin()[1]
+
     print(f"band = {state.band}")
     print(f"amp_mv = {state.amplitude * 1e3:.1f}")
     print(f"kpd_v_per_rad = {gain['kpd']:.4f}")
@@ -36,6 +47,8 @@ def main():
     print(f"hold_delay_ns = {(gain['delay'] + detector.REFERENCE_PERIOD / 2) * 1e9:.2f}")
     print(f"fc_mhz = {crossover / 1e6:.3f}")
     print(f"pm_deg = {margin:.2f}")
+    print(f"pm_kvco_low_deg = {forced['low']:.2f}")
+    print(f"pm_kvco_high_deg = {forced['high']:.2f}")
     return 0
 
 
