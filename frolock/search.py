@@ -11,6 +11,8 @@ PRESET_BITS = 8
 PRESET_TOP = (1 << PRESET_BITS) - 1
 KVCO_STEPS = 16
 PRESET_SEARCH_COUNTS = 8
+# A tank below this differential swing has not started, so its frequency means nothing
+MIN_AMPLITUDE = 0.1
 GM_UNIT = 1.0e-6
 GM_KVCO_NOMINAL = 7.0e-6 * 60e6
 SETTLE = 12e-9
@@ -108,6 +110,8 @@ def count(name, vdd, band, preset, gsel=6, div_en=True):
     data = run_top(name, vdd, band, preset, gsel, div_en=div_en, tstop=SETTLE + COUNT_SPAN)
     time, diff = tank(data)
     f = measure.frequency(time, diff, SETTLE, SETTLE + COUNT_SPAN)
+    if measure.amplitude(time, diff, SETTLE, SETTLE + COUNT_SPAN) < MIN_AMPLITUDE:
+        raise measure.MeasurementError(f"{name}: the tank has not started")
     print(f"  {name}: band {band} preset {preset} -> {f / 1e9:.5f} GHz", flush=True)
     return f
 
@@ -222,7 +226,7 @@ def vco_deck(title, vdd, band, vctrl, tstop, step_ps=STEP_PS):
     lines = [f"* {title}", spice.header_includes().rstrip(),
              f".include {spice.PROJECT_ROOT}/cells/vco.spice"]
     lines.append(f"vsupply vdd 0 {vdd}")
-    lines.append(f"ven en 0 pwl(0 0 0.5n 0 0.7n {vdd})")
+    lines.append(f"ven en 0 {vdd}")
     lines += bits("b", band, BAND_BITS, vdd)
     lines.append(f"vset vctrl_source 0 {vctrl:.6f}")
     lines.append("xrset vctrl_source vctrl 0 sky130_fd_pr__res_high_po_0p69 l=40")
@@ -246,6 +250,8 @@ def vco_tone(name, vdd, band, vctrl, step_ps=STEP_PS):
     time, diff = tank(spice.read_wrdata(folder / f"{name}.txt", ["outp", "outn"]))
     f = measure.frequency(time, diff, stop - COUNT_SPAN, stop)
     amplitude = measure.amplitude(time, diff, stop - COUNT_SPAN, stop)
+    if amplitude < MIN_AMPLITUDE:
+        raise measure.MeasurementError(f"{name}: the tank swings {amplitude * 1e3:.1f} mV, it has not started")
     print(f"  {name}: band {band} vctrl {vctrl:.4f} V -> {f / 1e9:.5f} GHz, "
           f"{amplitude * 1e3:.0f} mV", flush=True)
     return f, amplitude

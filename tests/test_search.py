@@ -121,3 +121,21 @@ def test_preset_search_fails_when_the_bracket_does_not_close():
         return 2.5e9 if code >= 250 else search.F_TARGET - 1e6 + 1e3 * code
     with pytest.raises(measure.MeasurementError):
         search.preset_search(cliff)
+
+
+@pytest.mark.parametrize("swing, fails", [(0.02, True), (0.5, False)])
+def test_oscillator_count_rejects_a_tank_that_has_not_started(monkeypatch, tmp_path, swing, fails):
+    time = np.arange(0, 26e-9, 5e-12)
+    wave = {"x": time, "outp": 1.8 + swing / 2 * np.sin(2 * np.pi * 2.4e9 * time),
+            "outn": 1.8 - swing / 2 * np.sin(2 * np.pi * 2.4e9 * time)}
+    monkeypatch.setattr(search.spice, "work_folder", lambda: tmp_path)
+    monkeypatch.setattr(search.spice, "header_includes", lambda: "")
+    monkeypatch.setattr(search.spice, "run", lambda *arguments, **options: "")
+    monkeypatch.setattr(search.spice, "read_wrdata", lambda path, names: wave)
+    if fails:
+        with pytest.raises(measure.MeasurementError):
+            search.vco_tone("tone", 1.8, 7, 1.0)
+    else:
+        f, amplitude = search.vco_tone("tone", 1.8, 7, 1.0)
+        assert f == pytest.approx(2.4e9, rel=1e-6)
+        assert amplitude == pytest.approx(swing, rel=1e-3)
