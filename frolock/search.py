@@ -213,8 +213,11 @@ def frozen_state(vdd=None):
 
     preset, measured = preset_search(at_preset, f_band)
     other = preset - KVCO_STEPS if preset >= KVCO_STEPS else preset + KVCO_STEPS
-    f_other = count(f"kvco_{other}", vdd, band, other)
-    counts.append(("kvco", band, other, f_other))
+    if other in measured:
+        f_other = measured[other]
+    else:
+        f_other = count(f"kvco_{other}", vdd, band, other)
+        counts.append(("kvco", band, other, f_other))
     kvco = (measured[preset] - f_other) / (preset_volts(preset, vdd) - preset_volts(other, vdd))
     gsel = gsel_for(kvco)
     print(f"frozen: band {band} preset {preset} kvco {kvco / 1e6:.1f} MHz/V gsel {gsel}", flush=True)
