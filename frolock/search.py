@@ -14,7 +14,9 @@ PRESET_SEARCH_COUNTS = 8
 # A tank below this differential swing has not started, so its frequency means nothing
 MIN_AMPLITUDE = 0.1
 GM_UNIT = 1.0e-6
-GM_KVCO_NOMINAL = 7.0e-6 * 60e6
+# gm times KVCO that gsel aims at; Kpd follows the tank amplitude, so this sits where the
+# fast corner's larger swing still leaves the phase margin
+GM_KVCO_NOMINAL = 6.0e-6 * 60e6
 SETTLE = 12e-9
 COUNT_SPAN = 12e-9
 LOAD_BUFFER = "30f"

@@ -7,9 +7,9 @@ from frolock import measure, search
 
 
 def test_gsel_keeps_gm_times_kvco_near_nominal():
-    assert search.gsel_for(60e6) == 6
-    assert search.gsel_for(30e6) == 13
-    assert search.gsel_for(120e6) in (2, 3)
+    assert search.gsel_for(60e6) == 5
+    assert search.gsel_for(30e6) == 11
+    assert search.gsel_for(120e6) == 2
     assert search.gsel_for(10e6) == 15
     assert search.gsel_for(1e9) == 0
     with pytest.raises(measure.MeasurementError):
@@ -49,7 +49,7 @@ def test_frozen_state_on_a_model_oscillator(monkeypatch):
     step = model_frequency(7, 1) - model_frequency(7, 0)
     assert abs(frozen.f_search - search.F_TARGET) <= step / 2 + 1
     assert frozen.kvco == pytest.approx(80e6, rel=1e-6)
-    assert frozen.gsel == search.gsel_for(80e6) == 4
+    assert frozen.gsel == search.gsel_for(80e6) == 3
     assert [kind for kind, *_ in frozen.counts].count("band") == 4
 
 
@@ -64,7 +64,7 @@ def test_oscillator_state_on_a_model_oscillator(monkeypatch):
     assert state.band == 7
     assert state.f_search == pytest.approx(search.F_TARGET, abs=1e3)
     assert state.kvco == pytest.approx(80e6, rel=1e-6)
-    assert state.gsel == 4
+    assert state.gsel == 3
 
 
 def curved_frequency(preset, vdd=1.8):
