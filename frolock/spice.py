@@ -66,15 +66,18 @@ def run(deck_text, folder, name, allowed_failures=()):
                         "set ngbehavior=hsa\n"
                         f"setcs sourcepath = ( $sourcepath '{PROJECT_ROOT}' )\n")
     print(f"ngspice {deck.name}", flush=True)
+    # ngspice writes its notes to stderr while the printed values go to stdout, and a note can
+    # land inside a value, so the two are kept apart and only stdout is parsed
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     text = result.stdout
-    log.write_text(text)
+    log.write_text(text + "\n* stderr\n" + result.stderr)
     if result.returncode != 0:
         raise SimulationError(f"ngspice exit {result.returncode} on {deck}; see {log}")
+    whole = text + "\n" + result.stderr
     for pattern in ERROR_PATTERNS:
-        for match in pattern.finditer(text):
-            line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())]
+        for match in pattern.finditer(whole):
+            line = whole[whole.rfind("\n", 0, match.start()) + 1:whole.find("\n", match.end())]
             if not any(allowed in line for allowed in allowed_failures):
                 raise SimulationError(f"ngspice reported '{line.strip()}' in {log}")
     return text

@@ -45,3 +45,30 @@ def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(spice.SimulationError):
         spice.header_includes()
+
+
+class FakeResult:
+    def __init__(self, stdout, stderr, returncode=0):
+        self.stdout, self.stderr, self.returncode = stdout, stderr, returncode
+
+
+def test_run_parses_stdout_apart_from_notes_on_stderr(monkeypatch, tmp_path):
+    result = FakeResult("inoise_total = 1.25e-9\n", "Note: Starting dynamic gmin stepping\n")
+    monkeypatch.setattr(spice.subprocess, "run", lambda *arguments, **options: result)
+    log = spice.run("* deck\n.end\n", tmp_path, "deck")
+    assert spice.prints(log) == {"inoise_total": 1.25e-9}
+    assert "gmin" in (tmp_path / "deck.log").read_text()
+
+
+def test_run_fails_on_an_error_in_either_stream(monkeypatch, tmp_path):
+    for stdout, stderr in (("x = 1\n", "Error: unknown subckt\n"), ("Error: no such vector\n", "")):
+        monkeypatch.setattr(spice.subprocess, "run",
+                            lambda *arguments, **options: FakeResult(stdout, stderr))
+        with pytest.raises(spice.SimulationError):
+            spice.run("* deck\n.end\n", tmp_path, "deck")
+
+
+def test_run_fails_on_a_non_zero_exit(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice.subprocess, "run", lambda *arguments, **options: FakeResult("", "", 1))
+    with pytest.raises(spice.SimulationError):
+        spice.run("* deck\n.end\n", tmp_path, "deck")
