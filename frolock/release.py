@@ -45,6 +45,18 @@ def guard_angle(threshold, kpd):
     return math.degrees(math.asin(threshold / kpd))
 
 
+def corrected_unstable(phase, held, kpd):
+    """Unstable null (deg) from one sample: its tank phase and the held voltage it gave.
+
+    Near the unstable null the held voltage is -Kpd sin(phase - null), so one sample within
+    90 degrees of that null places it, with the circuit's own offsets included."""
+    if kpd <= 0:
+        raise measure.MeasurementError("Kpd must be positive")
+    if abs(held) >= kpd:
+        raise measure.MeasurementError(f"held {held:.3f} V is beyond Kpd {kpd:.3f} V/rad")
+    return (phase + math.degrees(math.asin(held / kpd))) % 360.0
+
+
 def plan_request(edges, f, unstable, start_error, from_unstable, earliest):
     """REF delay and the first REF edge after earliest at which the tank sits from_unstable
     degrees from the unstable null, on the slower side.

@@ -67,3 +67,18 @@ def test_planned_request_lands_on_the_slower_side(start_error, side):
     assert 64e-9 <= edge < 64e-9 + 1 / f + 1e-15
     assert 0 <= ref_delay < T_REF
     assert (edge - ref_delay) / T_REF == pytest.approx(round((edge - ref_delay) / T_REF), abs=1e-9)
+
+
+@pytest.mark.parametrize("null, offset", [(200.0, 25.0), (200.0, -30.0), (10.0, 40.0), (350.0, -15.0)])
+def test_corrected_unstable_from_one_sample(null, offset):
+    kpd = 0.31
+    phase = (null + offset) % 360.0
+    held = -kpd * math.sin(math.radians(phase - null))
+    assert release.wrap(release.corrected_unstable(phase, held, kpd) - null) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_corrected_unstable_rejects_a_held_value_beyond_kpd():
+    with pytest.raises(measure.MeasurementError):
+        release.corrected_unstable(100.0, 0.4, 0.3)
+    with pytest.raises(measure.MeasurementError):
+        release.corrected_unstable(100.0, 0.1, 0.0)

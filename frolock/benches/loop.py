@@ -11,10 +11,12 @@ DIVIDER_OFF = 10e-9
 FROZEN_STOP = 40e-9
 EARLIEST_EDGE = 42e-9
 REQUEST_AFTER = 3e-9
+# The slave's held value is read this long before the REF edge at which the guard decides
+HELD_READ = 0.5e-9
 # The REF source's edge is 200 ps long and the detector's phase is taken at its middle
 REF_RISE = 200e-12
-GUARD_MARGIN_DEG = 3.0
-SPARE_CYCLES = 2
+GUARD_MARGIN_DEG = 4.0
+SPARE_CYCLES = 3
 WINDOW = (30, 50)
 MODULATIONS = (20e6, 40e6, 80e6)
 
@@ -42,9 +44,21 @@ def main():
     kpd = curve["kpd"]
     guard = release.guard_angle(GUARD_THRESHOLD_FRACTION * vdd, kpd)
 
-    # request the release so that the guard decides on a sample just beyond its threshold
+    # aim the request from the detector curve, then correct the null from the held value that
+    # the circuit itself shows at the planned sample
     ref_delay, sample_edge, target = release.plan_request(
         edges, f_frozen, unstable, start_error, guard + GUARD_MARGIN_DEG, EARLIEST_EDGE)
+    print(f"aiming run: REF delay {ref_delay * 1e9:.3f} ns", flush=True)
+    data = search.run_top("aim", vdd, frozen.band, frozen.preset, frozen.gsel, div_off=DIVIDER_OFF,
+                          tstop=sample_edge + T_REF, ref_delay=(ref_delay - REF_RISE / 2) % T_REF,
+                          save=("outp", "outn", "xdut.held_p", "xdut.held_n"))
+    held = np.interp(sample_edge + T_REF - HELD_READ, data["x"], data["xdut.held_p"] - data["xdut.held_n"])
+    aim_edges = measure.crossings(*search.tank(data))
+    unstable = release.corrected_unstable(release.tank_phase(aim_edges, f_frozen, sample_edge), held, kpd)
+    ref_delay, sample_edge, target = release.plan_request(
+        aim_edges, f_frozen, unstable, start_error, guard + GUARD_MARGIN_DEG, EARLIEST_EDGE)
+
+    # request the release so that the guard decides on a sample just beyond its threshold
     ref_delay = (ref_delay - REF_RISE / 2) % T_REF
     request = sample_edge + REQUEST_AFTER
     stop = sample_edge + (WINDOW[1] + SPARE_CYCLES) * T_REF
@@ -98,9 +112,9 @@ def main():
         "search_counts": len(frozen.counts),
         "amp_frozen_mv": amplitude * 1e3,
         "kpd_v_per_rad": kpd,
-        "null_error_deg": release.wrap(lock_phase - stable),
+        "null_error_deg": release.wrap(lock_phase - (unstable - 180.0)),
         "guard_angle_deg": guard,
-        "planned_from_unstable_deg": abs(release.wrap(target - 180.0)),
+        "planned_from_unstable_deg": abs(release.wrap(target - unstable)),
         "waited_cycles": waited,
         "released_from_unstable_deg": abs(release.wrap(decided - loop_unstable)),
         "first_sample_from_unstable_deg": abs(release.wrap(first - loop_unstable)),
