@@ -169,6 +169,70 @@ Tank load change between on and off
    differential. One pmos per gate node, inverted only when off, brings the change to -0.17 to
    +0.08 fF.
 
+Crossed corners
+---------------
+
+Each block's shortest bench was run once outside the sign-off run, through
+sweeps/frolock.sweeps.toml, at three crossings of the specification's ranges: ff_hot_low (ff,
+1.62 V, 85 C, typical resistors and capacitors), ss_rc_low (ss, 1.62 V, 85 C, low resistors and
+capacitors) and ff_rc_high (ff, 1.98 V, -40 C, high resistors and capacitors). The runs of
+2026-12-20 are schematic runs at the nominal sample, except the divider's ten samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ff_hot_low
+     - ss_rc_low
+     - ff_rc_high
+   * - divider (10 samples), cycles
+     - 60 to 60
+     - 60 to 60
+     - 60 to 60
+   * - vco_band, fmin / fmax GHz, overlap MHz
+     - 2.136 / 2.763, 10.6
+     - 2.266 / 2.867, 6.5
+     - 2.019 / 2.672, 26.6
+   * - vco_band, amplitude at the searched code, mV
+     - 614 to 666
+     - 874 to 916
+     - 358 to 397
+   * - startup, ns and mV
+     - 35.4, 470
+     - 52.0, 469
+     - 8.6, 239
+   * - pn_inband, dBc/Hz at 100 kHz (Kpd V/rad)
+     - -121.0 (0.332)
+     - -128.4 (0.534)
+     - -120.2 (0.264)
+   * - loopgain, phase margin deg (crossover MHz)
+     - 53.1 (2.16)
+     - 48.2 (3.40)
+     - 55.6 (2.08)
+   * - release_guard, thresholds mV
+     - 145 / 145
+     - 147 / 143
+     - 175 / 173
+   * - handover, tank phase modulation
+     - failed its placement check (16.6 deg)
+     - failed its placement check (19.9 deg)
+     - -85.5 / -65.8 / -75.8 dBc at 20 / 40 / 80 MHz
+   * - gm_block gm·R per unit, filter_block kick mV, preset_block largest step mV
+     - 0.0184, 0.36, 3.06
+     - 0.0180, 0.23, 3.11
+     - 0.0211, 0.34, 4.84
+
+Three things failed or moved far. The constant-gm tail reference sets a current that goes as
+1/(µ R²), so the tank amplitude follows the resistor corner against the transistors: it swings
+358 to 397 mV at ff_rc_high, under the 400 mV floor, and up to 916 mV at ss_rc_low, with Kpd
+from 0.26 to 0.53 V/rad. The loop keeps its phase margin there (48 to 56 degrees), but this is the
+same open item as the amplitude at ss_cold. The handover bench stopped at ff_hot_low and
+ss_rc_low because the tank's frequency with REF running drifted the sampling phase 16.6 and 19.9
+degrees from the null over its ten periods, beyond the bench's own 10 degree check, so the bench
+gives no figure there. The preset DAC's largest step at ff_rc_high is 4.84 mV, over its 4.5 mV
+row, while the preset step in VCO frequency, which that row stands for, depends on the KVCO
+there. These stand in the open items as crossed_corners.
+
 Measurements and benches
 ------------------------
 
