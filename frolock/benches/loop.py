@@ -54,6 +54,7 @@ def main():
                           save=("outp", "outn", "xdut.held_p", "xdut.held_n"))
     held = np.interp(sample_edge + T_REF - HELD_READ, data["x"], data["xdut.held_p"] - data["xdut.held_n"])
     aim_edges = measure.crossings(*search.tank(data))
+    span = unstable - stable
     unstable = release.corrected_unstable(release.tank_phase(aim_edges, f_frozen, sample_edge), held, kpd)
     ref_delay, sample_edge, target = release.plan_request(
         aim_edges, f_frozen, unstable, start_error, guard + GUARD_MARGIN_DEG, EARLIEST_EDGE)
@@ -96,7 +97,7 @@ def main():
     lock_edges = release_edge + T_REF * np.arange(40, 50)
     lock_phase = np.degrees(np.angle(np.mean(np.exp(1j * np.radians(
         [release.tank_phase(edges, f, t) for t in lock_edges])))))
-    loop_unstable = lock_phase + (unstable - stable)
+    loop_unstable = lock_phase + span
     decided = release.tank_phase(edges, f_frozen, release_edge - T_REF)
     first = release.tank_phase(edges, f_frozen, release_edge)
 
@@ -112,7 +113,7 @@ def main():
         "search_counts": len(frozen.counts),
         "amp_frozen_mv": amplitude * 1e3,
         "kpd_v_per_rad": kpd,
-        "null_error_deg": release.wrap(lock_phase - (unstable - 180.0)),
+        "null_error_deg": release.wrap(loop_unstable - unstable),
         "guard_angle_deg": guard,
         "planned_from_unstable_deg": abs(release.wrap(target - unstable)),
         "waited_cycles": waited,
