@@ -13,9 +13,10 @@ def main(folder, picture):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    data = spice.read_wrdata(Path(folder) / "loop.txt", ["outp", "outn", "vctrl"])
+    data = spice.read_wrdata(Path(folder) / "loop.txt", ["outp", "outn", "vctrl", "ref", "preset_tie"])
     time = data["x"]
     edges = measure.crossings(time, data["outp"] - data["outn"])
+    ties = measure.crossings(time, data["preset_tie"], rising=False, level=0.5 * data["preset_tie"].max())
 
     # average frequency and vctrl over groups of eight tank cycles
     group = 8
@@ -28,6 +29,9 @@ def main(folder, picture):
 
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(7, 5))
     upper.plot(centres * 1e9, vctrl, linewidth=0.8)
+    for axis in (upper, lower):
+        for tie in ties:
+            axis.axvline(tie * 1e9, color="grey", linestyle="--", linewidth=0.8)
     upper.set_ylabel("vctrl, 8-cycle mean (V)")
     lower.plot(centres * 1e9, (frequency / 2.4e9 - 1) * 1e6, linewidth=0.8)
     lower.axhline(10, color="grey", linestyle=":")
@@ -35,7 +39,7 @@ def main(folder, picture):
     lower.set_ylim(-2000, 2000)
     lower.set_ylabel("frequency error (ppm)")
     lower.set_xlabel("time (ns)")
-    figure.suptitle("frolock lock at tt (schematic, transistors)")
+    figure.suptitle(f"frolock lock at {Path(folder).name} (schematic, transistors); dashed: release")
     figure.tight_layout()
     figure.savefig(picture, dpi=90)
     print(f"wrote {picture}")
