@@ -291,10 +291,12 @@ Release phase away from tt
 CPU time
 --------
 
-The table gives each bench's time in the whole sign-off run of 2026-12-20 on a clean clone,
-taken from the first and last file of each run folder. Every ngspice run uses one thread, so the
-time is close to CPU time. The whole run took 75 minutes on 8 cores. It has not been timed on two
-cores, where its 560 CPU minutes would take well over the 120 minutes that CI allows.
+The table gives each bench's time in the whole sign-off run of 2026-12-20 on a clean clone (CI's
+own layout, 8 cores), taken from the first and last file of each run folder. Every ngspice run
+uses one thread, so the time is close to CPU time, here with all eight cores loaded. The whole
+`.ci/run` took 51.6 minutes (337 CPU minutes), over the 45 minutes asked, because the loop bench
+alone takes 42 to 45 minutes a corner under that load (35 to 37 minutes with four runs at once).
+It has not been timed on two cores.
 
 .. list-table::
    :header-rows: 1
@@ -303,43 +305,69 @@ cores, where its 560 CPU minutes would take well over the 120 minutes that CI al
      - Runs
      - Minutes each
      - Minutes in all
-   * - loop (search, frozen run, 50 cycles after release)
+     - Limit
+   * - loop (search in 8 to 11 counts, frozen, detector and aiming runs, 53 cycles)
      - 4 corners
-     - 53.5 to 55.5
-     - 216.5
-   * - vco_band (92 runs of 15 ns with the real tank loads)
+     - 42.2 to 44.9
+     - 172.8
+     - 90
+   * - loopgain
+     - 4 corners and 10 samples at tt
+     - 2.0 to 2.8
+     - 31.3
+     - 30
+   * - handover
+     - 4 corners and 10 samples at tt
+     - 1.9 to 2.2
+     - 28.3
+     - 6
+   * - vco_band
      - 4 corners
-     - 30.9 to 31.6
-     - 124.8
-   * - pn_vco
-     - 4 corners
-     - 9.2 to 9.6
-     - 37.9
-   * - loopgain (oscillator search and detector transient)
-     - 10 samples at tt
-     - 3.7 to 4.1
-     - 38.3
+     - 3.5 to 3.9
+     - 14.7
+     - 60
    * - startup
      - 10 samples at ss_hot
-     - 3.3 to 4.0
-     - 36.7
-   * - pn_inband
+     - 1.3 to 1.6
+     - 14.5
+     - 30
+   * - pn_vco
      - 4 corners
-     - 5.0 to 5.2
-     - 20.4
+     - 3.3 to 3.6
+     - 14.0
+     - 30
    * - divider
      - 10 samples at ss_hot
-     - 1.5 to 2.3
-     - 19.6
+     - 1.2 to 1.3
+     - 12.7
+     - 30
+   * - release_guard
+     - 4 corners and 10 samples at tt
+     - 0.7 to 1.0
+     - 11.7
+     - 30
+   * - pn_inband
+     - 4 corners
+     - 2.4 to 2.7
+     - 10.2
+     - 30
    * - power
      - tt
-     - 2.6
-     - 2.6
-   * - faults (divider and startup rows again, 10 samples each)
-     - 20
-     - about 2 to 4
-     - about 57
+     - 2.0
+     - 2.0
+     - 30
+   * - gm_block, filter_block, preset_block
+     - 4 corners each
+     - under 0.2
+     - 1.3
+     - 30
+   * - faults (divider, startup and guard rows again)
+     - 24
+     - about 1 to 1.5
+     - 6.5 wall
+     - as their benches
 
-A whole-circuit time point costs about 3.5 ms (388 devices, three Newton iterations), so the
-loop's 500,000 points at the fixed 2.5 ps step set its time. The loop and vco_band benches need
-the most work before the run fits two cores.
+A whole-circuit time point costs about 13.5 ms with the release guard and 10.6 ms without it
+(3.3 Newton iterations a point, with the divider about 45 % of the device load), so the loop's
+134,000 points at the fixed 10 ps step set its time. The limits are at least twice each bench's
+time in this run.
