@@ -4,6 +4,7 @@ import math
 from dataclasses import dataclass, field
 
 from frolock import measure, spice
+from frolock.tank import find_state
 from frolock.design import F_TARGET, STEP_PS, T_REF, WINDOW_HIGH, WINDOW_LOW
 
 BAND_BITS = 4
@@ -274,21 +275,17 @@ def vco_state(vdd=None):
     vdd = spice.corner_vdd() if vdd is None else vdd
     top = preset_volts(PRESET_TOP, vdd)
     bottom = preset_volts(0, vdd)
-    band, f_top = band_search(lambda code: vco_count(f"vband_{code}", vdd, code, top))
-    if f_top is None:
-        f_top = vco_count(f"vband_{band}", vdd, band, top)
-    low, f_low = bottom, vco_count("vlow", vdd, band, bottom)
-    high = top
-    if not f_low < F_TARGET <= f_top:
-        raise measure.MeasurementError(f"band {band} does not bracket the target over the window")
-    vctrl = f = amplitude = None
-    for step in range(2):
-        vctrl = low + (F_TARGET - f_low) * (high - low) / (f_top - f_low)
-        f, amplitude = vco_tone(f"vsecant_{step}", vdd, band, vctrl)
-        if f < F_TARGET:
-            low, f_low = vctrl, f
-        else:
-            high, f_top = vctrl, f
+    amplitudes = {}
+
+    def tone_at(band, vctrl):
+        f, amplitudes[band, vctrl] = vco_tone(f"vstate_{len(amplitudes)}", vdd, band, vctrl)
+        return f
+
+    try:
+        band, vctrl, f = find_state(tone_at, BAND_BITS, bottom, top, F_TARGET)
+    except ValueError as error:
+        raise measure.MeasurementError(str(error)) from error
+    amplitude = amplitudes[band, vctrl]
     delta = KVCO_STEPS * (top - bottom) / PRESET_TOP
     f_below = vco_count("vkvco", vdd, band, vctrl - delta)
     kvco = (f - f_below) / delta
