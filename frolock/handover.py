@@ -109,11 +109,6 @@ def tank_phase(edges, times, span=FIT_CROSSINGS):
     return np.array(phases)
 
 
-def wrap(angle):
-    """Angle (deg) folded into -180 to 180."""
-    return (np.asarray(angle, dtype=float) + 180.0) % 360.0 - 180.0
-
-
 def periodic_frequency(edges, t0, periods, cycles_per_period=60):
     """Mean tank frequency over whole reference periods from crossing counts.
 

@@ -9,8 +9,8 @@ from frolock.design import T_REF
 
 
 def wrap(angle):
-    """Angle in degrees folded into [-180, 180)."""
-    return (angle + 180.0) % 360.0 - 180.0
+    """Angle in degrees, or an array of them, folded into [-180, 180)."""
+    return (np.asarray(angle, dtype=float) + 180.0) % 360.0 - 180.0
 
 
 def tank_phase(edges, f, t):

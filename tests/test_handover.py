@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from frolock import handover, measure
+from frolock import handover, measure, release
 
 F_VCO = 2.4e9
 STEP = 2.5e-12
@@ -39,7 +39,7 @@ def test_tank_phase_reads_only_earlier_crossings():
     stepped = handover.tank_phase(rising_edges(F_VCO, 20e-9, step_at=at + 1e-12, step_deg=40.0), [at])[0]
     assert stepped == pytest.approx(steady, abs=0.01)
     later = handover.tank_phase(rising_edges(F_VCO, 20e-9, step_at=at + 1e-12, step_deg=40.0), [at + 5e-9])[0]
-    assert handover.wrap(later - (steady + 360.0 * F_VCO * 5e-9)) == pytest.approx(40.0, abs=0.05)
+    assert release.wrap(later - (steady + 360.0 * F_VCO * 5e-9)) == pytest.approx(40.0, abs=0.05)
 
 
 def test_tank_phase_refuses_too_few_crossings():
@@ -53,7 +53,7 @@ def test_tank_phase_refuses_too_few_crossings():
 
 def test_wrap_folds_both_ways():
     print("angles fold into -180 to 180")
-    assert handover.wrap([190.0, -190.0, 30.0, 360.0]) == pytest.approx([-170.0, 170.0, 30.0, 0.0])
+    assert release.wrap([190.0, -190.0, 30.0, 360.0]) == pytest.approx([-170.0, 170.0, 30.0, 0.0])
 
 
 def test_periodic_frequency_cancels_a_repeating_disturbance():

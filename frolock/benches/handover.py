@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from frolock import handover, measure, search, spice
+from frolock import handover, measure, release, search, spice
 from frolock.design import F_TARGET, STEP_PS, T_REF
 
 BAND_SETTLE = 3e-9
@@ -113,7 +113,7 @@ def main():
     edges = measure.crossings(time, diff)
     t0, t1 = ref[0], ref[-1]
     f_run = handover.periodic_frequency(edges, t0, WINDOW_PERIODS - 1)
-    sampled = handover.wrap(handover.tank_phase(edges, ref[:-1]) - null_deg)
+    sampled = release.wrap(handover.tank_phase(edges, ref[:-1]) - null_deg)
     sidebands = handover.modulation(edges, t0, t1, OFFSETS)
 
     print("# phase modulation from the tank's zero crossings over "
