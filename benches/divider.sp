@@ -1,5 +1,6 @@
 * Divide-by-60 divider at 2.6 GHz from a tank-like drive
 .include cells/divider.spice
+.options klu
 
 .param fin=2.6g
 .param amplitude=0.15

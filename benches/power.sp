@@ -2,6 +2,7 @@
 .include cells/vco.spice
 .include cells/divider.spice
 .include cells/frolock.spice
+.options klu
 
 * band-select state, mid codes
 vsupply vdd 0 {vdd}

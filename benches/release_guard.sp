@@ -1,4 +1,5 @@
 * release guard block check
+.options klu
 .param period = 25n
 .param first_edge = 2n
 .param start = 300n

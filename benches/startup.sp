@@ -1,6 +1,7 @@
 * VCO start-up
 .include cells/vco.spice
 .include cells/divider.spice
+.options klu
 
 * Supply ramp, enable and bank code 15 through 50 ohm
 Vdd vdd 0 pwl(0 0 10n {vdd})

@@ -12,8 +12,8 @@ XCp p shift_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF, five times the se
 XCn n shift_n sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ matched to XCp
 XMshift_p shift_p vctrl shift_p vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=6.525 pd=46.9 ps=52.7   $ same as XMp
 XMshift_n shift_n vctrl shift_n vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=6.525 pd=46.9 ps=52.7   $ matched to XMshift_p
-XRshift_p shift_p shift_bias vss sky130_fd_pr__res_high_po_0p35 l=180   $ 170 kohm, far above the tank's loss
-XRshift_n shift_n shift_bias vss sky130_fd_pr__res_high_po_0p35 l=180   $ matched to XRshift_p
+XRshift_p shift_p shift_bias vss sky130_fd_pr__res_high_po_0p35 l=21   $ 20 kohm, under 1 % of the tank's loss, settles the section in about 20 ns
+XRshift_n shift_n shift_bias vss sky130_fd_pr__res_high_po_0p35 l=21   $ matched to XRshift_p
 
 * Bias of the shifted section
 XRbias_top vdd shift_bias vss sky130_fd_pr__res_high_po_0p35 l=27   $ with XRbias_bottom sets 0.85 VDD at 10 uA

@@ -77,6 +77,16 @@ Measured ISF twice an ideal oscillator's
    -24 MHz/V at tt with an ideal tail source, comes mostly from the varactor (-33 MHz/V), and no
    cut was made because the ISF is already near ideal.
 
+Slow settling of the shifted varactor section
+   The AC-coupled varactor section was biased through 170 kohm, which with its 0.8 pF coupling
+   MIM settles in about 200 ns. A run that starts the tank from the operating point saw the
+   section's node rise 17 mV over 1 us and the tank fall 540 ppm at tt (band 7, vctrl 0.62 V).
+   The section is now biased through 20 kohm, which costs under 1 % of the tank's loss and lowers
+   the resistor's own noise on the varactor. The tail filter's gate still carries an 8 mV step,
+   pumped in as the oscillation starts with en already high, which leaves through the 370 kohm
+   filter in about 600 ns, so bench runs drift by 150 to 300 ppm over their first 250 ns. After a
+   real start-up the bypass holds that gate until the oscillation has settled.
+
 Repeated breakpoint times
    ngspice writes repeated time points at pulse breakpoints, which broke the crossing code of the
    ISF measurement. Repeated points are dropped before the crossings are taken.
@@ -275,10 +285,39 @@ Loop filter zero and pole over the corners
    judged at every corner by stability_corners instead.
 
 Trapezoidal step
-   The fixed step is 10 ps, because the whole-circuit deck costs about 10 ms a time point here
-   and the 50-cycle run alone needs 130,000 points. `make step-check` counts the oscillator at
-   10 ps and 5 ps: in its run of 2026-12-20 at tt the shift was 1583 ppm against 1420 ppm from
-   (w h)^2/12 · 3/4, a ratio of 1.11.
+   The fixed step is 15 ps. At 10 ps the whole-circuit deck cost 12 to 13.5 ms a time point and
+   the loop bench took 42 to 45 minutes a corner in the whole run, against the 25 asked.
+   `make step-check` counts the oscillator at 15 ps and 7.5 ps: in its run of 2026-12-21 at tt
+   the shift was 3603 ppm against 3353 ppm from (w h)^2/12 · 3/4, a ratio of 1.07 (at 10 and
+   5 ps it was 1.11).
+
+KLU for transients
+   On 80 ns of the tt loop deck, run six at a time, ngspice's default sparse solver took 101 s
+   and `.options klu` 71 s with the same waveforms (the tank frequency agreed to 1 ppm). Together
+   with the 15 ps step the deck took 49 s. Every transient deck sets KLU; decks with a .noise
+   analysis keep the default solver, because KLU breaks .noise. `.options bypass=1` gave a
+   further 20 % but moved the tank frequency by 140 ppm, so it is not used.
+
+Release aimed near the detector curve's peak
+   The loop bench aimed its first run at the guard angle plus 4 degrees and placed the unstable
+   null from the held value seen there, through the arcsine of held over Kpd. At ss_cold (15 ps
+   step) that sample read -208 mV against a curve whose peak is 206 mV, so the arcsine placed
+   the null about 30 degrees off. The release request then met the tank inside the guard's
+   window, the start error of 35 ppm moved the phase under one degree a cycle, and the guard
+   never opened within the run. Part of the offset is the detector run's own: its 100 ohm drive
+   puts the sampler's input 13 degrees behind the source at ss_cold. The aiming run now samples
+   at the unstable null itself, where the held voltage is steepest, and places the null from
+   there.
+
+Handover bench on a drifting tank
+   At the 15 ps step tt's state moved to band 7 at 0.62 V, where the drift of a freshly started
+   tank (see the oscillator entries) is steepest. Over the handover run the tank fell 168 ppm, a
+   REF of fixed period walked 32 degrees off the null, and the bench stopped on its own 10 degree
+   placement check. The bench now reruns with each REF edge moved onto the null in the first
+   run's trajectory, as a locked loop would place it, and prints ref_tracked. The drift also bent
+   the tank's phase enough that the straight-line trend read -55 dBc at 20 MHz from the drift
+   alone, so the phase modulation is now fitted together with a fifth-order trend and every
+   multiple of 20 MHz up to the highest offset; the same run then reads -91 dBc at 20 MHz.
 
 Release phase away from tt
    The loop bench plans its release from the gate-threshold estimate of the sampling instant and

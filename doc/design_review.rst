@@ -205,8 +205,8 @@ the figures that the benches measured at each corner.
      - The whole run took 75 minutes here and 164 minutes on a slower machine of the same kind,
        where the loop bench hit its limit at every corner.
      - blocker
-     - A fixed step of 10 ps, a preset search in about half the counts, and each bench's time
-       limit at least twice its measured time.
+     - A fixed step of 15 ps, KLU for every transient, a preset search in about half the
+       counts, and each bench's time limit at least twice its measured time.
      - CPU table in doc/design_notes.rst from the whole run.
    * - LR-8
      - Stability was gated at tt only.
@@ -253,7 +253,7 @@ the figures that the benches measured at each corner.
    * - LR-15
      - No step fits both the CPU budget and a 0.1 MHz step-halving agreement.
      - major
-     - The step check is a known answer: the frequency shift between 10 ps and 5 ps against
+     - The step check is a known answer: the frequency shift between 15 ps and 7.5 ps against
        the trapezoidal prediction (w h)^2/12 · 3/4.
      - make step-check (row step_shift of sweeps/frolock.sweeps.toml). The model row at the
        lowest KVCO waits for the model.

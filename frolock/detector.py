@@ -38,7 +38,7 @@ def detector_deck(gsel, amplitude):
     cycles = WARM_UP_CYCLES + PHASES + 1
     stop = 1e-9 + cycles * (REFERENCE_PERIOD + slip)
     return f"""* detector gain, phase-stepped reference
-{spice.header_includes()}
+{spice.header_includes()}{spice.TRANSIENT_OPTIONS}
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 

@@ -19,14 +19,15 @@ HOLD_STILL_FACTOR = 10.0
 
 
 def deck(title, vdd, band, gsel, vctrl, tstop, amplitude, ref_delay=None, save=("outp", "outn"),
-         sine=False, ref_period=T_REF):
+         sine=False, ref_period=T_REF, ref_starts=None):
     """Oscillator, detector, gm and filter as in the top cell, preset held.
 
-    ref_delay None holds REF low, so one master tracks the tank for the whole run. The
+    ref_delay None holds REF low, so one master tracks the tank for the whole run, and
+    ref_starts, when given, places each REF edge on its own instead. The
     tank is kicked to about the given differential peak amplitude. With sine, a sine of that
     amplitude drives outp and outn through 100 ohm a side instead, and the oscillator idles
     off on nodes of its own."""
-    lines = [f"* {title}", spice.header_includes().rstrip(),
+    lines = [f"* {title}", spice.header_includes().rstrip(), spice.TRANSIENT_OPTIONS,
              f".include {spice.PROJECT_ROOT}/cells/vco.spice"]
 
     # supplies and static controls
@@ -41,7 +42,9 @@ def deck(title, vdd, band, gsel, vctrl, tstop, amplitude, ref_delay=None, save=(
     lines.append("rtap tap_source tap 50")
 
     # reference through 50 ohm with 200 ps edges
-    if ref_delay is None:
+    if ref_starts is not None:
+        lines.append(f"vref ref_source 0 pwl({ref_pwl(ref_starts, vdd)})")
+    elif ref_delay is None:
         lines.append("vref ref_source 0 0")
     else:
         high = T_REF / 2 - REF_EDGE if ref_period == T_REF else ref_period / 2 - REF_EDGE
@@ -79,6 +82,25 @@ def deck(title, vdd, band, gsel, vctrl, tstop, amplitude, ref_delay=None, save=(
               f"tran {STEP_PS}p {tstop:.6e} 0 {STEP_PS}p",
               f"wrdata {title}.txt {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def ref_pwl(starts, vdd):
+    """PWL points of a reference whose rising edges start at the given times.
+
+    Each edge rises over REF_EDGE and falls half a reference period later, as the pulse
+    source does."""
+    starts = np.asarray(starts, dtype=float)
+    if starts.ndim != 1 or starts.size == 0:
+        raise ValueError("no REF edges given")
+    if starts[0] < REF_EDGE:
+        raise ValueError(f"first REF edge at {starts[0]:g} s leaves no low level before it")
+    if np.any(np.diff(starts) < T_REF / 2 + 2 * REF_EDGE):
+        raise ValueError("REF edges closer than half a reference period")
+    points = [(0.0, 0.0)]
+    for start in starts:
+        fall = start + T_REF / 2 - REF_EDGE
+        points += [(start, 0.0), (start + REF_EDGE, vdd), (fall, vdd), (fall + REF_EDGE, 0.0)]
+    return " ".join(f"{time:.6e} {level:g}" for time, level in points)
 
 
 def run(name, vdd, band, gsel, vctrl, tstop, amplitude, **options):
@@ -153,9 +175,15 @@ def plan_delay(edges, earliest, phase_deg):
 
 
 def modulation(edges, t0, t1, offsets):
-    """Single-sideband phase modulation (dBc) at each offset from the crossings in [t0, t1]."""
+    """Single-sideband phase modulation (dBc) at each offset from the crossings in [t0, t1].
+
+    Every multiple of half the reference frequency up to the highest offset is fitted with
+    them, because the ping-pong detector can modulate the tank at any of them."""
     inside = measure.window(edges, t0, t1)
-    return {f_mod: measure.sideband_dbc(measure.phase_deviation(inside, f_mod)) for f_mod in offsets}
+    grid = 0.5 / T_REF
+    tones = grid * np.arange(1, int(round(max(offsets) / grid)) + 1)
+    deviations = measure.phase_deviations(inside, sorted(set(tones) | set(offsets)))
+    return {f_mod: measure.sideband_dbc(deviations[float(f_mod)]) for f_mod in offsets}
 
 
 def detector_curve(vdd, band, gsel, vctrl, amplitude, phases=8):

@@ -5,6 +5,11 @@ import math
 import numpy as np
 
 
+# A tank that starts with en high settles its tail and varactor bias over some 100 to 600 ns,
+# which bends its phase by tens of degrees over a window; a fifth-order trend takes that out
+DRIFT_ORDER = 5
+
+
 class MeasurementError(ValueError):
     pass
 
@@ -80,23 +85,39 @@ def tone(t, x, f, t0, t1):
     return 2.0 * np.trapezoid(value * np.exp(-2j * math.pi * f * time), time) / (t1 - t0)
 
 
-def phase_deviation(edges, f_mod):
-    """Peak phase deviation (rad) at f_mod of a carrier from its crossing times.
+def phase_deviations(edges, frequencies, order=DRIFT_ORDER):
+    """Peak phase deviation (rad) at each frequency of a carrier from its crossing times.
 
-    A straight line through the crossing times removes the mean frequency, and the
-    residual time error, scaled to carrier phase, is projected onto f_mod."""
+    The crossing times are fitted at once with Legendre polynomials up to order in the
+    crossing count, which take out the mean frequency and a settling drift, and with a sine
+    and cosine at every frequency given, so that no tone leaks into the trend or into another.
+    Each tone's time amplitude, scaled to carrier phase, is its deviation."""
     edges = np.asarray(edges, dtype=float)
-    if edges.size < 8:
+    frequencies = [float(f) for f in frequencies]
+    if not frequencies:
+        raise MeasurementError("no modulation frequency given")
+    if edges.size < order + 1 + 4 * len(frequencies) + 8:
         raise MeasurementError(f"only {edges.size} crossings for phase modulation")
-    index = np.arange(edges.size)
-    slope, offset = np.polyfit(index, edges, 1)
-    error_time = edges - (offset + slope * index)
-    phase = 2.0 * math.pi * error_time / slope
-    periods = (edges[-1] - edges[0]) * f_mod
-    if round(periods) < 1 or abs(periods - round(periods)) > 0.05:
-        raise MeasurementError(f"crossings span {periods:.3f} periods of {f_mod:g} Hz, not whole")
-    basis = np.exp(-2j * math.pi * f_mod * edges)
-    return abs(2.0 * np.mean(phase * basis))
+    if np.any(np.diff(edges) <= 0):
+        raise MeasurementError("crossing times must rise strictly")
+    for f_mod in frequencies:
+        periods = (edges[-1] - edges[0]) * f_mod
+        if round(periods) < 1 or abs(periods - round(periods)) > 0.05:
+            raise MeasurementError(f"crossings span {periods:.3f} periods of {f_mod:g} Hz, not whole")
+    position = np.linspace(-1.0, 1.0, edges.size)
+    columns = [np.polynomial.legendre.legval(position, [0.0] * degree + [1.0]) for degree in range(order + 1)]
+    for f_mod in frequencies:
+        angle = 2.0 * math.pi * f_mod * edges
+        columns += [np.cos(angle), np.sin(angle)]
+    coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), edges - edges[0], rcond=None)
+    period = (edges[-1] - edges[0]) / (edges.size - 1)
+    tones = coefficients[order + 1:].reshape(-1, 2)
+    return {f_mod: 2.0 * math.pi * math.hypot(*tone) / period for f_mod, tone in zip(frequencies, tones)}
+
+
+def phase_deviation(edges, f_mod, order=DRIFT_ORDER):
+    """Peak phase deviation (rad) at f_mod alone, with the same trend."""
+    return phase_deviations(edges, [f_mod], order)[float(f_mod)]
 
 
 def sideband_dbc(deviation_rad):

@@ -50,7 +50,7 @@ def top_deck(title, vdd, band, preset, gsel, *, tstop, div_en=True, div_off=None
 
     div_off is the time at which the running divider is powered down, release the time at
     which preset_on falls; None leaves either as it is."""
-    lines = [f"* {title}", spice.header_includes().rstrip()]
+    lines = [f"* {title}", spice.header_includes().rstrip(), spice.TRANSIENT_OPTIONS]
     lines += [f".include {spice.PROJECT_ROOT}/cells/{cell}.spice" for cell in CELLS]
 
     # supplies and static controls
@@ -84,7 +84,11 @@ def top_deck(title, vdd, band, preset, gsel, *, tstop, div_en=True, div_off=None
                  "outp outn div_out released vctrl vdd 0 frolock")
     lines.append(f"cbuffer_p outp 0 {LOAD_BUFFER}")
     lines.append(f"cbuffer_n outn 0 {LOAD_BUFFER}")
-    lines.append("xflop div_out 0 0 0 vdd vdd flop_q sky130_fd_sc_hd__dfxtp_1")
+    # The flip-flop that stands for band select's input is left out of runs that power the
+    # divider down, because div_out then stays still and its load cannot reach the tank,
+    # while its 24 transistors cost about 12 % of every time point.
+    if div_off is None:
+        lines.append("xflop div_out 0 0 0 vdd vdd flop_q sky130_fd_sc_hd__dfxtp_1")
 
     # start the tank near its amplitude to shorten the run
     if kick:
@@ -229,7 +233,7 @@ def frozen_state(vdd=None):
 
 def vco_deck(title, vdd, band, vctrl, tstop, step_ps=STEP_PS):
     """Deck of the oscillator with the detector on its tank and vctrl set through the filter's R and C1."""
-    lines = [f"* {title}", spice.header_includes().rstrip(),
+    lines = [f"* {title}", spice.header_includes().rstrip(), spice.TRANSIENT_OPTIONS,
              f".include {spice.PROJECT_ROOT}/cells/vco.spice"]
     lines.append(f"vsupply vdd 0 {vdd}")
     lines.append(f"ven en 0 {vdd}")

@@ -151,3 +151,20 @@ def test_held_master_refuses_two_moving_masters():
     tracking = 0.3 * np.sin(2 * math.pi * F_VCO * t)
     with pytest.raises(measure.MeasurementError):
         handover.held_master(t, tracking, 0.9 * tracking, [1e-9])
+
+
+def test_ref_pwl_places_each_edge():
+    starts = [4e-9, 29.01e-9, 53.99e-9]
+    values = [float(v) for v in handover.ref_pwl(starts, 1.8).split()]
+    times, levels = values[0::2], values[1::2]
+    assert times == sorted(times)
+    rising = [times[i] for i in range(1, len(times)) if levels[i - 1] == 0 and levels[i] == 1.8]
+    assert rising == pytest.approx([s + 200e-12 for s in starts], abs=1e-15)
+    falling = [times[i] for i in range(1, len(times)) if levels[i - 1] == 1.8 and levels[i] == 0]
+    assert falling == pytest.approx([s + 12.5e-9 for s in starts], abs=1e-15)
+
+
+@pytest.mark.parametrize("starts", [[], [0.0, 25e-9], [4e-9, 10e-9], [30e-9, 4e-9]])
+def test_ref_pwl_refuses_bad_edges(starts):
+    with pytest.raises(ValueError):
+        handover.ref_pwl(starts, 1.8)

@@ -67,6 +67,51 @@ def test_phase_deviation_of_known_modulation():
     assert measure.phase_deviation(edges, 80e6) < 1e-4
 
 
+def drifting_edges(deviation, f_mod, drift_ppm, span):
+    t = np.arange(0.0, span, STEP)
+    rate = drift_ppm * 1e-6 * F_VCO / span
+    theta = 2 * math.pi * (F_VCO * t + 0.5 * rate * t ** 2) + deviation * np.sin(2 * math.pi * f_mod * t)
+    edges = measure.crossings(t, 0.2 * np.sin(theta))
+    return edges[: 1 + int(round(0.96 * span * F_VCO))]
+
+
+@pytest.mark.parametrize("drift_ppm", [-300.0, 300.0])
+def test_phase_deviation_through_a_frequency_drift(drift_ppm):
+    edges = drifting_edges(0.003, 20e6, drift_ppm, 260e-9)
+    edges = edges[: 1 + int(round(250e-9 * F_VCO))]
+    deviations = measure.phase_deviations(edges, [20e6, 40e6])
+    assert deviations[20e6] == pytest.approx(0.003, rel=0.03)
+    assert deviations[40e6] < 1e-4
+
+
+def test_phase_deviations_keep_two_tones_apart():
+    t = np.arange(0.0, 260e-9, STEP)
+    theta = 2 * math.pi * F_VCO * t + 0.004 * np.sin(2 * math.pi * 40e6 * t) + 0.001 * np.cos(2 * math.pi * 20e6 * t)
+    edges = measure.crossings(t, np.sin(theta))[: 1 + int(round(250e-9 * F_VCO))]
+    deviations = measure.phase_deviations(edges, [20e6, 40e6, 80e6])
+    assert deviations[20e6] == pytest.approx(0.001, rel=0.03)
+    assert deviations[40e6] == pytest.approx(0.004, rel=0.03)
+    assert deviations[80e6] < 5e-5
+
+
+def test_phase_deviations_refuse_bad_input():
+    edges = np.arange(600) / F_VCO
+    with pytest.raises(measure.MeasurementError):
+        measure.phase_deviations(edges, [])
+    with pytest.raises(measure.MeasurementError):
+        measure.phase_deviations(edges[:10], [40e6])
+    with pytest.raises(measure.MeasurementError):
+        measure.phase_deviations(edges[::-1], [40e6])
+    with pytest.raises(measure.MeasurementError):
+        measure.phase_deviations(edges[:500], [40e6])
+
+
+def test_frequency_drift_alone_reads_no_tone():
+    edges = drifting_edges(0.0, 20e6, -300.0, 260e-9)
+    edges = edges[: 1 + int(round(250e-9 * F_VCO))]
+    assert measure.phase_deviation(edges, 20e6) < 3e-5
+
+
 def test_spur_from_ripple():
     assert measure.spur_from_ripple(1e-3, 60e6, 40e6) == pytest.approx(20 * math.log10(0.75e-3), abs=1e-9)
     assert measure.spur_from_ripple(2e-3, 60e6, 40e6) - measure.spur_from_ripple(1e-3, 60e6, 40e6) == pytest.approx(6.02, abs=0.01)

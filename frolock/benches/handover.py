@@ -107,13 +107,28 @@ def main():
     print(f"handover run, REF delay {ref_delay * 1e9:.4f} ns", flush=True)
     data = handover.run("handover", vdd, band, gsel, vctrl, stop, oscillator.amplitude, ref_delay=ref_delay,
                         save=("outp", "outn", "held_p", "held_n"))
-    time, diff = tank(data)
+    edges = measure.crossings(*tank(data))
+    sampled = release.wrap(handover.tank_phase(edges, ref[:-1]) - null_deg)
+
+    # move each REF edge onto the null in that run's own trajectory, as a locked loop would
+    # A run that starts with en high drifts by up to a few hundred ppm while the tail and
+    # varactor bias networks settle, which walks a fixed-period REF off the null.
+    tracked = float(np.max(np.abs(sampled))) > PLACEMENT_LIMIT_DEG
+    if tracked:
+        print(f"sampling phase walked {sampled[0]:.1f} to {sampled[-1]:.1f} deg from the null; "
+              "rerun with each REF edge moved onto it", flush=True)
+        moved = ref[:-1] - sampled / (360.0 * f_static)
+        ref = np.append(moved, moved[-1] + T_REF)
+        stop = ref[-1] + handover.REF_EDGE
+        data = handover.run("handover_tracked", vdd, band, gsel, vctrl, stop, oscillator.amplitude,
+                            ref_starts=ref - handover.REF_EDGE / 2, save=("outp", "outn", "held_p", "held_n"))
+        edges = measure.crossings(*tank(data))
+        sampled = release.wrap(handover.tank_phase(edges, ref[:-1]) - null_deg)
+    time = data["x"]
     inside = (time >= ref[0]) & (time <= ref[-1])
     held = np.mean(data["held_p"][inside] - data["held_n"][inside])
-    edges = measure.crossings(time, diff)
     t0, t1 = ref[0], ref[-1]
     f_run = handover.periodic_frequency(edges, t0, WINDOW_PERIODS - 1)
-    sampled = release.wrap(handover.tank_phase(edges, ref[:-1]) - null_deg)
     sidebands = handover.modulation(edges, t0, t1, OFFSETS)
 
     print("# phase modulation from the tank's zero crossings over "
@@ -132,6 +147,7 @@ def main():
         "held_mv": held * 1e3,
         "phase_first_deg": sampled[0],
         "phase_last_deg": sampled[-1],
+        "ref_tracked": int(tracked),
         "ho_pm20_dbc": sidebands[20e6],
         "ho_pm40_dbc": sidebands[40e6],
         "ho_pm80_dbc": sidebands[80e6],

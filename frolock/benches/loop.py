@@ -8,17 +8,19 @@ from frolock import detector, measure, release, search, spice
 from frolock.design import GUARD_THRESHOLD_FRACTION, T_REF
 
 DIVIDER_OFF = 10e-9
-FROZEN_STOP = 40e-9
-EARLIEST_EDGE = 42e-9
+FROZEN_STOP = 32e-9
+EARLIEST_EDGE = 34e-9
 REQUEST_AFTER = 3e-9
 # The slave's held value is read this long before the REF edge at which the guard decides
 HELD_READ = 0.5e-9
 # The REF source's edge is 200 ps long and the detector's phase is taken at its middle
 REF_RISE = 200e-12
 GUARD_MARGIN_DEG = 4.0
-SPARE_CYCLES = 3
+SPARE_CYCLES = 2
 WINDOW = (30, 50)
 MODULATIONS = (20e6, 40e6, 80e6)
+# every multiple of half the reference frequency up to the highest one asked is fitted with them
+MODULATIONS_FITTED = (20e6, 40e6, 60e6, 80e6)
 
 
 def main():
@@ -44,10 +46,12 @@ def main():
     kpd = curve["kpd"]
     guard = release.guard_angle(GUARD_THRESHOLD_FRACTION * vdd, kpd)
 
-    # aim the request from the detector curve, then correct the null from the held value that
-    # the circuit itself shows at the planned sample
+    # aim a first sample at the unstable null, where the held voltage is steepest, then place
+    # the null from the held value that the circuit itself shows there
+    # The detector run drives the sampler through 100 ohm, which puts its curve about 13 degrees
+    # off the tank's own phase at ss_cold, and a sample near the curve's peak places the null poorly.
     ref_delay, sample_edge, target = release.plan_request(
-        edges, f_frozen, unstable, start_error, guard + GUARD_MARGIN_DEG, EARLIEST_EDGE)
+        edges, f_frozen, unstable, start_error, 0.0, EARLIEST_EDGE)
     print(f"aiming run: REF delay {ref_delay * 1e9:.3f} ns", flush=True)
     data = search.run_top("aim", vdd, frozen.band, frozen.preset, frozen.gsel, div_off=DIVIDER_OFF,
                           tstop=sample_edge + T_REF, ref_delay=(ref_delay - REF_RISE / 2) % T_REF,
@@ -89,7 +93,7 @@ def main():
     f = measure.frequency(time, diff, t0, t1)
     ripple = {f_mod: abs(measure.tone(time, vctrl, f_mod, t0, t1)) for f_mod in MODULATIONS}
     in_window = measure.window(edges, t0, t1)
-    deviation = {f_mod: measure.phase_deviation(in_window, f_mod) for f_mod in MODULATIONS}
+    deviation = measure.phase_deviations(in_window, MODULATIONS_FITTED)
     locked = (time >= t0) & (time <= t1)
     locked_amplitude = measure.amplitude(time, diff, t0, t1)
 

@@ -22,6 +22,7 @@ def deck(runs, folder):
     lines = [
         "* vco_band",
         spice.header_includes().rstrip(),
+        spice.TRANSIENT_OPTIONS,
         ".include cells/vco.spice",
         ".include cells/divider.spice",
         ".param code3=0 code2=0 code1=0 code0=0 vctrl_set=1.0",
