@@ -186,7 +186,8 @@ Each block's shortest bench was run once outside the sign-off run, through
 sweeps/frolock.sweeps.toml, at three crossings of the specification's ranges: ff_hot_low (ff,
 1.62 V, 85 C, typical resistors and capacitors), ss_rc_low (ss, 1.62 V, 85 C, low resistors and
 capacitors) and ff_rc_high (ff, 1.98 V, -40 C, high resistors and capacitors). The runs of
-2026-12-20 are schematic runs at the nominal sample, except the divider's ten samples.
+2026-12-21 (15 ps step) are schematic runs at the nominal sample, except the ten samples of the
+divider and of startup.
 
 .. list-table::
    :header-rows: 1
@@ -200,48 +201,52 @@ capacitors) and ff_rc_high (ff, 1.98 V, -40 C, high resistors and capacitors). T
      - 60 to 60
      - 60 to 60
    * - vco_band, fmin / fmax GHz, overlap MHz
-     - 2.136 / 2.763, 10.6
-     - 2.266 / 2.867, 6.5
-     - 2.019 / 2.672, 26.6
+     - 2.132 / 2.756, 9.7
+     - 2.261 / 2.860, 6.4
+     - 2.016 / 2.665, 26.6
    * - vco_band, amplitude at the searched code, mV
-     - 614 to 666
-     - 874 to 916
-     - 358 to 397
-   * - startup, ns and mV
-     - 35.4, 470
-     - 52.0, 469
-     - 8.6, 239
+     - 627 to 677
+     - 868 to 909
+     - 355 to 394
+   * - startup (10 samples), ns and mV
+     - 30.0 to 35.0, 441 to 492
+     - 42.5 to 56.4, 449 to 507
+     - 8.5 to 9.0, 209 to 258
    * - pn_inband, dBc/Hz at 100 kHz (Kpd V/rad)
      - -121.0 (0.332)
      - -128.4 (0.534)
      - -120.2 (0.264)
    * - loopgain, phase margin deg (crossover MHz)
-     - 53.1 (2.16)
-     - 48.2 (3.40)
-     - 55.6 (2.08)
+     - 53.3 (2.42)
+     - 48.0 (3.51)
+     - 55.6 (2.04)
    * - release_guard, thresholds mV
      - 145 / 145
      - 147 / 143
      - 175 / 173
-   * - handover, tank phase modulation
-     - failed its placement check (16.6 deg)
-     - failed its placement check (19.9 deg)
-     - -85.5 / -65.8 / -75.8 dBc at 20 / 40 / 80 MHz
+   * - handover, tank phase modulation at 20 / 40 / 80 MHz, dBc
+     - -89.9 / -69.1 / -65.8 (REF edges moved)
+     - -90.4 / -63.2 / -63.3
+     - -95.5 / -65.7 / -73.6
    * - gm_block gm·R per unit, filter_block kick mV, preset_block largest step mV
-     - 0.0184, 0.36, 3.06
-     - 0.0180, 0.23, 3.11
-     - 0.0211, 0.34, 4.84
+     - 0.0184, 0.25, 2.80
+     - 0.0180, 0.18, 2.84
+     - 0.0211, 0.20, 4.37
 
-Three things failed or moved far. The constant-gm tail reference sets a current that goes as
-1/(µ R²), so the tank amplitude follows the resistor corner against the transistors: it swings
-358 to 397 mV at ff_rc_high, under the 400 mV floor, and up to 916 mV at ss_rc_low, with Kpd
-from 0.26 to 0.53 V/rad. The loop keeps its phase margin there (48 to 56 degrees), but this is the
-same open item as the amplitude at ss_cold. The handover bench stopped at ff_hot_low and
-ss_rc_low because the tank's frequency with REF running drifted the sampling phase 16.6 and 19.9
-degrees from the null over its ten periods, beyond the bench's own 10 degree check, so the bench
-gives no figure there. The preset DAC's largest step at ff_rc_high is 4.84 mV, over its 4.5 mV
-row, while the preset step in VCO frequency, which that row stands for, depends on the KVCO
-there. These stand in the open items as crossed_corners.
+Every row of these benches is met there. One thing still moves far: the constant-gm tail
+reference sets a current that goes as 1/(µ R²), so the tank amplitude follows the resistor
+corner against the transistors. It swings 355 to 394 mV at ff_rc_high, under the 400 mV floor,
+and up to 909 mV at ss_rc_low, with Kpd from 0.26 to 0.53 V/rad. The loop keeps its phase margin
+there (48 to 56 degrees), but this is the same open item as the amplitude at ss_cold, and it
+stands in the open items as crossed_corners.
+
+In the first crossed runs (2026-12-20, 10 ps step) the handover bench stopped at ff_hot_low and
+ss_rc_low on its own 10 degree placement check, because the freshly started tank drifted the
+sampling phase 16.6 and 19.9 degrees off the null over its ten periods. The bench now moves each
+REF edge onto the null of that run's trajectory (see "Handover bench on a drifting tank"). Those
+runs also read 4.84 mV for the preset DAC's largest step at ff_rc_high, over its 4.5 mV row, but
+that run was made before the preset window moved to 0.15 to 0.59 VDD (it printed a window of
+0.40 to 0.88 VDD). At the present window the step is 4.37 mV there.
 
 Measurements and benches
 ------------------------
@@ -296,7 +301,9 @@ KLU for transients
    and `.options klu` 71 s with the same waveforms (the tank frequency agreed to 1 ppm). Together
    with the 15 ps step the deck took 49 s. Every transient deck sets KLU; decks with a .noise
    analysis keep the default solver, because KLU breaks .noise. `.options bypass=1` gave a
-   further 20 % but moved the tank frequency by 140 ppm, so it is not used.
+   further 20 % but moved the tank frequency by 140 ppm, and on the whole-circuit decks the loop
+   then missed lock at three corners (see "CPU time"), so it is not used. Runs that power the
+   divider down also leave out the flip-flop on div_out, which stays still, for about 12 % more.
 
 Release aimed near the detector curve's peak
    The loop bench aimed its first run at the guard angle plus 4 degrees and placed the unstable
@@ -330,12 +337,12 @@ Release phase away from tt
 CPU time
 --------
 
-The table gives each bench's time in the whole sign-off run of 2026-12-20 on a clean clone (CI's
+The table gives each bench's time in the whole sign-off run of 2026-12-21 on a clean clone (CI's
 own layout, 8 cores), taken from the first and last file of each run folder. Every ngspice run
 uses one thread, so the time is close to CPU time, here with all eight cores loaded. The whole
-`.ci/run` took 51.6 minutes (337 CPU minutes), over the 45 minutes asked, because the loop bench
-alone takes 42 to 45 minutes a corner under that load (35 to 37 minutes with four runs at once).
-It has not been timed on two cores.
+`.ci/run` took 51.8 minutes (337 CPU minutes in the benches, faults apart), over the 45 minutes asked,
+and the loop bench took 34 to 37 minutes a corner, over the 25 asked. It has not been timed on
+two cores.
 
 .. list-table::
    :header-rows: 1
@@ -345,68 +352,75 @@ It has not been timed on two cores.
      - Minutes each
      - Minutes in all
      - Limit
-   * - loop (search in 8 to 11 counts, frozen, detector and aiming runs, 53 cycles)
+   * - loop (search in 8 to 11 counts, frozen, detector and aiming runs, 52 cycles)
      - 4 corners
-     - 42.2 to 44.9
-     - 172.8
+     - 34.0 to 37.0
+     - 140.9
      - 90
+   * - handover (a second run where the REF edges follow the tank)
+     - 4 corners and 10 samples at tt
+     - 3.0 to 4.6
+     - 53.2
+     - 10
    * - loopgain
      - 4 corners and 10 samples at tt
-     - 2.0 to 2.8
-     - 31.3
-     - 30
-   * - handover
-     - 4 corners and 10 samples at tt
-     - 1.9 to 2.2
-     - 28.3
-     - 6
-   * - vco_band
-     - 4 corners
-     - 3.5 to 3.9
-     - 14.7
-     - 60
-   * - startup
-     - 10 samples at ss_hot
-     - 1.3 to 1.6
-     - 14.5
-     - 30
-   * - pn_vco
-     - 4 corners
-     - 3.3 to 3.6
-     - 14.0
+     - 1.6 to 2.5
+     - 29.0
      - 30
    * - divider
      - 10 samples at ss_hot
-     - 1.2 to 1.3
-     - 12.7
+     - 2.2 to 2.6
+     - 24.1
      - 30
+   * - vco_band
+     - 4 corners
+     - 5.2 to 6.8
+     - 23.1
+     - 60
    * - release_guard
      - 4 corners and 10 samples at tt
-     - 0.7 to 1.0
-     - 11.7
+     - 1.0 to 1.6
+     - 18.6
+     - 30
+   * - pn_vco
+     - 4 corners
+     - 4.0 to 4.7
+     - 17.4
+     - 30
+   * - startup
+     - 10 samples at ss_hot
+     - 1.2 to 1.9
+     - 16.1
      - 30
    * - pn_inband
      - 4 corners
-     - 2.4 to 2.7
-     - 10.2
+     - 2.3 to 2.5
+     - 9.7
      - 30
    * - power
      - tt
-     - 2.0
-     - 2.0
+     - 2.7
+     - 2.7
      - 30
    * - gm_block, filter_block, preset_block
      - 4 corners each
-     - under 0.2
-     - 1.3
+     - under 0.3
+     - 1.8
      - 30
    * - faults (divider, startup and guard rows again)
-     - 24
-     - about 1 to 1.5
-     - 6.5 wall
+     - 3 faults
+     - not timed apart
+     - 8.2 wall
      - as their benches
 
-A whole-circuit time point costs about 13.5 ms with the release guard and 10.6 ms without it
-(3.3 Newton iterations a point, with the divider about 45 % of the device load), so the loop's
-134,000 points at the fixed 10 ps step set its time. The limits are at least twice each bench's
-time in this run.
+The machine's own speed moved by more than the levers did. The same 80 ns of the tt loop deck
+(15 ps, KLU) took 49 s at 01:42 with three other runs beside it and 73 to 80 s alone at 02:58
+on the same day, and the loop bench's tt run took 18 minutes in a run of four corners at 01:40
+against 36 minutes in the whole run at 02:04. In the whole run the loop run alone (89,000 points)
+cost about 18 ms a point. The step and KLU together roughly halved the cost of a time point in
+runs beside each other, but the whole run of 2026-12-21 took as long as that of 2026-12-20
+(51.6 minutes, 10 ps, default solver). A third lever, `.options bypass=1` on the whole-circuit
+decks, was tried at the four corners and dropped: the loop missed lock by 2600 to 3750 ppm at
+tt, ss_hot and ss_cold, with the unstable null placed 85 to 130 degrees off. Each limit is at
+least twice the longest single run of its bench in this run (loop 2.4 times, handover 2.2 times,
+the others more).
