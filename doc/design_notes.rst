@@ -66,7 +66,8 @@ Varactor of pfet_01v8 only
    and a second is AC-coupled through a MIM with its channel side biased at 0.85 VDD, which moves
    its edge as a lower threshold would. With a window top of 0.62 VDD, KVCO at the window top at
    ss_cold was 23.4 MHz/V, so the window is 0.15 to 0.59 VDD, where it reads 35.7 MHz/V. At the
-   small ss_cold swing the edge is steeper, and KVCO at lock points there reaches 114 to 134 MHz/V.
+   small ss_cold swing the edge is steeper, and KVCO at lock points there reached 114 to 134 MHz/V
+   at the 10 ps step. At 15 ps the search lands lower on the edge and reads 110 MHz/V there.
 
 Measured ISF twice an ideal oscillator's
    The first pn_vco read an rms ISF of 1.41. The masters' handover kicked the tank phase at every
@@ -337,12 +338,11 @@ Release phase away from tt
 CPU time
 --------
 
-The table gives each bench's time in the whole sign-off run of 2026-12-21 on a clean clone (CI's
-own layout, 8 cores), taken from the first and last file of each run folder. Every ngspice run
-uses one thread, so the time is close to CPU time, here with all eight cores loaded. The whole
-`.ci/run` took 51.8 minutes (337 CPU minutes in the benches, faults apart), over the 45 minutes asked,
-and the loop bench took 34 to 37 minutes a corner, over the 25 asked. It has not been timed on
-two cores.
+The table gives each bench's time in the final whole sign-off run of 2026-12-21 (04:00, a clean
+clone in CI's own layout, 8 cores), taken from the first and last file of each run folder. Every
+ngspice run uses one thread, so the time is close to CPU time, here with all eight cores loaded.
+The whole `.ci/run` took 33.4 minutes (about 208 CPU minutes in the benches, faults apart), and
+the loop bench 22.9 to 24.0 minutes a corner. It has not been timed on two cores.
 
 .. list-table::
    :header-rows: 1
@@ -354,73 +354,72 @@ two cores.
      - Limit
    * - loop (search in 8 to 11 counts, frozen, detector and aiming runs, 52 cycles)
      - 4 corners
-     - 34.0 to 37.0
-     - 140.9
+     - 22.9 to 24.0
+     - 93.8
      - 90
    * - handover (a second run where the REF edges follow the tank)
      - 4 corners and 10 samples at tt
-     - 3.0 to 4.6
-     - 53.2
+     - 1.2 to 2.0
+     - 25.9
      - 10
    * - loopgain
      - 4 corners and 10 samples at tt
-     - 1.6 to 2.5
-     - 29.0
-     - 30
-   * - divider
-     - 10 samples at ss_hot
-     - 2.2 to 2.6
-     - 24.1
+     - 1.2 to 1.5
+     - 18.9
      - 30
    * - vco_band
      - 4 corners
-     - 5.2 to 6.8
-     - 23.1
+     - 3.5 to 4.3
+     - 15.4
      - 60
-   * - release_guard
-     - 4 corners and 10 samples at tt
-     - 1.0 to 1.6
-     - 18.6
+   * - divider
+     - 10 samples at ss_hot
+     - 1.2 to 1.9
+     - 15.2
      - 30
    * - pn_vco
      - 4 corners
-     - 4.0 to 4.7
-     - 17.4
+     - 2.9 to 3.2
+     - 12.3
+     - 30
+   * - release_guard
+     - 4 corners and 10 samples at tt
+     - 0.6 to 0.8
+     - 9.8
      - 30
    * - startup
      - 10 samples at ss_hot
-     - 1.2 to 1.9
-     - 16.1
+     - 0.7 to 1.0
+     - 8.5
      - 30
    * - pn_inband
      - 4 corners
-     - 2.3 to 2.5
-     - 9.7
+     - 1.1 to 1.3
+     - 4.9
      - 30
    * - power
      - tt
-     - 2.7
-     - 2.7
+     - 1.8
+     - 1.8
      - 30
    * - gm_block, filter_block, preset_block
      - 4 corners each
-     - under 0.3
-     - 1.8
+     - under 0.2
+     - 1.1
      - 30
    * - faults (divider, startup and guard rows again)
      - 3 faults
      - not timed apart
-     - 8.2 wall
+     - 6.1 wall
      - as their benches
 
-The machine's own speed moved by more than the levers did. The same 80 ns of the tt loop deck
-(15 ps, KLU) took 49 s at 01:42 with three other runs beside it and 73 to 80 s alone at 02:58
-on the same day, and the loop bench's tt run took 18 minutes in a run of four corners at 01:40
-against 36 minutes in the whole run at 02:04. In the whole run the loop run alone (89,000 points)
-cost about 18 ms a point. The step and KLU together roughly halved the cost of a time point in
-runs beside each other, but the whole run of 2026-12-21 took as long as that of 2026-12-20
-(51.6 minutes, 10 ps, default solver). A third lever, `.options bypass=1` on the whole-circuit
-decks, was tried at the four corners and dropped: the loop missed lock by 2600 to 3750 ppm at
-tt, ss_hot and ss_cold, with the unstable null placed 85 to 130 degrees off. Each limit is at
-least twice the longest single run of its bench in this run (loop 2.4 times, handover 2.2 times,
-the others more).
+The machine's own speed moves by more than the levers do. A whole run of the same code three
+hours earlier (02:03) took 51.8 minutes, with the loop bench at 34.0 to 37.0 minutes a corner and
+every other bench about 1.6 times slower than in the table, and the same 80 ns of the tt loop
+deck (15 ps, KLU) took 49 s at 01:42 beside three other runs but 73 to 80 s alone at 02:58. The
+whole run of 2026-12-20 (10 ps, default solver) took 51.6 minutes, with the loop bench at 42 to
+45 minutes a corner. In the final run the loop run alone (89,600 points) cost about 11 ms a
+point. A third lever, `.options bypass=1` on the whole-circuit decks, was tried at the four
+corners and dropped: the loop missed lock by 2600 to 3750 ppm at tt, ss_hot and ss_cold, with the
+unstable null placed 85 to 130 degrees off. Each limit is at least twice the longest single run
+of its bench in the slower run of 02:03 (loop 2.4 times, handover 2.2 times, the others more).
