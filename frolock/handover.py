@@ -174,18 +174,6 @@ def plan_delay(edges, earliest, phase_deg):
     return offset + slope * (cycles + phase_deg / 360.0) - REF_EDGE / 2
 
 
-def modulation(edges, t0, t1, offsets):
-    """Single-sideband phase modulation (dBc) at each offset from the crossings in [t0, t1].
-
-    Every multiple of half the reference frequency up to the highest offset is fitted with
-    them, because the ping-pong detector can modulate the tank at any of them."""
-    inside = measure.window(edges, t0, t1)
-    grid = 0.5 / T_REF
-    tones = grid * np.arange(1, int(round(max(offsets) / grid)) + 1)
-    deviations = measure.phase_deviations(inside, sorted(set(tones) | set(offsets)))
-    return {f_mod: measure.sideband_dbc(deviations[float(f_mod)]) for f_mod in offsets}
-
-
 def detector_curve(vdd, band, gsel, vctrl, amplitude, phases=8):
     """Held master voltage against the tank phase at the REF edge, from a sine drive.
 

@@ -115,9 +115,15 @@ def phase_deviations(edges, frequencies, order=DRIFT_ORDER):
     return {f_mod: 2.0 * math.pi * math.hypot(*tone) / period for f_mod, tone in zip(frequencies, tones)}
 
 
-def phase_deviation(edges, f_mod, order=DRIFT_ORDER):
-    """Peak phase deviation (rad) at f_mod alone, with the same trend."""
-    return phase_deviations(edges, [f_mod], order)[float(f_mod)]
+def sidebands(edges, t0, t1, offsets, grid):
+    """Single-sideband phase modulation (dBc) at each offset from the crossings in [t0, t1].
+
+    Every multiple of grid up to the highest offset is fitted with them, so that a tone the
+    circuit makes between the offsets asked does not leak into them."""
+    inside = window(edges, t0, t1)
+    tones = grid * np.arange(1, int(round(max(offsets) / grid)) + 1)
+    deviations = phase_deviations(inside, sorted(set(tones) | {float(f) for f in offsets}))
+    return {f_mod: sideband_dbc(deviations[float(f_mod)]) for f_mod in offsets}
 
 
 def sideband_dbc(deviation_rad):

@@ -129,7 +129,7 @@ def test_modulation_of_a_known_sideband():
     theta = (2 * math.pi * F_VCO * t + 0.01 * np.sin(2 * math.pi * 40e6 * t)
              + 0.002 * np.sin(2 * math.pi * 20e6 * t))
     edges = measure.crossings(t, np.sin(theta))
-    sidebands = handover.modulation(edges, 10e-9, 310e-9, (20e6, 40e6, 80e6))
+    sidebands = measure.sidebands(edges, 10e-9, 310e-9, (20e6, 40e6, 80e6), grid=20e6)
     assert sidebands[40e6] == pytest.approx(20 * math.log10(0.005), abs=0.1)
     assert sidebands[20e6] == pytest.approx(20 * math.log10(0.001), abs=0.2)
     assert sidebands[80e6] < -80.0

@@ -61,10 +61,11 @@ def test_phase_deviation_of_known_modulation():
     t, v = carrier(F_VCO, 500e-9, deviation=0.01, f_mod=40e6)
     edges = measure.window(measure.crossings(t, v), 0, 500e-9)
     edges = edges[: 1 + int(round((400e-9) * F_VCO))]
-    beta = measure.phase_deviation(edges, 40e6)
+    deviations = measure.phase_deviations(edges, [40e6, 80e6])
+    beta = deviations[40e6]
     assert beta == pytest.approx(0.01, rel=0.02)
     assert measure.sideband_dbc(beta) == pytest.approx(20 * math.log10(0.005), abs=0.2)
-    assert measure.phase_deviation(edges, 80e6) < 1e-4
+    assert deviations[80e6] < 1e-4
 
 
 def drifting_edges(deviation, f_mod, drift_ppm, span):
@@ -109,7 +110,7 @@ def test_phase_deviations_refuse_bad_input():
 def test_frequency_drift_alone_reads_no_tone():
     edges = drifting_edges(0.0, 20e6, -300.0, 260e-9)
     edges = edges[: 1 + int(round(250e-9 * F_VCO))]
-    assert measure.phase_deviation(edges, 20e6) < 3e-5
+    assert measure.phase_deviations(edges, [20e6])[20e6] < 3e-5
 
 
 def test_spur_from_ripple():

@@ -129,7 +129,8 @@ def main():
     held = np.mean(data["held_p"][inside] - data["held_n"][inside])
     t0, t1 = ref[0], ref[-1]
     f_run = handover.periodic_frequency(edges, t0, WINDOW_PERIODS - 1)
-    sidebands = handover.modulation(edges, t0, t1, OFFSETS)
+    # the ping-pong detector can modulate the tank at any multiple of half the reference
+    sidebands = measure.sidebands(edges, t0, t1, OFFSETS, grid=0.5 / T_REF)
 
     print("# phase modulation from the tank's zero crossings over "
           f"{WINDOW_PERIODS} reference periods; sampling phase at the REF edge against the stable null")

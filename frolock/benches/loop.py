@@ -19,8 +19,6 @@ GUARD_MARGIN_DEG = 4.0
 SPARE_CYCLES = 2
 WINDOW = (30, 50)
 MODULATIONS = (20e6, 40e6, 80e6)
-# every multiple of half the reference frequency up to the highest one asked is fitted with them
-MODULATIONS_FITTED = (20e6, 40e6, 60e6, 80e6)
 
 
 def main():
@@ -92,8 +90,8 @@ def main():
     # mean frequency, ripple and tank modulation over cycles 30 to 50
     f = measure.frequency(time, diff, t0, t1)
     ripple = {f_mod: abs(measure.tone(time, vctrl, f_mod, t0, t1)) for f_mod in MODULATIONS}
-    in_window = measure.window(edges, t0, t1)
-    deviation = measure.phase_deviations(in_window, MODULATIONS_FITTED)
+    # the ping-pong detector can modulate the tank at any multiple of half the reference
+    sidebands = measure.sidebands(edges, t0, t1, MODULATIONS, grid=0.5 / T_REF)
     locked = (time >= t0) & (time <= t1)
     locked_amplitude = measure.amplitude(time, diff, t0, t1)
 
@@ -129,9 +127,9 @@ def main():
         "spur_dbc": measure.spur_from_ripple(ripple[40e6], frozen.kvco, 40e6),
         "spur20_dbc": measure.spur_from_ripple(ripple[20e6], frozen.kvco, 20e6),
         "ripple40_mv": ripple[40e6] * 1e3,
-        "pm20_dbc": measure.sideband_dbc(deviation[20e6]),
-        "pm40_dbc": measure.sideband_dbc(deviation[40e6]),
-        "pm80_dbc": measure.sideband_dbc(deviation[80e6]),
+        "pm20_dbc": sidebands[20e6],
+        "pm40_dbc": sidebands[40e6],
+        "pm80_dbc": sidebands[80e6],
         "amp_mv": locked_amplitude * 1e3,
         "kpd_lock_v_per_rad": kpd * locked_amplitude / amplitude,
         "vctrl_v": float(np.mean(vctrl[locked])),
