@@ -81,7 +81,8 @@ Measured ISF twice an ideal oscillator's
 Slow settling of the shifted varactor section
    The AC-coupled varactor section was biased through 170 kohm, which with its 0.8 pF coupling
    MIM settles in about 200 ns. A run that starts the tank from the operating point saw the
-   section's node rise 17 mV over 1 us and the tank fall 540 ppm at tt (band 7, vctrl 0.62 V).
+   section's node rise 17 mV over 1 us and the tank fall 540 ppm at tt (band 7, vctrl 0.62 V, a
+   1 us run of the handover deck on 2026-12-21).
    The section is now biased through 20 kohm, which costs under 1 % of the tank's loss and lowers
    the resistor's own noise on the varactor. The tail filter's gate still carries an 8 mV step,
    pumped in as the oscillation starts with en already high, which leaves through the 370 kohm
@@ -307,10 +308,10 @@ KLU for transients
    divider down also leave out the flip-flop on div_out, which stays still, for about 12 % more.
 
 Release aimed near the detector curve's peak
-   The loop bench aimed its first run at the guard angle plus 4 degrees and placed the unstable
-   null from the held value seen there, through the arcsine of held over Kpd. At ss_cold (15 ps
-   step) that sample read -208 mV against a curve whose peak is 206 mV, so the arcsine placed
-   the null about 30 degrees off. The release request then met the tank inside the guard's
+   In the loop bench's ss_cold run of 2026-12-21 at 15 ps, before this fix, the bench aimed its
+   first run at the guard angle plus 4 degrees and placed the unstable null from the held value
+   seen there, through the arcsine of held over Kpd. That sample read -208 mV against a curve
+   whose peak is 206 mV, so the arcsine placed the null about 30 degrees off. The release request then met the tank inside the guard's
    window, the start error of 35 ppm moved the phase under one degree a cycle, and the guard
    never opened within the run. Part of the offset is the detector run's own: its 100 ohm drive
    puts the sampler's input 13 degrees behind the source at ss_cold. The aiming run now samples
@@ -318,7 +319,8 @@ Release aimed near the detector curve's peak
    there.
 
 Handover bench on a drifting tank
-   At the 15 ps step tt's state moved to band 7 at 0.62 V, where the drift of a freshly started
+   In the handover bench's tt runs of 2026-12-21 at the 15 ps step, tt's state moved to band 7 at
+   0.62 V, where the drift of a freshly started
    tank (see the oscillator entries) is steepest. Over the handover run the tank fell 168 ppm, a
    REF of fixed period walked 32 degrees off the null, and the bench stopped on its own 10 degree
    placement check. The bench now reruns with each REF edge moved onto the null in the first
