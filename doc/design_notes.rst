@@ -340,11 +340,12 @@ Release phase away from tt
 CPU time
 --------
 
-The table gives each bench's time in the final whole sign-off run of 2026-12-21 (04:00, a clean
-clone in CI's own layout, 8 cores), taken from the first and last file of each run folder. Every
-ngspice run uses one thread, so the time is close to CPU time, here with all eight cores loaded.
-The whole `.ci/run` took 33.4 minutes (about 208 CPU minutes in the benches, faults apart), and
-the loop bench 22.9 to 24.0 minutes a corner. It has not been timed on two cores.
+The table gives each bench's time in the final whole sign-off run of 2026-12-21 (04:35, commit
+baac968, a clean clone in CI's own layout, 8 cores), taken from the first and last file of each
+run folder. Every ngspice run uses one thread, so the time is close to CPU time, here with all
+eight cores loaded. The whole `.ci/run` took 42.0 minutes (about 263 CPU minutes in the benches,
+faults apart), and the loop bench 27.6 to 30.0 minutes a corner, over the 25 asked. It has not
+been timed on two cores.
 
 .. list-table::
    :header-rows: 1
@@ -356,72 +357,73 @@ the loop bench 22.9 to 24.0 minutes a corner. It has not been timed on two cores
      - Limit
    * - loop (search in 8 to 11 counts, frozen, detector and aiming runs, 52 cycles)
      - 4 corners
-     - 22.9 to 24.0
-     - 93.8
+     - 27.6 to 30.0
+     - 115.0
      - 90
    * - handover (a second run where the REF edges follow the tank)
      - 4 corners and 10 samples at tt
-     - 1.2 to 2.0
-     - 25.9
+     - 2.1 to 3.6
+     - 38.8
      - 10
    * - loopgain
      - 4 corners and 10 samples at tt
-     - 1.2 to 1.5
-     - 18.9
+     - 1.6 to 2.0
+     - 25.2
      - 30
    * - vco_band
      - 4 corners
-     - 3.5 to 4.3
-     - 15.4
+     - 4.1 to 5.2
+     - 18.2
      - 60
    * - divider
      - 10 samples at ss_hot
-     - 1.2 to 1.9
-     - 15.2
+     - 1.5 to 2.2
+     - 17.6
      - 30
    * - pn_vco
      - 4 corners
-     - 2.9 to 3.2
-     - 12.3
+     - 3.2 to 3.7
+     - 13.9
      - 30
    * - release_guard
      - 4 corners and 10 samples at tt
-     - 0.6 to 0.8
-     - 9.8
+     - 0.8 to 1.2
+     - 13.8
      - 30
    * - startup
      - 10 samples at ss_hot
-     - 0.7 to 1.0
-     - 8.5
+     - 0.8 to 1.2
+     - 10.3
      - 30
    * - pn_inband
      - 4 corners
-     - 1.1 to 1.3
-     - 4.9
+     - 1.6 to 2.0
+     - 7.1
      - 30
    * - power
      - tt
-     - 1.8
-     - 1.8
+     - 2.1
+     - 2.1
      - 30
    * - gm_block, filter_block, preset_block
      - 4 corners each
      - under 0.2
-     - 1.1
+     - 1.2
      - 30
    * - faults (divider, startup and guard rows again)
      - 3 faults
      - not timed apart
-     - 6.1 wall
+     - 7.7 wall
      - as their benches
 
-The machine's own speed moves by more than the levers do. A whole run of the same code three
-hours earlier (02:03) took 51.8 minutes, with the loop bench at 34.0 to 37.0 minutes a corner and
-every other bench about 1.6 times slower than in the table, and the same 80 ns of the tt loop
-deck (15 ps, KLU) took 49 s at 01:42 beside three other runs but 73 to 80 s alone at 02:58. The
-whole run of 2026-12-20 (10 ps, default solver) took 51.6 minutes, with the loop bench at 42 to
-45 minutes a corner. In the final run the loop run alone (89,600 points) cost about 11 ms a
-point. A third lever, `.options bypass=1` on the whole-circuit decks, was tried at the four
-corners and dropped: the loop missed lock by 2600 to 3750 ppm at tt, ss_hot and ss_cold, with the
-unstable null placed 85 to 130 degrees off. Each limit is at least twice the longest single run
-of its bench in the slower run of 02:03 (loop 2.4 times, handover 2.2 times, the others more).
+The machine's own speed moves by more than the levers do. Three whole runs of the same code on
+2026-12-21 gave the same figures but took 51.8 minutes at 02:03 (loop bench 34.0 to 37.0 minutes
+a corner), 33.4 minutes at 04:00 (loop bench 22.9 to 24.0) and the run in the table at 04:35, and
+the same 80 ns of the tt loop deck (15 ps, KLU) took 49 s at 01:42 beside three other runs but
+73 to 80 s alone at 02:58. The whole run of 2026-12-20 (10 ps, default solver) took 51.6
+minutes, with the loop bench at 42 to 45 minutes a corner. In the run of 04:00 the loop run alone
+(89,600 points) cost about 11 ms a point. A third lever, `.options bypass=1` on the whole-circuit
+decks, was tried at the four corners and dropped: the loop missed lock by 2600 to 3750 ppm at tt,
+ss_hot and ss_cold, with the unstable null placed 85 to 130 degrees off. Each limit is at least
+twice the longest single run of its bench in the slowest run, of 02:03 (loop 2.4 times, handover
+2.2 times, the others more).
