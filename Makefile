@@ -7,17 +7,36 @@ SWEEPS = sweeps/frolock.sweeps.toml
 CORNER ?= tt
 CROSSED_BENCHES = vco_band startup divider pn_inband loopgain handover release_guard gm_block filter_block preset_block
 STAMP = build/.requirements
+CORE = vco_pair cap_bank msspd gm
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: test unit signoff pending loop bench step-check crossed clean
+.PHONY: test unit layout core signoff pending loop bench step-check crossed clean
 
 # Python packages that the targets import
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	@mkdir -p build && touch $@
 
+# drawn core, one GDS a cell under build/gds
+layout: $(CORE:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl layout/core.tcl
+	@mkdir -p build/gds
+	LAYOUT_CELLS=$* LAYOUT_OUT=build/gds $(MAGIC) layout/core.tcl > build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
+	@test -s $@ || { cat build/gds/$*.log; echo "no GDS for $*"; exit 1; }
+
+# Magic's extraction with parallel fingers joined, the netlists that the benches simulate
+core: $(CORE:%=build/core/%.spice)
+
+build/core/%.spice: build/gds/%.gds layout/merge.py layout/extract.toml
+	@mkdir -p build/core
+	$(SIGNOFF) extract layout/extract.toml $*
+	$(PYTHON) layout/merge.py build/extracted/$*.spice $@
+
 # unit tests, whole sign-off run, open items
-test: unit
-	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+test: unit core
+	@status=0; $(SIGNOFF) run signoff/core.toml || status=$$?; \
+	$(SIGNOFF) run $(CONFIG) || status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 unit: $(STAMP)

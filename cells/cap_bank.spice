@@ -15,28 +15,28 @@ XMdp3 mp3 b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XMdn3 mn3 b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matched to XMdp3
 XCp3_0 p mp3 sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ unit sets the 68 fF differential LSB
 XM3_0 mp3 b3 mn3 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9   $ 24 ohm on keeps unit Q near 40
-XCn3_0 mn3 n sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ matched to XCp3_0
+XCn3_0 n mn3 sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ top plate on the tank as XCp, matched to XCp3_0
 XCp3_1 p mp3 sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ unit sets the 68 fF differential LSB
 XM3_1 mp3 b3 mn3 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9   $ 24 ohm on keeps unit Q near 40
-XCn3_1 mn3 n sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ matched to XCp3_1
+XCn3_1 n mn3 sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ top plate on the tank as XCp, matched to XCp3_1
 XCp3_2 p mp3 sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ unit sets the 68 fF differential LSB
 XM3_2 mp3 b3 mn3 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9   $ 24 ohm on keeps unit Q near 40
-XCn3_2 mn3 n sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ matched to XCp3_2
+XCn3_2 n mn3 sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ top plate on the tank as XCp, matched to XCp3_2
 XCp3_3 p mp3 sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ unit sets the 68 fF differential LSB
 XM3_3 mp3 b3 mn3 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9   $ 24 ohm on keeps unit Q near 40
-XCn3_3 mn3 n sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ matched to XCp3_3
+XCn3_3 n mn3 sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ top plate on the tank as XCp, matched to XCp3_3
 XCp3_4 p mp3 sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ unit sets the 68 fF differential LSB
 XM3_4 mp3 b3 mn3 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9   $ 24 ohm on keeps unit Q near 40
-XCn3_4 mn3 n sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ matched to XCp3_4
+XCn3_4 n mn3 sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ top plate on the tank as XCp, matched to XCp3_4
 XCp3_5 p mp3 sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ unit sets the 68 fF differential LSB
 XM3_5 mp3 b3 mn3 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9   $ 24 ohm on keeps unit Q near 40
-XCn3_5 mn3 n sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ matched to XCp3_5
+XCn3_5 n mn3 sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ top plate on the tank as XCp, matched to XCp3_5
 XCp3_6 p mp3 sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ unit sets the 68 fF differential LSB
 XM3_6 mp3 b3 mn3 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9   $ 24 ohm on keeps unit Q near 40
-XCn3_6 mn3 n sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ matched to XCp3_6
+XCn3_6 n mn3 sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ top plate on the tank as XCp, matched to XCp3_6
 XCp3_7 p mp3 sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ unit sets the 68 fF differential LSB
 XM3_7 mp3 b3 mn3 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9   $ 24 ohm on keeps unit Q near 40
-XCn3_7 mn3 n sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ matched to XCp3_7
+XCn3_7 n mn3 sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ top plate on the tank as XCp, matched to XCp3_7
 
 * Bit 2, 4 unit cells
 XMinvp2 bias2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum logic size
@@ -47,16 +47,16 @@ XMdp2 mp2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XMdn2 mn2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matched to XMdp2
 XCp2_0 p mp2 sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ unit sets the 68 fF differential LSB
 XM2_0 mp2 b2 mn2 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9   $ 24 ohm on keeps unit Q near 40
-XCn2_0 mn2 n sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ matched to XCp2_0
+XCn2_0 n mn2 sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ top plate on the tank as XCp, matched to XCp2_0
 XCp2_1 p mp2 sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ unit sets the 68 fF differential LSB
 XM2_1 mp2 b2 mn2 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9   $ 24 ohm on keeps unit Q near 40
-XCn2_1 mn2 n sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ matched to XCp2_1
+XCn2_1 n mn2 sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ top plate on the tank as XCp, matched to XCp2_1
 XCp2_2 p mp2 sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ unit sets the 68 fF differential LSB
 XM2_2 mp2 b2 mn2 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9   $ 24 ohm on keeps unit Q near 40
-XCn2_2 mn2 n sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ matched to XCp2_2
+XCn2_2 n mn2 sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ top plate on the tank as XCp, matched to XCp2_2
 XCp2_3 p mp2 sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ unit sets the 68 fF differential LSB
 XM2_3 mp2 b2 mn2 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9   $ 24 ohm on keeps unit Q near 40
-XCn2_3 mn2 n sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ matched to XCp2_3
+XCn2_3 n mn2 sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ top plate on the tank as XCp, matched to XCp2_3
 
 * Bit 1, 2 unit cells
 XMinvp1 bias1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum logic size
@@ -67,10 +67,10 @@ XMdp1 mp1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XMdn1 mn1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matched to XMdp1
 XCp1_0 p mp1 sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ unit sets the 68 fF differential LSB
 XM1_0 mp1 b1 mn1 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9   $ 24 ohm on keeps unit Q near 40
-XCn1_0 mn1 n sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ matched to XCp1_0
+XCn1_0 n mn1 sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ top plate on the tank as XCp, matched to XCp1_0
 XCp1_1 p mp1 sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ unit sets the 68 fF differential LSB
 XM1_1 mp1 b1 mn1 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9   $ 24 ohm on keeps unit Q near 40
-XCn1_1 mn1 n sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ matched to XCp1_1
+XCn1_1 n mn1 sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ top plate on the tank as XCp, matched to XCp1_1
 
 * Bit 0, 1 unit cell
 XMinvp0 bias0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum logic size
@@ -81,5 +81,5 @@ XMdp0 mp0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XMdn0 mn0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matched to XMdp0
 XCp0_0 p mp0 sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ unit sets the 68 fF differential LSB
 XM0_0 mp0 b0 mn0 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9   $ 24 ohm on keeps unit Q near 40
-XCn0_0 mn0 n sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ matched to XCp0_0
+XCn0_0 n mn0 sky130_fd_pr__cap_mim_m3_1 w=8.53 l=8.53   $ top plate on the tank as XCp, matched to XCp0_0
 .ends cap_bank

@@ -114,6 +114,7 @@ def measure_detector(folder, gsel, amplitude):
         "follower_gain": follower_gain, "delay": float(np.median(delays)),
         "common_mode": float(np.mean(waves["held_p"][settled] + waves["held_n"][settled]) / 2),
         "supply": supply, "phases": phases, "values": values,
+        "skew": inband.master_skew(phases, values, TANK_FREQUENCY),
     }
 
 

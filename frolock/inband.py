@@ -79,6 +79,33 @@ def detector_gain(phases, values, harmonics=3):
     return 0.5 * (rising_slope - falling_slope), rising_slope, falling_slope, residual
 
 
+def sine_phase(phases, values):
+    """Phase (rad) of the fundamental of a detector curve sampled at the given phases."""
+    phases, values = np.asarray(phases, float), np.asarray(values, float)
+    if phases.shape != values.shape or len(phases) < 4 or not np.all(np.isfinite(values)):
+        raise ValueError("need at least four finite samples, one value per phase")
+    basis = np.column_stack([np.sin(phases), np.cos(phases), np.ones_like(phases)])
+    (in_phase, quadrature, _), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    if math.hypot(in_phase, quadrature) < 1e-9:
+        raise ValueError("the detector curve has no fundamental")
+    return math.atan2(quadrature, in_phase)
+
+
+def master_skew(phases, values, frequency):
+    """Sampling-time offset (s) of the odd reference cycles' master against the even cycles'.
+
+    The two masters sample alternate reference cycles. Each set is fitted with
+    its own sine; a later sampling instant reads the curve at a larger phase.
+    """
+    phases, values = np.asarray(phases, float), np.asarray(values, float)
+    if phases.shape != values.shape:
+        raise ValueError("need one value per phase")
+    even = sine_phase(phases[0::2], values[0::2])
+    odd = sine_phase(phases[1::2], values[1::2])
+    difference = (odd - even + math.pi) % (2 * math.pi) - math.pi
+    return difference / (2 * math.pi * frequency)
+
+
 def ktc_variance(capacitance, temperature_c):
     """Sampled kT/C variance (V^2) on one capacitor."""
     if capacitance <= 0:

@@ -78,3 +78,37 @@ def test_phase_noise_referral():
 def test_reference_raised_by_division_ratio():
     print("a -150 dBc/Hz reference reaches the output 35.6 dB higher")
     assert inband.reference_contribution_dbc(-150.0) == pytest.approx(-114.44, abs=0.01)
+
+
+def _alternate_curve(skew, frequency=2.4e9, count=16, amplitude=0.3, offset=0.05):
+    phases = np.arange(count) * 2 * np.pi / count
+    delays = np.where(np.arange(count) % 2 == 1, skew, 0.0)
+    return phases, amplitude * np.sin(phases + 2 * np.pi * frequency * delays) + offset
+
+
+def test_master_skew_known_answer():
+    phases, values = _alternate_curve(1e-12)
+    assert inband.master_skew(phases, values, 2.4e9) == pytest.approx(1e-12, rel=1e-6)
+    phases, values = _alternate_curve(2e-12)
+    assert inband.master_skew(phases, values, 2.4e9) == pytest.approx(2e-12, rel=1e-6)
+
+
+def test_master_skew_sign_follows_the_later_master():
+    phases, values = _alternate_curve(-3e-12)
+    assert inband.master_skew(phases, values, 2.4e9) == pytest.approx(-3e-12, rel=1e-6)
+    phases, values = _alternate_curve(0.0)
+    assert abs(inband.master_skew(phases, values, 2.4e9)) < 1e-16
+
+
+def test_master_skew_refuses_short_or_garbled_curves():
+    phases, values = _alternate_curve(1e-12, count=6)
+    with pytest.raises(ValueError):
+        inband.master_skew(phases, values, 2.4e9)
+    phases, values = _alternate_curve(1e-12)
+    values[3] = np.nan
+    with pytest.raises(ValueError):
+        inband.master_skew(phases, values, 2.4e9)
+    with pytest.raises(ValueError):
+        inband.master_skew(phases, np.zeros_like(phases), 2.4e9)
+    with pytest.raises(ValueError):
+        inband.master_skew(phases, values[:-1], 2.4e9)
