@@ -43,8 +43,6 @@ proc msspd_mcon {x y} {
 # logic columns, pfet over nfet: {name w l left gate right}
 set msspd_tiers {
     top {
-        {{hc1p 1 0.15 overlap_b clock vdd} {hc1n 1 0.15 overlap_b clock hc1}}
-        {{hc2p 4 0.15 vdd ref_delay_b overlap_b} {hc2n 1 0.15 vss ref_delay_b hc1}}
         {{ga1p 2 0.15 vdd q ga1} {ga1n 1 0.15 ga2 q ga_n}}
         {{ga2p 2 0.15 ga1 overlap_b vdd} {ga2n 1 0.15 ga2 overlap_b vss}}
         {{ga3p 2 0.15 ga1 mb ga_n} {ga3n 1 0.15 ga_n mb ga3}}
@@ -62,15 +60,18 @@ set msspd_tiers {
         {{gd2p 2 0.15 vdd overlap_b gb1} {gd2n 1 0.15 vss overlap_b gb2}}
         {{gd1p 2 0.15 gb1 qb vdd} {gd1n 1 0.15 gb_n qb gb2}}
         {{fbsw 2 0.15 vdd en_b fbias_top} {fboff 0.5 0.15 vss en_b fbias}}
+        {{qbp 1 0.15 vdd q qb} {qbn 0.5 0.15 vss q qb}}
+        {{enp 1 0.15 vdd en en_b} {enn 0.5 0.15 vss en en_b}}
     }
     bottom {
-        {{enp 1 0.15 vdd en en_b} {enn 0.5 0.15 vss en en_b}}
         {{r1p 2 0.15 vdd ref ref_n} {r1n 1 0.15 vss ref ref_n}}
         {{r2p 4 0.15 clock ref_n vdd} {r2n 2 0.15 clock ref_n vss}}
         {{dl1p 0.5 0.5 vdd ref_n ref_delay} {dl1n 0.42 0.5 dl1 ref_n ref_delay}}
         {{dl2p 0.5 0.15 ref_delay en vdd} {dl2n 0.42 0.15 dl1 en vss}}
         {{dl3p 0.5 0.5 vdd ref_delay ref_delay_b} {dl3n 0.42 0.5 vss ref_delay ref_delay_b}}
         {{dl4p 2 0.15 clock_late ref_delay_b vdd} {dl4n 1 0.15 clock_late ref_delay_b vss}}
+        {{hc2p 4 0.15 vdd ref_delay_b overlap_b} {hc2n 1 0.15 vss ref_delay_b hc1}}
+        {{hc1p 1 0.15 overlap_b clock vdd} {hc1n 1 0.15 overlap_b clock hc1}}
         {{ov2p 2 0.15 ov1 clock_late overlap} {ov2n 2 0.15 vss clock_late overlap}}
         {{ov1p 2 0.15 vdd ref_n ov1} {ov1n 0.5 0.15 overlap ref_n vss}}
         {{r3p 2 0.15 vdd clock clock_b} {r3n 1 0.15 vss clock clock_b}}
@@ -83,56 +84,57 @@ set msspd_tiers {
         {{fs1p 0.5 0.15 fs1 q vdd} {fs1n 0.5 0.15 fs2 q vss}}
         {{nr1p 2 0.15 vdd sa nr1} {nr1n 0.5 0.15 q sa vss}}
         {{nr2p 2 0.15 nr1 en_b q} {nr2n 0.5 0.15 vss en_b q}}
-        {{qbp 1 0.15 vdd q qb} {qbn 0.5 0.15 vss q qb}}
     }
 }
 
-# logic nets: riser x (met3) and met2 tracks {tier channel index}
-# The gate_a and gate_b risers and tracks mirror each other about the gc1/gf1 pair, and the
-# clock riser is kept away from them, so the two sampler gates see the same neighbours.
+# logic nets: riser x (met3) and met2 tracks {tier channel index ?local?}
+# The top tier mirrors master A onto master B about the gc1/gf1 pair, and the overlap riser sits on
+# that axis, so the pulse sees the same neighbours in A and B cycles. In the top channels the pulse
+# tracks run outermost, with the static en track between them and the toggling q and mb tracks.
+# A local track is left off the net's riser and is joined by a link of its own.
 set msspd_nets {
-    {clock 12.0 {{top C0 0} {top C2 0} {bottom C0 1} {bottom C1n 2} {bottom C1p 2} {bottom C2 0}}}
-    {clock_b 25.45 {{bottom C0 0} {bottom C1n 1} {bottom C1p 1} {bottom C2 1}}}
-    {clock_late 17.65 {{bottom C0 2} {bottom C1n 1} {bottom C1p 1} {bottom C2 2}}}
-    {dl1 - {{bottom C1n 3}}}
-    {en 10.35 {{bottom C0 1} {bottom C2 0}}}
-    {en_b 40.05 {{top C0 0} {top C2 0} {bottom C0 0} {bottom C1n 0} {bottom C1p 0} {bottom C2 0}}}
+    {clock 23.3 {{bottom C0 0} {bottom C1p 0} {bottom C1n 0} {bottom C2 0}}}
+    {clock_b 27.65 {{bottom C0 1} {bottom C1p 1} {bottom C1n 1} {bottom C2 1}}}
+    {clock_late 18.6 {{bottom C0 2} {bottom C1p 1} {bottom C1n 1} {bottom C2 2}}}
+    {dl1 - {{bottom C1n 2}}}
+    {en 0.3 {{top C0 4} {top C2 2} {bottom C0 2} {bottom C2 0}}}
+    {en_b 42.45 {{top C0 0} {top C1p 0} {top C1n 1} {top C2 5} {bottom C0 0} {bottom C2 0}}}
     {fbias - {{top C1n 0}}}
     {fbias_top - {{top C1p 0}}}
-    {fm1 - {{bottom C1p 4}}}
-    {fm2 - {{bottom C1n 4}}}
+    {fm1 - {{bottom C1p 3}}}
+    {fm2 - {{bottom C1n 3}}}
     {fs1 - {{bottom C1p 1}}}
     {fs2 - {{bottom C1n 1}}}
-    {ga1 - {{top C1p 1}}}
-    {ga2 - {{top C1n 2}}}
+    {ga1 - {{top C1p 0}}}
+    {ga2 - {{top C1n 1}}}
     {ga3 - {{top C1n 1}}}
-    {ga_n 13.85 {{top C0 0} {top C1n 0} {top C1p 0} {top C2 0}}}
-    {gab 19.93 {{top C0 1} {top C1n 1} {top C1p 1} {top C2 1}}}
-    {gate_a 20.63 {{top C0 0} {top C1n 0} {top C1p 0} {top C2 0}}}
-    {gate_b 22.37 {{top C0 0} {top C1n 0} {top C1p 0} {top C2 0}}}
-    {gate_sa 16.25 {{top C1n 0} {top C1p 0}}}
-    {gate_sb 26.75 {{top C1n 0} {top C1p 0}}}
-    {gb1 - {{top C1p 1}}}
-    {gb2 - {{top C1n 1}}}
+    {ga_n 11.67 {{top C0 0} {top C1p 1} {top C1n 0} {top C2 5}}}
+    {gab 17.75 {{top C0 1} {top C1p 0} {top C1n 1} {top C2 6}}}
+    {gate_a 18.45 {{top C0 0} {top C1p 1} {top C1n 0} {top C2 5}}}
+    {gate_b 20.19 {{top C0 0} {top C1p 1} {top C1n 0} {top C2 5}}}
+    {gate_sa 14.07 {{top C1p 1} {top C1n 2}}}
+    {gate_sb 24.57 {{top C1p 1} {top C1n 2}}}
+    {gb1 - {{top C1p 0}}}
+    {gb2 - {{top C1n 2}}}
     {gb3 - {{top C1n 1}}}
-    {gb_n 29.15 {{top C0 0} {top C1n 0} {top C1p 0} {top C2 0}}}
-    {gbb 23.07 {{top C0 1} {top C1n 1} {top C1p 1} {top C2 1}}}
-    {hc1 - {{top C1n 0}}}
-    {ma 29.85 {{top C0 1} {top C2 1} {bottom C0 3} {bottom C1n 3} {bottom C1p 3} {bottom C2 3}}}
-    {mb 30.55 {{top C0 4} {top C2 4} {bottom C0 2} {bottom C1n 1} {bottom C1p 1} {bottom C2 2}}}
-    {nr1 - {{bottom C1p 3}}}
+    {gb_n 26.97 {{top C0 0} {top C1p 1} {top C1n 0} {top C2 5}}}
+    {gbb 20.89 {{top C0 1} {top C1p 0} {top C1n 1} {top C2 6}}}
+    {hc1 - {{bottom C1n 2}}}
+    {ma 34.2 {{top C0 0} {top C2 5} {bottom C0 3} {bottom C1p 2} {bottom C1n 2} {bottom C2 3}}}
+    {mb 34.95 {{top C0 3} {top C2 3} {bottom C0 2} {bottom C1p 1} {bottom C1n 1} {bottom C2 2}}}
+    {nr1 - {{bottom C1p 1}}}
     {ov1 - {{bottom C1p 2}}}
-    {overlap 16.95 {{top C0 5} {top C2 5} {bottom C1n 2} {bottom C1p 3}}}
-    {overlap_b 6.8 {{top C0 3} {top C1n 1} {top C1p 0} {top C2 3}}}
-    {q 38.35 {{top C0 2} {top C2 2} {bottom C0 1} {bottom C1n 1} {bottom C1p 1} {bottom C2 1}}}
-    {qb 37.65 {{top C0 0} {top C2 0} {bottom C1n 2} {bottom C1p 2}}}
-    {ref 2.95 {{bottom C0 0} {bottom C2 1}}}
-    {ref_delay 9.65 {{bottom C0 2} {bottom C1n 4} {bottom C1p 3} {bottom C2 2}}}
-    {ref_delay_b 12.7 {{top C0 1} {top C2 1} {bottom C0 3} {bottom C1n 1} {bottom C1p 1} {bottom C2 3}}}
-    {ref_n 7.5 {{bottom C0 0} {bottom C1n 1} {bottom C1p 1} {bottom C2 1}}}
-    {sa 33.95 {{bottom C0 0} {bottom C1n 3} {bottom C1p 3} {bottom C2 0}}}
-    {sa1 - {{top C1n 2}}}
-    {sb1 - {{top C1n 2}}}
+    {overlap 19.32 {{top C0 5} {top C2 1} {bottom C1p 3} {bottom C1n 2}}}
+    {overlap_b 1 {{top C0 6} {top C2 0} {bottom C0 4} {bottom C1p 2 local} {bottom C1n 3 local}}}
+    {q 40.05 {{top C0 2} {top C2 4} {bottom C0 0} {bottom C1p 0} {bottom C1n 0} {bottom C2 1}}}
+    {qb 35.7 {{top C0 0} {top C1p 1} {top C1n 1} {top C2 5} {bottom C1p 0} {bottom C1n 0}}}
+    {ref 1.7 {{bottom C0 0} {bottom C2 1}}}
+    {ref_delay 7.45 {{bottom C0 0} {bottom C1p 2} {bottom C1n 3} {bottom C2 2}}}
+    {ref_delay_b 12.4 {{bottom C0 0} {bottom C1p 2} {bottom C1n 2} {bottom C2 0}}}
+    {ref_n 5.3 {{bottom C0 1} {bottom C1p 1} {bottom C1n 1} {bottom C2 1}}}
+    {sa 36.45 {{bottom C0 1} {bottom C1p 3} {bottom C1n 3} {bottom C2 0}}}
+    {sa1 - {{top C1n 0}}}
+    {sb1 - {{top C1n 0}}}
 }
 
 # one logic tier from ybase up: C2 tracks, nfet row, C1 tracks, pfet row, C0 tracks
@@ -215,8 +217,8 @@ proc msspd_tier {tier columns x0 ybase} {
 
     # fill the pfet row with one well and run the rails
     msspd_rect nwell [expr {$x0 - 0.4}] [expr {$yp - 0.265}] [expr {$x - 0.6 + 0.4}] [expr {$yp + $wp + 1.575}]
-    msspd_rect metal2 [expr {$x0 - 2.6}] [expr {$msspd_rail($tier,vdd) - 0.15}] [expr {$x - 0.3}] [expr {$msspd_rail($tier,vdd) + 0.15}]
-    msspd_rect metal2 [expr {$x0 - 1.5}] [expr {$msspd_rail($tier,vss) - 0.15}] [expr {$x - 0.3}] [expr {$msspd_rail($tier,vss) + 0.15}]
+    msspd_rect metal2 -2.6 [expr {$msspd_rail($tier,vdd) - 0.15}] [expr {$x - 0.3}] [expr {$msspd_rail($tier,vdd) + 0.15}]
+    msspd_rect metal2 -1.5 [expr {$msspd_rail($tier,vss) - 0.15}] [expr {$x - 0.3}] [expr {$msspd_rail($tier,vss) + 0.15}]
     return [list $ytop [expr {$x - 0.6}]]
 }
 
@@ -241,15 +243,19 @@ proc msspd_wires {extend} {
         lassign $entry net xr tracks
         set ys {}
         foreach track $tracks {
-            lassign $track tier ch index
+            lassign $track tier ch index local
             set y $msspd_tracky($tier,$ch,$index)
-            lappend ys $y
-            set xs $msspd_span($net,$tier,$ch)
-            if {$xr ne "-"} { lappend xs $xr }
+            set xs {}
+            if {[info exists msspd_span($net,$tier,$ch)]} { set xs $msspd_span($net,$tier,$ch) }
+            set joined [expr {$xr ne "-" && $local eq ""}]
+            if {$joined} {
+                lappend ys $y
+                lappend xs $xr
+            }
             if {[dict exists $extend $net,$tier,$ch]} { lappend xs [dict get $extend $net,$tier,$ch] }
             set xs [lsort -real $xs]
             msspd_rect metal2 [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.14}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.14}]
-            if {$xr ne "-"} { msspd_via2 $xr $y }
+            if {$joined} { msspd_via2 $xr $y }
         }
         if {$xr ne "-"} {
             set ys [lsort -real $ys]
@@ -355,13 +361,25 @@ proc draw_msspd {} {
     global msspd_tiers msspd_rail msspd_tracky
     start_cell msspd
 
-    # place the logic tiers, reference path below and gate drivers above
-    set x0 0.0
-    lassign [msspd_tier bottom [dict get $msspd_tiers bottom] $x0 0.0] ymid xb
-    lassign [msspd_tier top [dict get $msspd_tiers top] $x0 $ymid] ytop xtop
+    # place the logic tiers, reference path, pulse and toggle below and gate drivers above
+    # The top tier starts one column in, leaving room for the overlap_b riser at its left edge.
+    lassign [msspd_tier bottom [dict get $msspd_tiers bottom] 0.0 0.0] ymid xb
+    lassign [msspd_tier top [dict get $msspd_tiers top] 2.18 $ymid] ytop xtop
     set xf 46.5
     set xt 40.75
-    set ends [msspd_wires [dict create ref,bottom,C0 -3.2 en,bottom,C2 -3.2 fbias,top,C1n $xf fbias_top,top,C1p $xt]]
+    set xlink 15.66
+    set ends [msspd_wires [dict create ref,bottom,C0 -3.2 en,bottom,C2 -3.2 fbias,top,C1n $xf fbias_top,top,C1p $xt \
+        overlap_b,bottom,C0 $xlink overlap_b,bottom,C1n $xlink overlap_b,bottom,C1p $xlink]]
+
+    # link the handover nand's outputs to the overlap_b track above the delay chain
+    set ylink {}
+    foreach ch {C1n C1p C0} {
+        set y [msspd_track overlap_b bottom $ch]
+        lappend ylink $y
+        msspd_via2 $xlink $y
+    }
+    set ylink [lsort -real $ylink]
+    msspd_rect metal3 [expr {$xlink - 0.15}] [expr {[lindex $ylink 0] - 0.165}] [expr {$xlink + 0.15}] [expr {[lindex $ylink end] + 0.165}]
     puts "msspd: logic [msspd_grid $xb] x [msspd_grid $ytop] um"
 
     # array rows from the slave caps up
