@@ -90,49 +90,49 @@ set msspd_tiers {
 # logic nets: riser x (met3) and met2 tracks {tier channel index ?local?}
 # The top tier mirrors master A onto master B about the gc1/gf1 pair, and the overlap riser sits on
 # that axis, so the pulse sees the same neighbours in A and B cycles. In the top channels the pulse
-# tracks run outermost, with the static en track between them and the toggling q and mb tracks.
+# tracks run outermost, with the static en track between them and the state tracks.
 # A local track is left off the net's riser and is joined by a link of its own.
 set msspd_nets {
     {clock 23.3 {{bottom C0 0} {bottom C1p 0} {bottom C1n 0} {bottom C2 0}}}
     {clock_b 27.65 {{bottom C0 1} {bottom C1p 1} {bottom C1n 1} {bottom C2 1}}}
     {clock_late 18.6 {{bottom C0 2} {bottom C1p 1} {bottom C1n 1} {bottom C2 2}}}
     {dl1 - {{bottom C1n 2}}}
-    {en 0.3 {{top C0 4} {top C2 2} {bottom C0 2} {bottom C2 0}}}
-    {en_b 42.45 {{top C0 0} {top C1p 0} {top C1n 1} {top C2 5} {bottom C0 0} {bottom C2 0}}}
+    {en 0.3 {{top C0 6} {top C2 2} {bottom C0 2} {bottom C2 0}}}
+    {en_b 42.45 {{top C0 0} {top C1p 0} {top C1n 1} {top C2 7} {bottom C0 1} {bottom C2 1}}}
     {fbias - {{top C1n 0}}}
     {fbias_top - {{top C1p 0}}}
     {fm1 - {{bottom C1p 3}}}
     {fm2 - {{bottom C1n 3}}}
-    {fs1 - {{bottom C1p 1}}}
-    {fs2 - {{bottom C1n 1}}}
-    {ga1 - {{top C1p 0}}}
+    {fs1 - {{bottom C1p 4}}}
+    {fs2 - {{bottom C1n 4}}}
+    {ga1 - {{top C1p 1}}}
     {ga2 - {{top C1n 1}}}
     {ga3 - {{top C1n 1}}}
-    {ga_n 11.67 {{top C0 0} {top C1p 1} {top C1n 0} {top C2 5}}}
-    {gab 17.75 {{top C0 1} {top C1p 0} {top C1n 1} {top C2 6}}}
-    {gate_a 18.45 {{top C0 0} {top C1p 1} {top C1n 0} {top C2 5}}}
-    {gate_b 20.19 {{top C0 0} {top C1p 1} {top C1n 0} {top C2 5}}}
-    {gate_sa 14.07 {{top C1p 1} {top C1n 2}}}
-    {gate_sb 24.57 {{top C1p 1} {top C1n 2}}}
-    {gb1 - {{top C1p 0}}}
-    {gb2 - {{top C1n 2}}}
+    {ga_n 11.67 {{top C0 0} {top C1p 0} {top C1n 0} {top C2 7}}}
+    {gab 17.75 {{top C0 1} {top C1p 1} {top C1n 1} {top C2 8}}}
+    {gate_a 18.45 {{top C0 0} {top C1p 0} {top C1n 0} {top C2 7}}}
+    {gate_b 20.19 {{top C0 0} {top C1p 0} {top C1n 0} {top C2 7}}}
+    {gate_sa 14.07 {{top C1p 0} {top C1n 2}}}
+    {gate_sb 24.57 {{top C1p 0} {top C1n 2}}}
+    {gb1 - {{top C1p 1}}}
+    {gb2 - {{top C1n 1}}}
     {gb3 - {{top C1n 1}}}
-    {gb_n 26.97 {{top C0 0} {top C1p 1} {top C1n 0} {top C2 5}}}
-    {gbb 20.89 {{top C0 1} {top C1p 0} {top C1n 1} {top C2 6}}}
+    {gb_n 26.97 {{top C0 0} {top C1p 0} {top C1n 0} {top C2 7}}}
+    {gbb 20.89 {{top C0 1} {top C1p 1} {top C1n 1} {top C2 8}}}
     {hc1 - {{bottom C1n 2}}}
-    {ma 34.2 {{top C0 0} {top C2 5} {bottom C0 3} {bottom C1p 2} {bottom C1n 2} {bottom C2 3}}}
-    {mb 34.95 {{top C0 3} {top C2 3} {bottom C0 2} {bottom C1p 1} {bottom C1n 1} {bottom C2 2}}}
-    {nr1 - {{bottom C1p 1}}}
+    {ma 36.9 {{top C0 4} {top C2 4} {bottom C0 3} {bottom C1p 2} {bottom C1n 2} {bottom C2 3}}}
+    {mb 37.6 {{top C0 5} {top C2 3} {bottom C0 2} {bottom C1p 1} {bottom C1n 1} {bottom C2 2}}}
+    {nr1 - {{bottom C1p 0}}}
     {ov1 - {{bottom C1p 2}}}
-    {overlap 19.32 {{top C0 5} {top C2 1} {bottom C1p 3} {bottom C1n 2}}}
-    {overlap_b 1 {{top C0 6} {top C2 0} {bottom C0 4} {bottom C1p 2 local} {bottom C1n 3 local}}}
-    {q 40.05 {{top C0 2} {top C2 4} {bottom C0 0} {bottom C1p 0} {bottom C1n 0} {bottom C2 1}}}
-    {qb 35.7 {{top C0 0} {top C1p 1} {top C1n 1} {top C2 5} {bottom C1p 0} {bottom C1n 0}}}
+    {overlap 19.32 {{top C0 7} {top C2 1} {bottom C1p 3} {bottom C1n 2}}}
+    {overlap_b 1 {{top C0 8} {top C2 0} {bottom C0 4} {bottom C1p 2 local} {bottom C1n 3 local}}}
+    {q 41.5 {{top C0 2} {top C2 6} {bottom C0 0} {bottom C1p 1} {bottom C1n 0} {bottom C2 0}}}
+    {qb 39 {{top C0 3} {top C1p 1} {top C1n 1} {top C2 5} {bottom C1p 0} {bottom C1n 0}}}
     {ref 1.7 {{bottom C0 0} {bottom C2 1}}}
     {ref_delay 7.45 {{bottom C0 0} {bottom C1p 2} {bottom C1n 3} {bottom C2 2}}}
     {ref_delay_b 12.4 {{bottom C0 0} {bottom C1p 2} {bottom C1n 2} {bottom C2 0}}}
     {ref_n 5.3 {{bottom C0 1} {bottom C1p 1} {bottom C1n 1} {bottom C2 1}}}
-    {sa 36.45 {{bottom C0 1} {bottom C1p 3} {bottom C1n 3} {bottom C2 0}}}
+    {sa 38.3 {{bottom C0 1} {bottom C1p 3} {bottom C1n 3} {bottom C2 1}}}
     {sa1 - {{top C1n 0}}}
     {sb1 - {{top C1n 0}}}
 }
@@ -362,8 +362,9 @@ proc draw_msspd {} {
     start_cell msspd
 
     # place the logic tiers, reference path, pulse and toggle below and gate drivers above
-    # The top tier starts one column in, leaving room for the overlap_b riser at its left edge.
-    lassign [msspd_tier bottom [dict get $msspd_tiers bottom] 0.0 0.0] ymid xb
+    # The top tier starts one column in, leaving room for the overlap_b riser at its left edge, and the
+    # tiers start 3 um low so that the resistor's contacts stay clear of the sampler vdd line.
+    lassign [msspd_tier bottom [dict get $msspd_tiers bottom] 0.0 -3.0] ymid xb
     lassign [msspd_tier top [dict get $msspd_tiers top] 2.18 $ymid] ytop xtop
     set xf 46.5
     set xt 40.75
@@ -380,6 +381,7 @@ proc draw_msspd {} {
     }
     set ylink [lsort -real $ylink]
     msspd_rect metal3 [expr {$xlink - 0.15}] [expr {[lindex $ylink 0] - 0.165}] [expr {$xlink + 0.15}] [expr {[lindex $ylink end] + 0.165}]
+
     puts "msspd: logic [msspd_grid $xb] x [msspd_grid $ytop] um"
 
     # array rows from the slave caps up
@@ -390,10 +392,10 @@ proc draw_msspd {} {
     set ky [expr {$csy + 9.6}]
     set fy [expr {$ky + 4.545}]
     set cy [expr {$fy + 6.4}]
-    set y0 [expr {$cy + 9.35}]
-    set ya [expr {$y0 + 0.7}]
-    set yb [expr {$y0 + 1.4}]
-    set y1 [expr {$y0 + 2.1}]
+    set y0 [expr {$cy + 9.2}]
+    set ya [expr {$y0 + 0.85}]
+    set yb [expr {$y0 + 2.25}]
+    set y1 [expr {$y0 + 3.1}]
     set sy [expr {$cy + 12.5}]
     set tags {ap bp bn an}
     foreach tag $tags k {0 1 2 3} {
@@ -402,27 +404,38 @@ proc draw_msspd {} {
     set xend [expr {$xa + 3 * $pitch}]
 
     # sampler gate lines of equal length, met4 over the logic and met2 along the array
-    # Each line runs between the other gate line and a vss shield, so A and B see the same neighbours.
-    set xg0 [expr {min([lindex [msspd_riser $ends gate_a] 0], [lindex [msspd_riser $ends gate_b] 0]) - 0.2}]
+    # Over the logic the lines run 1.75 um apart above the q, qb, ma, mb and en tracks, which are still
+    # when the masters sample, so that neither line passes over one master's gate logic alone. Along the
+    # array each runs beside a vss shield and 1.4 um from the other, and every drop starts at the
+    # lower line, so A and B see the same neighbours.
     set xg1 [expr {$xend + 2.92 + 0.115 + 0.3}]
-    foreach net {gate_a gate_b} y [list $ya $yb] xv {47.4 48.4} {
-        set xr [lindex [msspd_riser $ends $net] 0]
-        msspd_via3 $xr $y
-        msspd_rect metal4 $xg0 [expr {$y - 0.15}] 48.6 [expr {$y + 0.15}]
+    set yband_a [expr {([msspd_track q top C0] + [msspd_track qb top C0]) / 2.0}]
+    set yband_b [msspd_track en top C0]
+    set xr_a [lindex [msspd_riser $ends gate_a] 0]
+    set length [expr {47.4 - ($xr_a - 0.3) + $yband_a - $ya}]
+    foreach net {gate_a gate_b} y [list $ya $yb] yk [list $yband_a $yband_b] xv {47.4 48.4} {
+        lassign [msspd_riser $ends $net] xr ylo yhi
+        msspd_rect metal3 [expr {$xr - 0.15}] [expr {$ylo - 0.165}] [expr {$xr + 0.15}] [expr {$yk + 0.165}]
+        msspd_via3 $xr $yk
+        set xs [expr {$xv + $yk - $y - $length}]
+        msspd_rect metal4 $xs [expr {$yk - 0.15}] [expr {$xv + 0.15}] [expr {$yk + 0.15}]
+        msspd_rect metal4 [expr {$xv - 0.15}] [expr {$y - 0.15}] [expr {$xv + 0.15}] [expr {$yk + 0.15}]
         msspd_via23 $xv $y
         msspd_rect metal2 47.1 [expr {$y - 0.14}] $xg1 [expr {$y + 0.14}]
     }
+
+    # vss shields along the array, tied to the load supply line below
+    # They stop short of the logic, where the gate lines run alone to keep their load low.
     foreach y [list $y0 $y1] {
-        msspd_rect metal4 -1.5 [expr {$y - 0.15}] 48.6 [expr {$y + 0.15}]
-        msspd_via3 -1.2 $y
-        msspd_via23 44.8 $y
+        msspd_via2 44.8 $y
         msspd_rect metal2 44.5 [expr {$y - 0.14}] $xg1 [expr {$y + 0.14}]
     }
+    msspd_rect metal3 44.65 [expr {$ky + 1.8}] 44.95 [expr {$y1 + 0.165}]
     foreach tag $tags k {0 1 2 3} {
         set x [expr {$xa + $k * $pitch + 2.92 + 0.115}]
         set y [expr {[string index $tag 0] eq "a" ? $ya : $yb}]
         msspd_via1 $x $y
-        msspd_rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$sy + 0.5}]
+        msspd_rect metal1 [expr {$x - 0.115}] $ya [expr {$x + 0.115}] [expr {$sy + 0.5}]
     }
 
     # tank lines, each pin midway between its A and B samplers
@@ -436,12 +449,15 @@ proc draw_msspd {} {
     }
 
     # slave switch gates, both lines run the full array width
+    # Their met4 runs start at the top tier's left edge rather than at their risers, because they pass
+    # over the gate logic's local tracks and must cover both halves of it alike.
+    set xg0 1.98
     set xs1 [expr {$xend + 7.175 + 0.3}]
     foreach net {gate_sa gate_sb} y [list [expr {$cy - 0.85}] [expr {$cy - 0.15}]] xv {47.2 48.1} {
         lassign [msspd_riser $ends $net] xr ylo yhi
         msspd_rect metal3 [expr {$xr - 0.21}] [expr {min($ylo, $y) - 0.165}] [expr {$xr + 0.21}] [expr {max($yhi, $y) + 0.165}]
         msspd_via3 $xr $y
-        msspd_rect metal4 [expr {$xr - 0.15}] [expr {$y - 0.15}] [expr {$xv + 0.15}] [expr {$y + 0.15}]
+        msspd_rect metal4 $xg0 [expr {$y - 0.15}] [expr {$xv + 0.15}] [expr {$y + 0.15}]
         msspd_via23 $xv $y
         msspd_rect metal2 [expr {$xv - 0.3}] [expr {$y - 0.14}] $xs1 [expr {$y + 0.14}]
     }
@@ -548,7 +564,7 @@ proc draw_msspd {} {
     set yv1 [expr {$sy + 6.66}]
     msspd_rect metal3 -2.6 [expr {$yv0 - 0.3}] -2.0 [expr {$yv1 + 0.3}]
     foreach y [list $yv0 $msspd_rail(top,vdd) $yv1] { msspd_via2 -2.3 $y }
-    set ys0 [expr {$dy + 1.5}]
+    set ys0 [expr {min($dy + 1.5, $msspd_rail(bottom,vss))}]
     msspd_rect metal3 -1.5 [expr {$ys0 - 0.3}] -0.9 [expr {$yr + 0.3}]
     foreach y [list $msspd_rail(bottom,vss) $msspd_rail(top,vss) $yr] { msspd_via2 -1.2 $y }
     pin vdd metal3 -2.6 [msspd_grid [expr {$yv1 - 1.0}]] -2.0 [msspd_grid $yv1]
