@@ -10,7 +10,7 @@ STAMP = build/.requirements
 CORE = vco_pair cap_bank msspd gm
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: test unit layout core signoff pending loop bench step-check crossed clean
+.PHONY: test unit layout core core-plot signoff pending loop bench step-check crossed clean
 
 # Python packages that the targets import
 $(STAMP): requirements.txt
@@ -32,6 +32,10 @@ build/core/%.spice: build/gds/%.gds layout/merge.py layout/extract.toml
 	@mkdir -p build/core
 	$(SIGNOFF) extract layout/extract.toml $*
 	$(PYTHON) layout/merge.py build/extracted/$*.spice $@
+
+# picture of the drawn core for the README
+core-plot: layout
+	klayout -zz -rd gds=build/gds -rd out=doc/core_layout.png -r layout/plot.py
 
 # unit tests, whole sign-off run, open items
 test: unit core
