@@ -118,11 +118,16 @@ def measure_detector(folder, gsel, amplitude):
     }
 
 
-def cell_value(netlist_text, instance, key):
-    match = re.search(rf"^{instance}\s.*?\b{key}=([0-9.eE+-]+)", netlist_text, re.MULTILINE | re.IGNORECASE)
+def hold_capacitor(netlist_text):
+    """Width and length (um) of the MIM on master A's hold node, schematic or extracted."""
+    match = re.search(r"^X\S*\s+hold_ap\s+\S+\s+sky130_fd_pr__cap_mim_m3_1\s+(.*)$",
+                      netlist_text, re.MULTILINE | re.IGNORECASE)
     if not match:
-        raise spice.SimulationError(f"{instance} {key} not found in the netlist")
-    return float(match.group(1))
+        raise spice.SimulationError("no MIM on hold_ap in the netlist")
+    sizes = dict(re.findall(r"\b([wl])=([0-9.eE+-]+)", match.group(1), re.IGNORECASE))
+    if set(sizes) != {"w", "l"}:
+        raise spice.SimulationError(f"the hold MIM's w and l are not both given: {match.group(0)}")
+    return float(sizes["w"]), float(sizes["l"])
 
 
 def noise_deck(gsel, width, length):
@@ -172,8 +177,7 @@ wrdata noise.txt inoise_spectrum
 
 def measure_noise(folder, gsel, offset):
     netlist = Path(spice.environment("SIGNOFF_NETLIST")).read_text()
-    width = cell_value(netlist, "XCap", "w")
-    length = cell_value(netlist, "XCap", "l")
+    width, length = hold_capacitor(netlist)
     log = spice.run(noise_deck(gsel, width, length), folder, "noise")
     values = spice.prints(log)
     if "hold_cap" not in values:

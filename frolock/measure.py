@@ -100,9 +100,12 @@ def phase_deviations(edges, frequencies, order=DRIFT_ORDER):
         raise MeasurementError(f"only {edges.size} crossings for phase modulation")
     if np.any(np.diff(edges) <= 0):
         raise MeasurementError("crossing times must rise strictly")
+    # a window of whole periods loses up to one carrier period at each end to its first and last crossings
+    carrier_period = (edges[-1] - edges[0]) / (edges.size - 1)
     for f_mod in frequencies:
         periods = (edges[-1] - edges[0]) * f_mod
-        if round(periods) < 1 or abs(periods - round(periods)) > 0.05:
+        slack = 0.05 + 2.0 * f_mod * carrier_period
+        if round(periods) < 1 or abs(periods - round(periods)) > slack:
             raise MeasurementError(f"crossings span {periods:.3f} periods of {f_mod:g} Hz, not whole")
     position = np.linspace(-1.0, 1.0, edges.size)
     columns = [np.polynomial.legendre.legval(position, [0.0] * degree + [1.0]) for degree in range(order + 1)]

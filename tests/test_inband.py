@@ -112,3 +112,16 @@ def test_master_skew_refuses_short_or_garbled_curves():
         inband.master_skew(phases, np.zeros_like(phases), 2.4e9)
     with pytest.raises(ValueError):
         inband.master_skew(phases, values[:-1], 2.4e9)
+
+
+def test_hold_capacitor_from_schematic_and_extracted_lines():
+    from frolock import detector, spice
+
+    schematic = "XCap hold_ap vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.4 $ hold\n"
+    extracted = "X12 hold_bp vss sky130_fd_pr__cap_mim_m3_1 l=7 w=7\nX13 hold_ap vss sky130_fd_pr__cap_mim_m3_1 l=8.4 w=8.5\n"
+    assert detector.hold_capacitor(schematic) == (8.5, 8.4)
+    assert detector.hold_capacitor(extracted) == (8.5, 8.4)
+    with pytest.raises(spice.SimulationError):
+        detector.hold_capacitor("X13 hold_bp vss sky130_fd_pr__cap_mim_m3_1 l=8.4 w=8.5\n")
+    with pytest.raises(spice.SimulationError):
+        detector.hold_capacitor("X13 hold_ap vss sky130_fd_pr__cap_mim_m3_1 w=8.5\n")

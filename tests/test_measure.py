@@ -143,3 +143,14 @@ def test_amplitude_needs_points_in_the_window():
     t = np.linspace(0, 1e-9, 11)
     with pytest.raises(measure.MeasurementError):
         measure.amplitude(t, np.sin(t), 2e-9, 3e-9)
+
+
+def test_sidebands_accept_crossings_short_of_a_whole_window():
+    # a carrier 300 ppm low whose first and last crossings sit nearly a period inside the window
+    frequency = F_VCO * (1 - 300e-6)
+    edges = (np.arange(1300) + 0.97) / frequency
+    inside = measure.window(edges, 0.0, 500e-9)
+    periods = (inside[-1] - inside[0]) * 80e6
+    assert abs(periods - round(periods)) > 0.05
+    lines = measure.sidebands(edges, 0.0, 500e-9, (20e6, 40e6, 80e6), grid=20e6)
+    assert max(lines.values()) < -100.0
