@@ -250,6 +250,74 @@ runs also read 4.84 mV for the preset DAC's largest step at ff_rc_high, over its
 that run was made before the preset window moved to 0.15 to 0.59 VDD (it printed a window of
 0.40 to 0.88 VDD). At the present window the step is 4.37 mV there.
 
+Drawn core
+----------
+
+The four core cells are drawn by layout/core.tcl and one Magic script a cell (layout/CELL.tcl)
+from the kit's own device generators, and every bench simulates Magic's capacitance-only
+extraction of them. The figures in this section are from the extracted cells unless a schematic
+is named.
+
+Simulation cost of extracted fingers
+   Magic extracts every finger as a transistor of its own, so the pair alone came out as 92
+   devices against the schematic's two, and the 80 ns start-up bench took 82 s against 65 s with
+   only the pair drawn. layout/merge.py joins the fingers that share gate, body, nets, length and
+   finger width into one device of the schematic's form (total width, finger count, summed
+   junction areas) and keeps every capacitor. Sign-off simulates that netlist through the
+   `extracted` key, after checking that it matches the schematic and holds Magic's capacitance.
+
+Tank frequency 166 MHz low after extraction
+   With all four cells extracted, vco_band at tt read 2.061 to 2.578 GHz against 2.132 to
+   2.764 GHz on the schematics, under the 2.6 GHz row at the top. The pair's interdigitated
+   rails add 57 fF differential (28.6 fF between p and n, 56 fF from each to tail), and the bank's
+   spines, the MIM units' fringe (7 fF a unit) and the fixed capacitors' edges about 130 fF at
+   code 15. The fixed capacitors went from 16.55 to 14.85 um sides, and vco_band in the whole run
+   of 2026-12-21 (commit 538b431) read 2.148 to 2.764 GHz at tt, 2.038 to 2.650 GHz at ss_hot,
+   2.044 to 2.676 GHz at ss_cold and 2.273 to 2.892 GHz at ff_cold.
+
+Masters A and B sampling 60 ps apart
+   The first msspd layout passed DRC and LVS but read a master skew of -59.6 ps and Kpd of
+   0.307 V/rad in detector_block at tt (schematic 0.011 ps and 0.422 V/rad). A probe of the
+   transient showed the overlap pulse 1.12 ns wide against 0.41 ns, with its falling edge 68 ps
+   later in master-B cycles. The slow delay-chain and pulse nets ran beside nets that change with
+   the toggle state on one side only (6.1 fF from q and 4.5 fF from mb onto overlap_b, 1.8 fF from
+   q onto ref_delay_b). The pulse generator now sits in one place, master B's gate logic mirrors
+   master A's track for track, the pulse lines run on the outer tracks behind the static en
+   track, and the sampler gate lines run over nets that are still when the masters sample. The
+   skew is 0.29 ps at tt, 0.18 ps at ss_hot and 0.17 ps at ff_cold (whole run of 2026-12-21).
+
+Slow sampler gate edges
+   With the pulse mended, the sampler gate lines carried 22 fF each, and they rose 426 ps after
+   the pulse's fall against 236 ps on the schematic. The slower edge widened the sampling aperture
+   and turned each sampler's threshold mismatch into more skew between the masters: Kpd at a
+   600 mV drive read 0.386 V/rad at tt and 0.277 V/rad at ss_hot (schematic 0.422 and 0.352), and
+   the 20 MHz line of the handover bench over 10 mismatch samples at tt reached -49.0 dBc against
+   its -50 dBc row in the whole run of 2026-12-21 (commit 538b431). The last two stages of each
+   master's gate drive are twice as wide (8/4 and 2/1 um). The gate now rises 373 ps after the
+   pulse's fall, Kpd reads 0.416 V/rad at tt and 0.345 V/rad at ss_hot, and the 20 MHz line over
+   the same samples is -79.2 to -55.7 dBc (signoff sim runs of 2026-12-21).
+
+Poly resistors off the grid
+   A folded res_high_po_0p35 whose finger length was 4.725 um extracted at 193.41 um against
+   190 um and failed LVS, and snake lengths that are odd multiples of 5 nm extract about 0.2 um
+   long. Finger lengths are kept on the 0.01 um grid. Resistors built from straight bars in series
+   passed LVS but added a 590 ohm end contact a bar, which made gm's bit-3 degeneration 5 % high.
+
+Second tap ring on the deep n-well
+   The kit's deep n-well procedure draws its own n-tap ring on the n-well collar, so a ring drawn
+   by the script beside it broke the local interconnect spacing. The pair's script only adds
+   contacts on the kit's ring and ties it, with the p-well guard ring, to tail.
+
+Via enclosure across the hierarchy
+   A via dropped on a generator's source or drain strip has its strip in the subcell, and Magic
+   checks the via's metal1 enclosure in the parent alone, so it flagged notches between stacked
+   vias. The scripts copy each strip in metal1 into the parent wherever they place vias on it.
+
+Sampler strips half covered in metal1
+   To halve the tank-to-hold coupling of an open sampler (1.7 fF against 3.3 fF) only half of each
+   sampler strip carries metal1, which leaves about 10 to 20 ohm of local interconnect in series.
+   The capacitance-only extraction does not simulate that resistance.
+
 Measurements and benches
 ------------------------
 

@@ -47,14 +47,14 @@ set msspd_tiers {
         {{ga2p 2 0.15 ga1 overlap_b vdd} {ga2n 1 0.15 ga2 overlap_b vss}}
         {{ga3p 2 0.15 ga1 mb ga_n} {ga3n 1 0.15 ga_n mb ga3}}
         {{ga4p 2 0.15 ga_n overlap ga1} {ga4n 1 0.15 vss overlap ga3}}
-        {{gb1p 1 0.15 vdd ga_n gab} {gb1n 0.5 0.15 vss ga_n gab}}
+        {{gb1p 2 0.15 vdd ga_n gab} {gb1n 1 0.15 vss ga_n gab}}
         {{sa1p 0.5 0.15 vdd ga_n gate_sa} {sa1n 1 0.15 sa1 ga_n gate_sa}}
         {{sa2p 0.5 0.15 gate_sa gate_a vdd} {sa2n 1 0.15 sa1 gate_a vss}}
-        {{gc1p 4 0.15 vdd gab gate_a} {gc1n 2 0.15 vss gab gate_a}}
-        {{gf1p 4 0.15 gate_b gbb vdd} {gf1n 2 0.15 gate_b gbb vss}}
+        {{gc1p 8 0.15 vdd gab gate_a} {gc1n 4 0.15 vss gab gate_a}}
+        {{gf1p 8 0.15 gate_b gbb vdd} {gf1n 4 0.15 gate_b gbb vss}}
         {{sb2p 0.5 0.15 vdd gate_b gate_sb} {sb2n 1 0.15 vss gate_b sb1}}
         {{sb1p 0.5 0.15 gate_sb gb_n vdd} {sb1n 1 0.15 gate_sb gb_n sb1}}
-        {{ge1p 1 0.15 gbb gb_n vdd} {ge1n 0.5 0.15 gbb gb_n vss}}
+        {{ge1p 2 0.15 gbb gb_n vdd} {ge1n 1 0.15 gbb gb_n vss}}
         {{gd4p 2 0.15 gb1 overlap gb_n} {gd4n 1 0.15 gb3 overlap vss}}
         {{gd3p 2 0.15 gb_n ma gb1} {gd3n 1 0.15 gb3 ma gb_n}}
         {{gd2p 2 0.15 vdd overlap_b gb1} {gd2n 1 0.15 vss overlap_b gb2}}
@@ -362,9 +362,10 @@ proc draw_msspd {} {
     start_cell msspd
 
     # place the logic tiers, reference path, pulse and toggle below and gate drivers above
-    # The top tier starts one column in, leaving room for the overlap_b riser at its left edge, and the
-    # tiers start 3 um low so that the resistor's contacts stay clear of the sampler vdd line.
-    lassign [msspd_tier bottom [dict get $msspd_tiers bottom] 0.0 -3.0] ymid xb
+    # The top tier starts one column in, leaving room for the overlap_b riser at its left edge. The tiers
+    # start 9 um low, which keeps the resistor above the 8 um gate drivers and its contacts clear of the
+    # sampler vdd line.
+    lassign [msspd_tier bottom [dict get $msspd_tiers bottom] 0.0 -9.0] ymid xb
     lassign [msspd_tier top [dict get $msspd_tiers top] 2.18 $ymid] ytop xtop
     set xf 46.5
     set xt 40.75
@@ -450,10 +451,11 @@ proc draw_msspd {} {
 
     # slave switch gates, both lines run the full array width
     # Their met4 runs start at the top tier's left edge rather than at their risers, because they pass
-    # over the gate logic's local tracks and must cover both halves of it alike.
+    # over the gate logic's local tracks and must cover both halves of it alike. The drops stand off
+    # by 0.75 um from the fbias riser, whose via to the top tier's C1n track is level with gate_sa.
     set xg0 1.98
     set xs1 [expr {$xend + 7.175 + 0.3}]
-    foreach net {gate_sa gate_sb} y [list [expr {$cy - 0.85}] [expr {$cy - 0.15}]] xv {47.2 48.1} {
+    foreach net {gate_sa gate_sb} y [list [expr {$cy - 0.85}] [expr {$cy - 0.15}]] xv {47.25 48.15} {
         lassign [msspd_riser $ends $net] xr ylo yhi
         msspd_rect metal3 [expr {$xr - 0.21}] [expr {min($ylo, $y) - 0.165}] [expr {$xr + 0.21}] [expr {max($yhi, $y) + 0.165}]
         msspd_via3 $xr $y

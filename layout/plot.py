@@ -45,6 +45,12 @@ index = view.create_layout(True)
 view.cellview(index).layout().assign(core)
 view.select_cell(view.cellview(index).layout().cell("frolock_core").cell_index(), index)
 view.load_layer_props(properties)
+
+# show the kit's text layer, which its layer file hides, for the cell names
+names_layer = pya.LayerPropertiesNode()
+names_layer.source = "83/44@1"
+names_layer.frame_color = 0xffffff
+view.insert_layer(view.end_layers(), names_layer)
 view.max_hier()
 view.zoom_fit()
 view.save_image(target, WIDTH_PX, HEIGHT_PX)
