@@ -16,6 +16,8 @@ HELD_READ = 0.5e-9
 # The REF source's edge is 200 ps long and the detector's phase is taken at its middle
 REF_RISE = 200e-12
 GUARD_MARGIN_DEG = 4.0
+AIM_RUNS = 3
+AIM_TRUST = 0.85
 SPARE_CYCLES = 2
 WINDOW = (30, 50)
 MODULATIONS = (20e6, 40e6, 80e6)
@@ -48,16 +50,29 @@ def main():
     # the null from the held value that the circuit itself shows there
     # The detector run drives the sampler through 100 ohm, which puts its curve about 13 degrees
     # off the tank's own phase at ss_cold, and a sample near the curve's peak places the null poorly.
-    ref_delay, sample_edge, target = release.plan_request(
-        edges, f_frozen, unstable, start_error, 0.0, EARLIEST_EDGE)
-    print(f"aiming run: REF delay {ref_delay * 1e9:.3f} ns", flush=True)
-    data = search.run_top("aim", vdd, frozen.band, frozen.preset, frozen.gsel, div_off=DIVIDER_OFF,
-                          tstop=sample_edge + T_REF, ref_delay=(ref_delay - REF_RISE / 2) % T_REF,
-                          save=("outp", "outn", "xdut.held_p", "xdut.held_n"))
-    held = np.interp(sample_edge + T_REF - HELD_READ, data["x"], data["xdut.held_p"] - data["xdut.held_n"])
-    aim_edges = measure.crossings(*search.tank(data))
+    # A sample near the curve's peak only shows the side of the null, so it moves the aim by at
+    # most asin(AIM_TRUST) and the next run samples again.
     span = unstable - stable
-    unstable = release.corrected_unstable(release.tank_phase(aim_edges, f_frozen, sample_edge), held, kpd)
+    aim_edges = edges
+    for attempt in range(1, AIM_RUNS + 1):
+        ref_delay, sample_edge, target = release.plan_request(
+            aim_edges, f_frozen, unstable, start_error, 0.0, EARLIEST_EDGE)
+        print(f"aiming run {attempt}: REF delay {ref_delay * 1e9:.3f} ns", flush=True)
+        data = search.run_top(f"aim_{attempt}", vdd, frozen.band, frozen.preset, frozen.gsel,
+                              div_off=DIVIDER_OFF, tstop=sample_edge + T_REF,
+                              ref_delay=(ref_delay - REF_RISE / 2) % T_REF,
+                              save=("outp", "outn", "xdut.held_p", "xdut.held_n"))
+        held = np.interp(sample_edge + T_REF - HELD_READ, data["x"], data["xdut.held_p"] - data["xdut.held_n"])
+        aim_edges = measure.crossings(*search.tank(data))
+        trusted = abs(held) < AIM_TRUST * kpd
+        limited = float(np.clip(held, -AIM_TRUST * kpd, AIM_TRUST * kpd))
+        unstable = release.corrected_unstable(release.tank_phase(aim_edges, f_frozen, sample_edge), limited, kpd)
+        print(f"  held {held * 1e3:.1f} mV, unstable null at {unstable:.1f} deg"
+              + ("" if trusted else ", near the curve's peak"), flush=True)
+        if trusted:
+            break
+    else:
+        raise measure.MeasurementError(f"no aiming sample in {AIM_RUNS} runs came near the unstable null")
     ref_delay, sample_edge, target = release.plan_request(
         aim_edges, f_frozen, unstable, start_error, guard + GUARD_MARGIN_DEG, EARLIEST_EDGE)
 

@@ -11,7 +11,8 @@ and a release guard lets the loop go at a REF edge where the detector is clear o
 nulls. The loop locks from that frozen state.
 
 Every block is a hand-written SPICE subcircuit on sky130A transistors, resistors and capacitors.
-The coil is a lumped 2 nH, Q = 10 model outside the core.
+The coil is a lumped 2 nH, Q = 10 model outside the core. The four cells of the core (vco_pair,
+cap_bank, msspd and gm) are drawn, and every bench simulates their extracted layout.
 
 ## Block diagram
 
@@ -113,10 +114,42 @@ plot step from the loop bench's waveform. The preset holds vctrl at 0.636 V with
 unstable null, runs up to about +1500 ppm and down to -660 ppm, and settles at 0.647 V, within
 20 ppm from 28 reference cycles after release.
 
+## Drawn core
+
+![drawn core](doc/core_layout.png)
+
+The four core cells are drawn by Magic scripts on the kit's own device generators
+(layout/core.tcl, which sources one script a cell) and signed off by `signoff run
+signoff/core.toml`: no violation in the kit's KLayout deck or in Magic's full rules, an LVS match
+against each cell's schematic, and one row on each block alone at tt, ss_hot and ff_cold. Magic
+extracts every finger as a transistor of its own. layout/merge.py joins the fingers of each
+transistor back into the schematic's form and keeps every capacitor, and every bench of both
+configurations simulates that netlist (capacitance only, no wire resistance). The figures below
+are from the whole run of 2026-12-21 (commit 3c930a6), extracted layout.
+
+| Cell | Area (um²) | Wiring (fF) | Drawn for matching |
+| --- | --- | --- | --- |
+| vco_pair | 485 | 204 | 92 fingers on one diffusion, two-finger units in ABBA order, a dummy pair at each end, its p-well in a deep n-well tied to tail |
+| cap_bank | 8188 | 866 | rows in bit order 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3, so every bit is centred on the middle row; the n half the mirror of the p half; p and n on metal4 and metal5 spines |
+| msspd | 4976 | 542 | the four samplers in one row (ap bp bn an) with each tank pin midway between its A and B samplers, hold capacitors under their samplers, master B's gate logic the mirror of A's, the pulse lines shielded from the toggle's nets |
+| gm | 3695 | 336 | input pair in ABBA order, each output mirror unit in the middle of its diode row, the two halves of each degeneration resistor side by side, the tail units of both sides interleaved |
+
+| Row (core.toml) | Figure | Limit | tt | ss_hot | ff_cold |
+| --- | --- | --- | --- | --- | --- |
+| pair_startup_gain | pair_block.startup_gain | >= 1.5 | 2.16 | 1.60 | 2.98 |
+| bank_lsb | bank_block.lsb_ff | 55 to 82 fF | 65.5 | 74.6 | 56.9 |
+| msspd_kpd | detector_block.kpd_v_per_rad | 0.25 to 0.55 V/rad | 0.416 | 0.345 | 0.462 |
+| msspd_master_skew | detector_block.master_skew_ps | -1 to 1 ps | 0.134 | 0.429 | 0.360 |
+| gm_unit | gm_block.gm_r_unit | 0.018 to 0.022 | 0.0199 | 0.0184 | 0.0209 |
+
+The planted layout fault draws master B's sampler gate line 40 um longer than master A's. The
+same run's rerun of the skew row on the patched copy read -1.43 ps at tt, -1.73 ps at ss_hot and
+-0.82 ps at ff_cold, so the row caught it at two of its three corners.
+
 ## Running it
 
-You need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with pip, and `signoff`, the
-project's sign-off command. Every make target installs the Python packages it imports from
+You need ngspice 45, Magic 8.3, the sky130A PDK under `$PDK_ROOT`, Python 3 with pip, and
+`signoff`, the project's sign-off command (KLayout only for the layout picture). Every make target installs the Python packages it imports from
 requirements.txt. Only a run whose last
 line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending.
@@ -129,6 +162,12 @@ Lock the whole loop at the typical corner and plot vctrl and the tank frequency 
 Run the unit tests and the whole sign-off run, which ends with the verdict and the open items:
 
     make test
+
+Draw the core (build/gds), extract it with parallel fingers joined (build/core, the netlists the
+benches simulate), and redraw doc/core_layout.png:
+
+    make core
+    make core-plot
 
 One bench at one corner, while you work:
 
@@ -147,9 +186,10 @@ the low supply, slow transistors with low resistors and capacitors, fast ones wi
 | Path | Contents |
 | --- | --- |
 | cells/ | one subcircuit a block, parents vco, divider and frolock |
-| benches/ | ngspice decks (startup, divider, power, release_guard, gm_block, filter_block, preset_block) |
-| frolock/ | measurement code and the command benches (vco_band, pn_vco, pn_inband, loopgain, handover, loop) |
-| signoff/ | the configuration, the locked limits and the open items |
+| layout/ | Magic scripts of the drawn core (core.tcl and one a cell), the finger merge of its extraction, the layout picture |
+| benches/ | ngspice decks (startup, divider, power, release_guard, gm_block, filter_block, preset_block, pair_block, bank_block) |
+| frolock/ | measurement code and the command benches (vco_band, pn_vco, pn_inband, loopgain, handover, loop, detector_block) |
+| signoff/ | the configurations (frolock.toml for the whole circuit, core.toml for the drawn cells), the locked limits and the open items |
 | sweeps/ | the crossed corners and the step check, run by make targets outside the sign-off run |
 | tests/ | unit tests, their inputs in tests/cases, planted faults in tests/faults |
 | doc/ | design review and design notes |
