@@ -256,7 +256,9 @@ Drawn core
 The four core cells are drawn by layout/core.tcl and one Magic script a cell (layout/CELL.tcl)
 from the kit's own device generators, and every bench simulates Magic's capacitance-only
 extraction of them. The figures in this section are from the extracted cells unless a schematic
-is named.
+is named. The estimated wire loads left in the frolock and vco subcircuits stand for the routes
+between blocks, which are not drawn. None of them stood for wiring inside the four drawn cells,
+so none was removed.
 
 Simulation cost of extracted fingers
    Magic extracts every finger as a transistor of its own, so the pair alone came out as 92
@@ -320,6 +322,24 @@ Sampler strips half covered in metal1
 
 Measurements and benches
 ------------------------
+
+Aiming sample at the detector curve's peak
+   With the extracted core at ss_cold the loop bench's aiming run read 200 mV held against a Kpd
+   of 0.193 V/rad, so one sample could not place the unstable null and the bench stopped (whole
+   run of 2026-12-21, commit 3c930a6). At the small ss_cold swing the detector curve is flatter than
+   a sine near its peaks. A sample beyond 85 % of Kpd now moves the aim by at most asin(0.85) and
+   the bench samples again, up to three times. At ss_cold the third run landed at -5.2 mV and the
+   loop locked to 1.4 ppm (whole run, commit 3482abe).
+
+Crossings a carrier period short of the window
+   The sideband fit refused a window of cycles 30 to 50 at ss_cold because its crossings spanned
+   39.934 periods of 80 MHz, outside the 0.05 allowed, although the window itself was whole: its
+   first and last crossings sit up to one carrier period inside each end. The fit now allows those
+   two periods on top, and a test holds a carrier whose crossings fall that way.
+
+Hold capacitor found by name
+   pn_inband read the hold MIM's size from the instance XCap, which the extracted netlist renames,
+   and stopped at every corner. It now takes the MIM on the net hold_ap.
 
 Divider load from .ac
    The en = 1 operating point of the CML ring does not converge, and ngspice silently kept the off
@@ -408,12 +428,12 @@ Release phase away from tt
 CPU time
 --------
 
-The table gives each bench's time in the final whole sign-off run of 2026-12-21 (04:35, commit
-baac968, a clean clone in CI's own layout, 8 cores), taken from the first and last file of each
-run folder. Every ngspice run uses one thread, so the time is close to CPU time, here with all
-eight cores loaded. The whole `.ci/run` took 42.0 minutes (about 263 CPU minutes in the benches,
-faults apart), and the loop bench 27.6 to 30.0 minutes a corner, over the 25 asked. It has not
-been timed on two cores.
+The table gives each bench's time in the final whole sign-off run of 2026-12-21 (09:11, commit
+3482abe, a clean clone in CI's own layout, 8 cores, the four core cells extracted), taken from the
+first and last file of each run folder. Every ngspice run uses one thread, so the time is close to
+CPU time, here with all eight cores loaded. The whole `.ci/run` took 41.6 minutes (about 255 CPU
+minutes in the benches of both configurations, faults apart), and the loop bench 24.0 to 26.9
+minutes a corner, over the 25 asked at two corners. It has not been timed on two cores.
 
 .. list-table::
    :header-rows: 1
@@ -423,70 +443,78 @@ been timed on two cores.
      - Minutes each
      - Minutes in all
      - Limit
-   * - loop (search in 8 to 11 counts, frozen, detector and aiming runs, 52 cycles)
+   * - loop (search in 8 to 11 counts, frozen, detector and one to three aiming runs, 52 cycles)
      - 4 corners
-     - 27.6 to 30.0
-     - 115.0
+     - 24.0 to 26.9
+     - 103.8
      - 90
    * - handover (a second run where the REF edges follow the tank)
      - 4 corners and 10 samples at tt
-     - 2.1 to 3.6
-     - 38.8
+     - 1.5 to 3.0
+     - 32.4
      - 10
    * - loopgain
      - 4 corners and 10 samples at tt
      - 1.6 to 2.0
-     - 25.2
+     - 25.3
      - 30
    * - vco_band
      - 4 corners
-     - 4.1 to 5.2
-     - 18.2
+     - 3.5 to 4.0
+     - 14.9
      - 60
    * - divider
      - 10 samples at ss_hot
-     - 1.5 to 2.2
-     - 17.6
-     - 30
-   * - pn_vco
-     - 4 corners
-     - 3.2 to 3.7
-     - 13.9
+     - 1.3 to 1.5
+     - 14.2
      - 30
    * - release_guard
      - 4 corners and 10 samples at tt
-     - 0.8 to 1.2
-     - 13.8
+     - 0.7 to 1.0
+     - 12.7
      - 30
    * - startup
      - 10 samples at ss_hot
-     - 0.8 to 1.2
-     - 10.3
+     - 1.0 to 1.3
+     - 12.1
+     - 30
+   * - pn_vco
+     - 4 corners
+     - 2.3 to 2.8
+     - 9.9
      - 30
    * - pn_inband
      - 4 corners
-     - 1.6 to 2.0
-     - 7.1
+     - 1.4 to 1.6
+     - 5.9
      - 30
    * - power
      - tt
-     - 2.1
-     - 2.1
+     - 1.9
+     - 1.9
      - 30
    * - gm_block, filter_block, preset_block
      - 4 corners each
      - under 0.2
-     - 1.2
+     - 1.6
      - 30
-   * - faults (divider, startup and guard rows again)
-     - 3 faults
+   * - core.toml: detector_block, pair_block, bank_block, gm_block, with DRC, LVS and extraction
+     - 3 corners each
+     - 1.0 to 1.1 (detector_block), under 0.3 (the others)
+     - 3.7
+     - 20 (detector_block), 30
+   * - faults (divider, startup and guard rows again; the master-skew row on the patched layout)
+     - 4 faults
      - not timed apart
-     - 7.7 wall
+     - 7.7 and 1.2 wall
      - as their benches
 
-The machine's own speed moves by more than the levers do. Three whole runs of the same code on
-2026-12-21 gave the same figures but took 51.8 minutes at 02:03 (loop bench 34.0 to 37.0 minutes
-a corner), 33.4 minutes at 04:00 (loop bench 22.9 to 24.0) and the run in the table at 04:35, and
+The extracted core costs little, because its fingers are joined back into the schematic's
+devices: the schematic run of 04:35 (commit baac968) took 42.0 minutes with the loop bench at
+27.6 to 30.0 minutes a corner, and the extracted runs of 07:29 and 08:26 took 40.3 and 42.2
+minutes. The machine's own speed moves by more than the levers do. Three whole runs of the same
+code on 2026-12-21 gave the same figures but took 51.8 minutes at 02:03 (loop bench 34.0 to 37.0
+minutes a corner), 33.4 minutes at 04:00 (loop bench 22.9 to 24.0) and 42.0 at 04:35, and
 the same 80 ns of the tt loop deck (15 ps, KLU) took 49 s at 01:42 beside three other runs but
 73 to 80 s alone at 02:58. The whole run of 2026-12-20 (10 ps, default solver) took 51.6
 minutes, with the loop bench at 42 to 45 minutes a corner. In the run of 04:00 the loop run alone

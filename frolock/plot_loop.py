@@ -8,6 +8,16 @@ import numpy as np
 from frolock import measure, spice
 
 
+def netlist_source(folder):
+    """Which netlists the run simulated, from the cells it was given."""
+    cells = Path(folder) / "cells.spice"
+    if not cells.exists():
+        raise FileNotFoundError(f"{cells} is missing, so the plot cannot say what was simulated")
+    if ", extracted by " in cells.read_text():
+        return "core extracted, other blocks schematic"
+    return "schematic"
+
+
 def main(folder, picture):
     import matplotlib
     matplotlib.use("Agg")
@@ -39,7 +49,7 @@ def main(folder, picture):
     lower.set_ylim(-2000, 2000)
     lower.set_ylabel("frequency error (ppm)")
     lower.set_xlabel("time (ns)")
-    figure.suptitle(f"frolock lock at {Path(folder).name} (schematic, transistors); dashed: release")
+    figure.suptitle(f"frolock lock at {Path(folder).name} ({netlist_source(folder)}); dashed: release")
     figure.tight_layout()
     figure.savefig(picture, dpi=90)
     print(f"wrote {picture}")

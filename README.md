@@ -43,76 +43,78 @@ cap_bank, msspd and gm) are drawn, and every bench simulates their extracted lay
 
 ## Results
 
-Every figure below is from the whole sign-off run (`make test` through `.ci/run`, schematic
-netlists of every block, no layout extracted, fixed step 15 ps) on a clean clone of this tree on
-2026-12-21, which ended SIGNOFF OPEN with every failure listed in signoff/pending and all three
-planted faults caught. Phase noise and spur figures are estimates from .noise and from the locked run's ripple,
+Every figure below is from the whole sign-off run (`make test` through `.ci/run`) on a clean clone
+of this tree on 2026-12-21 (commit 3482abe, 41.6 minutes on 8 cores), with the four drawn core
+cells simulated from their extracted layout (capacitance only) and every other block from its
+schematic, at a fixed step of 15 ps. The core's configuration ended SIGNOFF PASS and the whole
+circuit's SIGNOFF OPEN, with every failure listed in signoff/pending and all four planted faults
+caught. Phase noise and spur figures are estimates from .noise and from the locked run's ripple,
 as their rows say. Blank cells are corners that a row does not name, or rows whose bench does
 not exist yet. Ranges are over the 10 fixed-seed mismatch samples.
 
 | Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| lock_tt | loop.ferr_ppm | <= 10 ppm | 1.599 |  |  |  |
-| lock | loop.ferr_ppm | <= 10 ppm | 1.599 | 6.193 | 9.613 | 0.7025 |
-| inband_pn | pn_inband.l100k_dbc | <= -112 dBc/Hz | -127.1 | -121.7 | -119.4 | -128.7 |
-| inband_pn_stretch | pn_inband.l100k_dbc | <= -120 dBc/Hz | -127.1 | -121.7 | -119.4 | -128.7 |
-| vco_pn | pn_vco.l1m_dbc | <= -106 dBc/Hz | -114.7 | -116.4 | -114.3 | -116.7 |
-| bank_low | vco_band.fmin_ghz | <= 2.28 GHz | 2.132 | 2.017 | 2.023 | 2.264 |
-| bank_high | vco_band.fmax_ghz | >= 2.6 GHz | 2.764 | 2.637 | 2.672 | 2.91 |
-| bank_gap | vco_band.overlap_mhz | >= 0 MHz | 16.08 | 12.88 | 22.86 | 22.45 |
+| lock_tt | loop.ferr_ppm | <= 10 ppm | 1.109 |  |  |  |
+| lock | loop.ferr_ppm | <= 10 ppm | 1.109 | 4.387 | 1.379 | 0.3005 |
+| inband_pn | pn_inband.l100k_dbc | <= -112 dBc/Hz | -126.5 | -121 | -116.4 | -129.1 |
+| inband_pn_stretch | pn_inband.l100k_dbc | <= -120 dBc/Hz | -126.5 | -121 | -116.4 | -129.1 |
+| vco_pn | pn_vco.l1m_dbc | <= -106 dBc/Hz | -117.6 | -115.2 | -115.1 | -119.5 |
+| bank_low | vco_band.fmin_ghz | <= 2.28 GHz | 2.148 | 2.039 | 2.044 | 2.273 |
+| bank_high | vco_band.fmax_ghz | >= 2.6 GHz | 2.765 | 2.65 | 2.676 | 2.892 |
+| bank_gap | vco_band.overlap_mhz | >= 0 MHz | 11.95 | 4.167 | 20.62 | 24 |
 | divider_low | divider.cycles_min | >= 60 |  | 60 to 60 |  |  |
 | divider_high | divider.cycles_max | <= 60 |  | 60 to 60 |  |  |
-| spur | loop.spur_dbc | <= -50 dBc | -91.92 | -106.4 | -87.48 | -99.42 |
+| spur | loop.spur_dbc | <= -50 dBc | -83.84 | -87.12 | -78.71 | -84.14 |
 | jitter | model.jitter_ps | <= 1 ps |  |  |  |  |
-| power | power.total_mw | <= 9 mW | 7.73 |  |  |  |
+| power | power.total_mw | <= 9 mW | 7.743 |  |  |  |
 | model_vctrl | loop.vctrl_err_mv | <= 25 mV |  |  |  |  |
-| stability | loopgain.pm_deg | >= 45 deg | 50.81 to 51.54 |  |  |  |
-| stability_corners | loopgain.pm_deg | >= 45 deg | 51.2 | 54.41 | 51.08 | 48.28 |
-| startup_time | startup.t_ns | <= 100 ns |  | 50.03 to 57.03 |  |  |
-| startup_amp | startup.amp_mv | >= 200 mV |  | 281 to 325.1 |  |  |
+| stability | loopgain.pm_deg | >= 45 deg | 50.06 to 51.28 |  |  |  |
+| stability_corners | loopgain.pm_deg | >= 45 deg | 50.18 | 53.07 | 47.61 | 46.77 |
+| startup_time | startup.t_ns | <= 100 ns |  | 48.05 to 53.07 |  |  |
+| startup_amp | startup.amp_mv | >= 200 mV |  | 262.1 to 304.8 |  |  |
 | fsm_bench | fsm_bench.failures | <= 0 |  |  |  |  |
 | fsm_reset | fsm_reset.unknown | <= 0 |  |  |  |  |
 | fsm_setup | fsm_flow.setup_slack_ns | >= 0 ns |  |  |  |  |
 | fsm_hold | fsm_flow.hold_slack_ns | >= 0 ns |  |  |  |  |
 | fsm_route | fsm_flow.violations | <= 0 |  |  |  |  |
-| search_kvco | loop.kvco_mhz_per_v | >= 25 and <= 120 MHz/V | 93.81 | 99.42 | 110.4 | 76.07 |
-| preset_step | loop.preset_step_mhz | <= 0.5 MHz | 0.2913 | 0.2779 | 0.3087 | 0.2599 |
-| spur_20mhz | loop.spur20_dbc | <= -50 dBc | -96.55 | -90.71 | -81.8 | -86.07 |
-| tank_pm_20mhz | loop.pm20_dbc | <= -50 dBc | -80.13 | -84.54 | -92.93 | -91.35 |
-| tank_pm_40mhz | loop.pm40_dbc | <= -50 dBc | -75.61 | -69.63 | -92.56 | -67.81 |
-| gm_r_unit | gm_block.gm_r_unit | >= 0.018 and <= 0.022 | 0.01989 | 0.01852 | 0.01952 | 0.02074 |
-| release_kick | filter_block.kick_abs_mv | <= 1.4 mV | 0.1882 | 0.1451 | 0.07592 | 0.2353 |
+| search_kvco | loop.kvco_mhz_per_v | >= 25 and <= 120 MHz/V | 93.76 | 91.63 | 114.7 | 73.38 |
+| preset_step | loop.preset_step_mhz | <= 0.5 MHz | 0.2912 | 0.2561 | 0.3205 | 0.2507 |
+| spur_20mhz | loop.spur20_dbc | <= -50 dBc | -80.72 | -87.69 | -70.14 | -72.05 |
+| tank_pm_20mhz | loop.pm20_dbc | <= -50 dBc | -69.57 | -76.51 | -70.6 | -69.68 |
+| tank_pm_40mhz | loop.pm40_dbc | <= -50 dBc | -67.58 | -78.96 | -53.47 | -61.54 |
+| gm_r_unit | gm_block.gm_r_unit | >= 0.018 and <= 0.022 | 0.01989 | 0.01839 | 0.01932 | 0.02087 |
+| release_kick | filter_block.kick_abs_mv | <= 1.4 mV | 0.3607 | 0.2805 | 0.2113 | 0.4527 |
 | preset_dac_step | preset_block.step_max_mv | <= 4.5 mV | 3.126 | 2.814 | 2.809 | 3.794 |
 | preset_dac_monotonic | preset_block.step_min_mv | >= 0 mV | 3.106 | 2.412 | 2.705 | 3.398 |
-| tank_amplitude | loop.amp_mv | >= 400 mV | 614.9 | 526.2 | 337.5 | 658.5 |
-| tank_amplitude_spread | loop.amp_mv | >= 504 and <= 756 mV | 614.9 | 526.2 | 337.5 | 658.5 |
-| stability_kvco_low | loopgain.pm_kvco_low_deg | >= 45 deg | 51.76 | 54.44 | 50.82 | 48.19 |
-| stability_kvco_high | loopgain.pm_kvco_high_deg | >= 45 deg | 51.58 | 54.42 | 50.97 | 47.96 |
+| tank_amplitude | loop.amp_mv | >= 400 mV | 573.1 | 480.7 | 310.6 | 616.9 |
+| tank_amplitude_spread | loop.amp_mv | >= 504 and <= 756 mV | 573.1 | 480.7 | 310.6 | 616.9 |
+| stability_kvco_low | loopgain.pm_kvco_low_deg | >= 45 deg | 50.83 | 53.2 | 46.9 | 47.58 |
+| stability_kvco_high | loopgain.pm_kvco_high_deg | >= 45 deg | 50.67 | 53.21 | 47.19 | 47.39 |
 | guard_threshold_pos | release_guard.thr_pos_mv | >= 130 and <= 190 mV | 159 | 145 | 145 | 173 |
 | guard_threshold_neg | release_guard.thr_neg_mv | >= 130 and <= 190 mV | 159 | 143 | 143 | 173 |
 | guard_threshold_mismatch | release_guard.thr_pos_mv | >= 130 and <= 190 mV | 151 to 169 |  |  |  |
 | guard_sequence | release_guard.sequence_errors | <= 0 | 0 | 0 | 0 | 0 |
-| handover_pm_20mhz | handover.ho_pm20_dbc | <= -50 dBc | -90.98 | -84.08 | -82.33 | -107.7 |
-| handover_pm_20mhz_mismatch | handover.ho_pm20_dbc | <= -50 dBc | -76.79 to -54.16 |  |  |  |
-| handover_pm_40mhz | handover.ho_pm40_dbc | <= -50 dBc | -79.32 | -68.68 | -86.08 | -69.08 |
-| handover_pm_80mhz | handover.ho_pm80_dbc | <= -50 dBc | -68.65 | -65.35 | -67.82 | -71.46 |
+| handover_pm_20mhz | handover.ho_pm20_dbc | <= -50 dBc | -75.4 | -76.13 | stopped (-77.17) | -71.57 |
+| handover_pm_20mhz_mismatch | handover.ho_pm20_dbc | <= -50 dBc | -79.18 to -55.7 |  |  |  |
+| handover_pm_40mhz | handover.ho_pm40_dbc | <= -50 dBc | -57.79 | -63.74 | stopped (-50) | -55.44 |
+| handover_pm_80mhz | handover.ho_pm80_dbc | <= -50 dBc | -60.79 | -67.67 | stopped (-56.15) | -59.11 |
 
 The rows after tank_pm_40mhz are the project's own, beside the specification's. The loop locks
-at every corner from a release that release_guard chose at its first decision edge, 28, 26, 42
-and 19 degrees from the unstable null at tt, ss_hot, ss_cold and ff_cold (guard angles 21, 27,
-41 and 19 degrees). Two rows miss, both at ss_cold: the constant-gm tail current falls 39 %
-there, so the locked tank swings 337 mV, under the 400 mV floor and 45 % below tt. The lock
-there (9.6 ppm) is the closest to its limit for the same reason, because the small swing gives
-the lowest Kpd and the widest guard angle. The in-band stretch row misses at ss_cold only
-(-119.4 dBc/Hz).
+at every corner from a release that release_guard chose at its first decision edge, 29, 39, 57
+and 27 degrees from the unstable null at tt, ss_hot, ss_cold and ff_cold (guard angles 23, 30,
+47 and 21 degrees). The misses are all at ss_cold, where the constant-gm tail current falls 39 %:
+the locked tank swings 311 mV there, under the 400 mV floor and 46 % below tt (ss_hot's 481 mV
+is also outside the ±20 % band), and the open-loop handover bench, whose tank swings 253 mV,
+stops on its own 10 degree placement check with its 40 MHz line at -50.0 dBc. The in-band
+stretch row misses at ss_cold only (-116.4 dBc/Hz).
 
 ![lock at tt](doc/loop_tt.png)
 
-The plot is the whole loop at tt from the same sign-off run (schematic), drawn by `make loop`'s
-plot step from the loop bench's waveform. The preset holds vctrl at 0.636 V with the tank about
-140 ppm below 2.4 GHz. After the release edge (dashed) the loop turns the phase away from the
-unstable null, runs up to about +1500 ppm and down to -660 ppm, and settles at 0.647 V, within
-20 ppm from 28 reference cycles after release.
+The plot is the whole loop at tt from the same sign-off run (core extracted), drawn by `make
+loop`'s plot step from the loop bench's waveform. The preset holds vctrl at 0.637 V with the tank
+about 90 ppm below 2.4 GHz. After the release edge (dashed) the loop turns the phase away from
+the unstable null, runs up to about +1580 ppm and down to -630 ppm, and settles at 0.647 V,
+within 20 ppm in every reference period from the 30th after release.
 
 ## Drawn core
 
