@@ -141,3 +141,40 @@ def spur_from_ripple(ripple_v, kvco_hz_per_v, f_mod):
     if ripple_v <= 0 or kvco_hz_per_v <= 0 or f_mod <= 0:
         raise MeasurementError("ripple, KVCO and offset must be positive")
     return sideband_dbc(kvco_hz_per_v * ripple_v / f_mod)
+
+
+def period_frequencies(edges, t0, period, count):
+    """Mean tank frequency over each of count reference periods from t0.
+
+    Each period runs from the first crossing after its start to the first crossing after
+    the next start, so every period is read at the same point of the reference cycle and a
+    disturbance that repeats every period cancels."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise MeasurementError("crossing times must be a rising 1-D array")
+    if period <= 0 or count < 1:
+        raise MeasurementError("need a positive period and at least one period")
+    starts = np.searchsorted(edges, t0 + period * np.arange(count + 1))
+    if starts[-1] >= edges.size:
+        raise MeasurementError(f"crossings end before {count} periods after {t0:g} s")
+    cycles = np.diff(starts)
+    if np.any(cycles < 1):
+        raise MeasurementError("a reference period holds no tank crossing")
+    return cycles / np.diff(edges[starts])
+
+
+def settling_cycle(frequencies, target, tolerance_ppm):
+    """First period from which every period's frequency stays within tolerance of target.
+
+    None where the last period is still outside."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.ndim != 1 or frequencies.size == 0 or not np.all(np.isfinite(frequencies)):
+        raise MeasurementError("frequencies must be a finite 1-D array")
+    if target <= 0 or tolerance_ppm <= 0:
+        raise MeasurementError("target and tolerance must be positive")
+    outside = np.nonzero(np.abs(frequencies / target - 1.0) * 1e6 > tolerance_ppm)[0]
+    if outside.size == 0:
+        return 0
+    if outside[-1] == frequencies.size - 1:
+        return None
+    return int(outside[-1] + 1)

@@ -154,3 +154,58 @@ def test_sidebands_accept_crossings_short_of_a_whole_window():
     assert abs(periods - round(periods)) > 0.05
     lines = measure.sidebands(edges, 0.0, 500e-9, (20e6, 40e6, 80e6), grid=20e6)
     assert max(lines.values()) < -100.0
+
+
+def settling_edges(f_final, offset_ppm, tau, span):
+    """Crossings of a tank whose frequency error decays exponentially from offset_ppm."""
+    t = np.arange(0.0, span, 1e-12)
+    f = f_final * (1 + offset_ppm * 1e-6 * np.exp(-t / tau))
+    phase = np.cumsum(f) * 1e-12
+    return measure.crossings(t, np.sin(2 * math.pi * phase))
+
+
+def test_period_frequencies_follow_a_settling_tank():
+    edges = settling_edges(F_VCO, 1000.0, 100e-9, 1.0e-6)
+    frequencies = measure.period_frequencies(edges, 0.0, 25e-9, 30)
+    assert frequencies.size == 30
+    # the mean over period k of 1000 ppm e^(-t/100 ns)
+    expected = [1000.0 * 4 * (math.exp(-k / 4) - math.exp(-(k + 1) / 4)) for k in range(30)]
+    errors = (frequencies / F_VCO - 1) * 1e6
+    # each period starts at the first crossing after its edge, up to a tank cycle late
+    assert errors == pytest.approx(expected, abs=5.0)
+    assert errors[0] > errors[1] > errors[5] > 0
+
+
+def test_period_frequencies_sign_and_short_record():
+    edges = settling_edges(F_VCO, -500.0, 50e-9, 0.5e-6)
+    errors = (measure.period_frequencies(edges, 0.0, 25e-9, 10) / F_VCO - 1) * 1e6
+    assert errors[0] < -100
+    with pytest.raises(measure.MeasurementError):
+        measure.period_frequencies(edges, 0.0, 25e-9, 40)
+    with pytest.raises(measure.MeasurementError):
+        measure.period_frequencies(edges[::-1], 0.0, 25e-9, 5)
+    with pytest.raises(measure.MeasurementError):
+        measure.period_frequencies(edges, 0.0, 0.0, 5)
+
+
+def test_settling_cycle_of_a_known_decay():
+    # 1000 ppm e^(-k/4) crosses 20 ppm after ln(50) * 4 = 15.6 periods
+    errors = 1000.0 * np.exp(-np.arange(50) / 4)
+    frequencies = F_VCO * (1 + errors * 1e-6)
+    assert measure.settling_cycle(frequencies, F_VCO, 20.0) == 16
+    assert measure.settling_cycle(frequencies, F_VCO, 40.0) == 13
+    assert measure.settling_cycle(F_VCO * (1 - errors * 1e-6), F_VCO, 20.0) == 16
+
+
+def test_settling_cycle_takes_the_last_excursion_and_misses():
+    frequencies = np.full(50, F_VCO)
+    frequencies[10] = F_VCO * (1 + 30e-6)
+    frequencies[3] = F_VCO * (1 - 30e-6)
+    assert measure.settling_cycle(frequencies, F_VCO, 20.0) == 11
+    frequencies[-1] = F_VCO * (1 + 30e-6)
+    assert measure.settling_cycle(frequencies, F_VCO, 20.0) is None
+    assert measure.settling_cycle(np.full(5, F_VCO), F_VCO, 20.0) == 0
+    with pytest.raises(measure.MeasurementError):
+        measure.settling_cycle([], F_VCO, 20.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.settling_cycle([F_VCO, float("nan")], F_VCO, 20.0)
