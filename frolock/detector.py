@@ -246,3 +246,49 @@ wrdata filter.txt real(v(vctrl)) imag(v(vctrl))
     spice.run(deck, folder, "filter")
     data = spice.read_wrdata(Path(folder) / "filter.txt", ["real", "imag"])
     return loopgain.fit_filter(data["x"], data["real"] + 1j * data["imag"])
+
+
+def measure_gm_limit(folder, gsel, common_mode, output, span=0.6):
+    """Output current (A) of gm at the frozen gsel with its input driven span V either way.
+
+    Returns the currents at +span and -span. The slope at each end must have fallen under a
+    tenth of the slope at zero, or the sweep has not reached the limit."""
+    deck = f"""* gm current limit at the frozen gsel
+{spice.header_includes()}
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+ven en 0 {{vdd}}
+vip inp 0 {common_mode}
+vin inn 0 {common_mode}
+vo out 0 {output}
+{gsel_sources(gsel)}
+xgm inp inn out g3 g2 g1 g0 en vdd vss gm
+.control
+set num_threads=1
+dc vip {common_mode - span} {common_mode + span} 0.01
+wrdata gm_limit.txt i(vo)
+.endc
+.end
+"""
+    spice.run(deck, folder, "gm_limit")
+    sweep = spice.read_wrdata(Path(folder) / "gm_limit.txt", ["current"])
+    drive, current = sweep["x"] - common_mode, sweep["current"]
+    if drive.size < 21 or abs(drive[0] + span) > 1e-6 or abs(drive[-1] - span) > 1e-6:
+        raise spice.SimulationError(f"gm limit sweep holds {drive.size} points from {drive[0]:.3f} V")
+    return current_limits(drive, current)
+
+
+def current_limits(drive, current):
+    """Currents at both ends of a DC sweep through zero drive, checked to have saturated."""
+    drive, current = np.asarray(drive, float), np.asarray(current, float)
+    slope = np.gradient(current, drive)
+    centre = float(np.interp(0.0, drive, slope))
+    if not centre > 0:
+        raise spice.SimulationError(f"gm slope {centre:.3e} S at zero drive is not positive")
+    for end in (slope[:3], slope[-3:]):
+        if np.max(np.abs(end)) > 0.1 * centre:
+            raise spice.SimulationError("gm has not reached its current limit at the sweep's ends")
+    positive, negative = float(current[-1]), float(current[0])
+    if not (positive > 0 > negative):
+        raise spice.SimulationError(f"gm limits {positive:.3e} and {negative:.3e} A do not straddle zero")
+    return positive, negative

@@ -132,11 +132,11 @@ def input_referred(log, tag):
     return tail * gain, others * gain
 
 
-def main():
-    folder = spice.work_folder()
-    vdd = spice.corner_vdd()
-    print(f"pn_vco: fixed step {STEP_PS} ps", flush=True)
+def vco_noise(folder, vdd):
+    """Phase noise at OFFSET of the oscillator at this corner's own 2.4 GHz state.
 
+    Returns the carrier, band, amplitude, normalised rms ISF, each term and the total, as
+    powers relative to the carrier in 1 Hz."""
     # Find this corner's own 2.4 GHz state
     try:
         band, vctrl, _ = tank.find_state(lambda code, value: count(folder, code, value), BAND_BITS,
@@ -225,19 +225,27 @@ def main():
     for name, part in terms.items():
         print(f"{name}: {math.sqrt(densities[name]) * 1e12:.2f} pA/rtHz, "
               f"{isf.dbc(part):.1f} dBc/Hz at 1 MHz", flush=True)
-    total = sum(terms.values())
+    return {"f0": f0, "band": band, "vctrl": vctrl, "amplitude": amplitude, "rms_isf": rms_isf,
+            "terms": terms, "total": sum(terms.values())}
+
+
+def main():
+    folder = spice.work_folder()
+    vdd = spice.corner_vdd()
+    print(f"pn_vco: fixed step {STEP_PS} ps", flush=True)
+    noise = vco_noise(folder, vdd)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"pn_vco: ngspice CPU {usage.ru_utime + usage.ru_stime:.1f} s")
     print("* l1m_dbc is an estimate: ISF from charge injection applied to .noise densities "
           "at the DC operating point")
-    print(f"f_ghz = {f0 / 1e9:.5f}")
-    print(f"band = {band}")
-    print(f"amp_mv = {amplitude * 1e3:.1f}")
-    print(f"rms_isf = {rms_isf:.3f}")
-    for name, part in terms.items():
+    print(f"f_ghz = {noise['f0'] / 1e9:.5f}")
+    print(f"band = {noise['band']}")
+    print(f"amp_mv = {noise['amplitude'] * 1e3:.1f}")
+    print(f"rms_isf = {noise['rms_isf']:.3f}")
+    for name, part in noise["terms"].items():
         print(f"{name}_dbc = {isf.dbc(part):.2f}")
-    print(f"l1m_dbc = {isf.dbc(total):.2f}")
+    print(f"l1m_dbc = {isf.dbc(noise['total']):.2f}")
     print(f"tstep_ps = {STEP_PS}")
     return 0
 
