@@ -4,8 +4,8 @@ import sys
 
 import numpy as np
 
-from frolock import detector, measure, release, search, spice
-from frolock.design import GUARD_THRESHOLD_FRACTION, T_REF
+from frolock import detector, measure, model, release, search, spice
+from frolock.design import F_TARGET, GUARD_THRESHOLD_FRACTION, T_REF
 
 DIVIDER_OFF = 10e-9
 FROZEN_STOP = 32e-9
@@ -21,6 +21,27 @@ AIM_TRUST = 0.85
 SPARE_CYCLES = 2
 WINDOW = (30, 50)
 MODULATIONS = (20e6, 40e6, 80e6)
+# A period within this of the target counts as settled for the lock time
+SETTLED_PPM = 20.0
+
+
+def vco_table(frozen, vdd, vctrl_frozen, f_frozen):
+    """f(vctrl) at the frozen band from the search's own counts, moved onto the frozen run.
+
+    The counts run with the divider on and place each preset code on the DAC's ideal line,
+    so the table is shifted by what the frozen run shows at the frozen preset: its vctrl,
+    read at the filter, and its frequency with the divider powered down."""
+    counts = {code: f for _, band, code, f in frozen.counts if band == frozen.band}
+    if frozen.preset not in counts or len(counts) < 2:
+        raise measure.MeasurementError("the search counted fewer than two presets at the frozen band")
+    volts_offset = vctrl_frozen - search.preset_volts(frozen.preset, vdd)
+    f_offset = f_frozen - counts[frozen.preset]
+    codes = sorted(counts)
+    vctrl = np.array([search.preset_volts(code, vdd) + volts_offset for code in codes])
+    f = np.array([counts[code] + f_offset for code in codes])
+    if np.any(np.diff(f) <= 0):
+        raise measure.MeasurementError("the counts at the frozen band do not rise with the preset")
+    return vctrl, f
 
 
 def main():
@@ -31,9 +52,10 @@ def main():
     # frozen state with the divider powered down and the preset held
     print("frozen run", flush=True)
     data = search.run_top("frozen", vdd, frozen.band, frozen.preset, frozen.gsel,
-                          div_off=DIVIDER_OFF, tstop=FROZEN_STOP)
+                          div_off=DIVIDER_OFF, tstop=FROZEN_STOP, save=("outp", "outn", "vctrl"))
     time, diff = search.tank(data)
     settled = DIVIDER_OFF + 4e-9
+    vctrl_frozen = float(np.mean(data["vctrl"][time >= settled]))
     f_frozen = measure.frequency(time, diff, settled, FROZEN_STOP)
     start_error = f_frozen - search.F_TARGET
     amplitude = measure.amplitude(time, diff, settled, FROZEN_STOP)
@@ -150,14 +172,52 @@ def main():
         "vctrl_v": float(np.mean(vctrl[locked])),
         "tstep_ps": search.STEP_PS,
     }
+    settling = measure.settling_cycle(
+        measure.period_frequencies(edges, release_edge, T_REF, WINDOW[1]), F_TARGET, SETTLED_PPM)
+    if settling is not None:
+        figures["lock_cycles"] = settling
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if settling is None:
+        print(f"# the tank is not within {SETTLED_PPM:g} ppm in every period up to cycle {WINDOW[1]}")
+
+    # model with this corner's own block figures, released at the loop's own request phase
+    print("model of the loop from this corner's block runs", flush=True)
+    table_vctrl, table_f = vco_table(frozen, vdd, vctrl_frozen, f_frozen)
+    gm = detector.measure_gm(folder, frozen.gsel, curve["common_mode"])
+    limit_positive, limit_negative = detector.measure_gm_limit(folder, frozen.gsel, curve["common_mode"],
+                                                               vctrl_frozen)
+    r, c1, c2 = detector.measure_filter(folder)
+    loop_model = model.Figures(kpd=kpd, delay=curve["delay"], gm=gm,
+                               current_limit=min(limit_positive, -limit_negative), r=r, c1=c1, c2=c2,
+                               vctrl_points=table_vctrl, f_points=table_f,
+                               threshold=GUARD_THRESHOLD_FRACTION * vdd)
+    requested = float(release.wrap(release.tank_phase(edges, f_frozen, sample_edge) - lock_phase))
+    predicted = model.release_run(loop_model, folder, "model_release", vctrl_frozen, requested)
+    agreement = {
+        "vctrl_frozen_v": vctrl_frozen,
+        "request_phase_deg": requested,
+        "model_waited_cycles": predicted["waited"],
+        "model_ferr_ppm": abs(predicted["ferr_ppm"]),
+        "model_vctrl_v": predicted["vctrl_settled"],
+        "vctrl_err_mv": abs(predicted["vctrl_settled"] - figures["vctrl_v"]) * 1e3,
+    }
+    if not predicted["released"]:
+        raise measure.MeasurementError("the model's guard never released at the loop's own request phase")
+    if predicted["lock_cycles"] is not None:
+        agreement["model_lock_cycles"] = predicted["lock_cycles"]
+    print("# model: settled vctrl and lock time beside the transistors'; the handover sidebands "
+          "are not in the model")
+    for name, value in agreement.items():
+        print(f"{name} = {value:.6g}")
+    if predicted["lock_cycles"] is None:
+        print(f"# the model is not within {SETTLED_PPM:g} ppm in every period up to cycle {WINDOW[1]}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, measure.MeasurementError) as error:
+    except (spice.SimulationError, measure.MeasurementError, model.ModelError) as error:
         print(f"loop failed: {error}", file=sys.stderr)
         sys.exit(1)
