@@ -248,38 +248,42 @@ wrdata filter.txt real(v(vctrl)) imag(v(vctrl))
     return loopgain.fit_filter(data["x"], data["real"] + 1j * data["imag"])
 
 
-def measure_gm_limit(folder, gsel, common_mode, output, span=0.6):
+def measure_gm_limit(folder, gsel, common_mode, output, span=0.8):
     """Output current (A) of gm at the frozen gsel with its input driven span V either way.
 
-    Returns the currents at +span and -span. The slope at each end must have fallen under a
-    tenth of the slope at zero, or the sweep has not reached the limit."""
+    The two inputs move in opposite directions about the common mode, so neither leaves the
+    range the slave can reach. Returns the currents at +span and -span."""
     deck = f"""* gm current limit at the frozen gsel
 {spice.header_includes()}
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 ven en 0 {{vdd}}
-vip inp 0 {common_mode}
-vin inn 0 {common_mode}
+vcm mid 0 {common_mode}
+vip inp mid 0
+ein inn mid inp mid -1
 vo out 0 {output}
 {gsel_sources(gsel)}
 xgm inp inn out g3 g2 g1 g0 en vdd vss gm
 .control
 set num_threads=1
-dc vip {common_mode - span} {common_mode + span} 0.01
+dc vip {-span / 2} {span / 2} 0.005
 wrdata gm_limit.txt i(vo)
 .endc
 .end
 """
     spice.run(deck, folder, "gm_limit")
     sweep = spice.read_wrdata(Path(folder) / "gm_limit.txt", ["current"])
-    drive, current = sweep["x"] - common_mode, sweep["current"]
+    drive, current = 2 * sweep["x"], sweep["current"]
     if drive.size < 21 or abs(drive[0] + span) > 1e-6 or abs(drive[-1] - span) > 1e-6:
         raise spice.SimulationError(f"gm limit sweep holds {drive.size} points from {drive[0]:.3f} V")
     return current_limits(drive, current)
 
 
 def current_limits(drive, current):
-    """Currents at both ends of a DC sweep through zero drive, checked to have saturated."""
+    """Currents at both ends of a DC sweep through zero drive.
+
+    The slope at each end must have fallen under a tenth of the slope at zero, or the sweep
+    has not reached the limit."""
     drive, current = np.asarray(drive, float), np.asarray(current, float)
     slope = np.gradient(current, drive)
     centre = float(np.interp(0.0, drive, slope))
@@ -292,3 +296,11 @@ def current_limits(drive, current):
     if not (positive > 0 > negative):
         raise spice.SimulationError(f"gm limits {positive:.3e} and {negative:.3e} A do not straddle zero")
     return positive, negative
+
+
+def symmetric_limit(positive, negative):
+    """Smaller magnitude of gm's sourcing and sinking limits, for a model that clamps both alike."""
+    if not (positive > 0 > negative):
+        raise spice.SimulationError(f"gm limits {positive:.3e} and {negative:.3e} A do not straddle zero")
+    return min(positive, -negative)
+

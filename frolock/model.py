@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from frolock import spice
 from frolock.design import F_REF, F_TARGET
 
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
@@ -88,9 +89,14 @@ def vctrl_at(figures, frequency):
                  / (f[index + 1] - f[index]))
 
 
+def run_folder(folder):
+    """The folder given, or the bench's own $SIGNOFF_DIR for None."""
+    return Path(folder) if folder is not None else spice.work_folder()
+
+
 def program(folder):
     """Compile the model once into folder, again only when a source is newer."""
-    folder = Path(folder)
+    folder = run_folder(folder)
     folder.mkdir(parents=True, exist_ok=True)
     target = folder / PROGRAM
     for source in SOURCES:
@@ -168,7 +174,7 @@ def read_trace(path, edges=None):
 def run(figures, folder, name, preset, request_phase_deg, cycles, seed=1, start_released=False,
         substeps=RELEASE_SUBSTEPS):
     """One model run; returns its printed values and its trace."""
-    folder = Path(folder)
+    folder = run_folder(folder)
     target = program(folder)
     parameters = folder / f"{name}.parameters"
     trace = folder / f"{name}.trace"
@@ -335,3 +341,19 @@ def lock_sweep(figures, folder, vctrl_for_error, start_error_hz, phases=48):
                            "locked": bool(result["released"] and result["ferr_ppm"] <= LOCK_PPM)})
             results.append(result)
     return results
+
+
+def sweep_summary(results):
+    """Requests, waits, misses, lock fraction and the worst released error (ppm) of a sweep."""
+    if not results:
+        raise ModelError("the sweep holds no result")
+    released = [result["ferr_ppm"] for result in results if result["released"]]
+    locked = sum(1 for result in results if result["locked"])
+    return {
+        "requests": len(results),
+        "waits": sum(1 for result in results if result["released"] and result["waited"] > 0),
+        "misses": len(results) - locked,
+        "lock_fraction": locked / len(results),
+        "worst_ferr_ppm": max(released) if released else None,
+    }
+

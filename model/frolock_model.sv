@@ -32,7 +32,7 @@ module frolock_model;
   integer file, trace, found, cycle, sub, release_edge, last_edge, points;
   reg [8*32-1:0] key;
   reg [8*512-1:0] parameter_path, trace_path;
-  real value, second, f_point, instant;
+  real value, f_point, instant;
 
   // Read 'name = value' lines, and 'point = vctrl frequency' for the table
   task read_parameters;

@@ -155,3 +155,32 @@ def test_current_limits_need_saturation():
         detector.current_limits(drive, 5e-6 * drive)
     with pytest.raises(spice.SimulationError):
         detector.current_limits(drive, -2e-6 * np.tanh(drive / 0.1))
+
+
+def test_sweep_summary_picks_the_worst_in_either_order():
+    print("summarising a sweep with unequal errors in both orders")
+    good = {"released": True, "waited": 0, "ferr_ppm": 1.5, "locked": True}
+    bad = {"released": True, "waited": 3, "ferr_ppm": 14.2, "locked": False}
+    never = {"released": False, "waited": None, "ferr_ppm": None, "locked": False}
+    for results in ([good, bad, never], [never, bad, good]):
+        summary = model.sweep_summary(results)
+        assert summary["worst_ferr_ppm"] == 14.2
+        assert (summary["requests"], summary["waits"], summary["misses"]) == (3, 1, 2)
+        assert summary["lock_fraction"] == pytest.approx(1 / 3)
+    with pytest.raises(model.ModelError):
+        model.sweep_summary([])
+
+
+def test_symmetric_limit_takes_the_smaller_in_either_order():
+    print("taking gm's smaller limit")
+    assert detector.symmetric_limit(2.2e-6, -1.9e-6) == 1.9e-6
+    assert detector.symmetric_limit(1.9e-6, -2.2e-6) == 1.9e-6
+    with pytest.raises(spice.SimulationError):
+        detector.symmetric_limit(-1e-6, -2e-6)
+
+
+def test_model_needs_a_folder_outside_signoff(tmp_path, monkeypatch):
+    print("running the model with no folder and no SIGNOFF_DIR")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(spice.SimulationError):
+        model.release_run(figures(), None, "nowhere", 0.65, 60.0)

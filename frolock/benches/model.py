@@ -75,7 +75,8 @@ def main():
     vco_dbc = isf.dbc(vco["total"])
 
     figures = model.Figures(
-        kpd=gain["kpd"], delay=gain["delay"], gm=gm, current_limit=min(limit_positive, -limit_negative),
+        kpd=gain["kpd"], delay=gain["delay"], gm=gm,
+        current_limit=detector.symmetric_limit(limit_positive, limit_negative),
         r=r, c1=c1, c2=c2, vctrl_points=vctrl_points, f_points=f_points,
         threshold=GUARD_THRESHOLD_FRACTION * vdd, inband_dbc=inband["l100k_dbc"], vco_dbc=vco_dbc)
     lock_vctrl = model.vctrl_at(figures, F_TARGET)
@@ -95,9 +96,8 @@ def main():
     quiet = model.Figures(**{**figures.__dict__, "inband_dbc": None, "vco_dbc": None})
     results = model.lock_sweep(quiet, folder, lambda error: model.vctrl_at(quiet, F_TARGET + error),
                                START_ERROR, PHASES)
-    locked = [result for result in results if result["locked"]]
-    waits = [result for result in results if result["released"] and result["waited"] > 0]
-    settled = [result["vctrl_settled"] for result in locked]
+    summary = model.sweep_summary(results)
+    settled = [result["vctrl_settled"] for result in results if result["locked"]]
 
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -129,16 +129,15 @@ def main():
         "vco_dbc": vco_dbc,
         "vco_amp_mv": vco["amplitude"] * 1e3,
         "jitter_ps": jitter * 1e12,
-        "sweep_requests": len(results),
-        "sweep_waits": len(waits),
-        "sweep_misses": len(results) - len(locked),
-        "lock_fraction": len(locked) / len(results),
+        "sweep_requests": summary["requests"],
+        "sweep_waits": summary["waits"],
+        "sweep_misses": summary["misses"],
+        "lock_fraction": summary["lock_fraction"],
         "tstep_ps": STEP_PS,
         "cpu_s": cpu,
     }
-    released = [result["ferr_ppm"] for result in results if result["released"]]
-    if released:
-        figures_printed["worst_ferr_ppm"] = max(released)
+    if summary["worst_ferr_ppm"] is not None:
+        figures_printed["worst_ferr_ppm"] = summary["worst_ferr_ppm"]
     if settled:
         figures_printed["vctrl_settled_v"] = float(np.mean(settled))
     for name, value in figures_printed.items():
