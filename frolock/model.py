@@ -1,7 +1,6 @@
 """Real-number model of the loop in Icarus."""
 
 import math
-import os
 import re
 import subprocess
 from dataclasses import dataclass
