@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from frolock import spice
+from frolock import measure, spice
 from frolock.design import F_REF, F_TARGET
 
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
@@ -208,14 +208,11 @@ def lock_figures(phase, vctrl):
     mean = RATIO * F_REF + (phase[WINDOW[1]] - phase[WINDOW[0]]) * F_REF / (
         2 * math.pi * (WINDOW[1] - WINDOW[0]))
     error = (mean / F_TARGET - 1.0) * 1e6
-    within = np.abs(frequency[:WINDOW[1]] / F_TARGET - 1.0) * 1e6 <= SETTLED_PPM
-    outside = np.nonzero(~within)[0]
-    lock_cycles = 0 if outside.size == 0 else int(outside[-1]) + 1
     return {
         "vctrl": vctrl, "frequency": frequency,
         "ferr_ppm": abs(error), "ferr_signed_ppm": error,
         "vctrl_settled": float(np.mean(vctrl[WINDOW[0]:WINDOW[1] + 1])),
-        "lock_cycles": lock_cycles if lock_cycles < WINDOW[1] else None,
+        "lock_cycles": measure.settling_cycle(frequency[:WINDOW[1]], F_TARGET, SETTLED_PPM),
     }
 
 

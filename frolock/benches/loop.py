@@ -21,8 +21,6 @@ AIM_TRUST = 0.85
 SPARE_CYCLES = 2
 WINDOW = (30, 50)
 MODULATIONS = (20e6, 40e6, 80e6)
-# A period within this of the target counts as settled for the lock time
-SETTLED_PPM = 20.0
 
 
 def vco_table(frozen, vdd, vctrl_frozen, f_frozen):
@@ -173,13 +171,13 @@ def main():
         "tstep_ps": search.STEP_PS,
     }
     settling = measure.settling_cycle(
-        measure.period_frequencies(edges, release_edge, T_REF, WINDOW[1]), F_TARGET, SETTLED_PPM)
+        measure.period_frequencies(edges, release_edge, T_REF, WINDOW[1]), F_TARGET, model.SETTLED_PPM)
     if settling is not None:
         figures["lock_cycles"] = settling
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if settling is None:
-        print(f"# the tank is not within {SETTLED_PPM:g} ppm in every period up to cycle {WINDOW[1]}")
+        print(f"# the tank is not within {model.SETTLED_PPM:g} ppm in every period up to cycle {WINDOW[1]}")
 
     # model with this corner's own block figures, released at the loop's own request phase
     print("model of the loop from this corner's block runs", flush=True)
@@ -189,7 +187,8 @@ def main():
                                                                vctrl_frozen)
     r, c1, c2 = detector.measure_filter(folder)
     loop_model = model.Figures(kpd=kpd, delay=curve["delay"], gm=gm,
-                               current_limit=min(limit_positive, -limit_negative), r=r, c1=c1, c2=c2,
+                               current_limit=detector.symmetric_limit(limit_positive, limit_negative),
+                               r=r, c1=c1, c2=c2,
                                vctrl_points=table_vctrl, f_points=table_f,
                                threshold=GUARD_THRESHOLD_FRACTION * vdd)
     requested = float(release.wrap(release.tank_phase(edges, f_frozen, sample_edge) - lock_phase))
@@ -211,7 +210,7 @@ def main():
     for name, value in agreement.items():
         print(f"{name} = {value:.6g}")
     if predicted["lock_cycles"] is None:
-        print(f"# the model is not within {SETTLED_PPM:g} ppm in every period up to cycle {WINDOW[1]}")
+        print(f"# the model is not within {model.SETTLED_PPM:g} ppm in every period up to cycle {WINDOW[1]}")
     return 0
 
 
