@@ -50,20 +50,20 @@ pending:
 	@cat signoff/pending
 
 # whole loop locking at one corner, with its plot
-loop: $(STAMP)
+loop: $(STAMP) core
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 	$(PYTHON) -m frolock.plot_loop build/signoff/frolock.sim.loop/spec/loop/$(CORNER) doc/loop_$(CORNER).png
 
 # one bench at one corner: make bench BENCH=vco_band CORNER=ss_hot
-bench: $(STAMP)
+bench: $(STAMP) core
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # tank frequency at the fixed step and at half of it, against the trapezoidal prediction
-step-check: $(STAMP)
+step-check: $(STAMP) core
 	$(SIGNOFF) sim $(SWEEPS) step_check --corner tt
 
 # each block's shortest bench at the crossed corners, outside the sign-off run
-crossed: $(STAMP)
+crossed: $(STAMP) core
 	@status=0; for corner in ff_hot_low ss_rc_low ff_rc_high; do \
 	  for bench in $(CROSSED_BENCHES); do \
 	    $(SIGNOFF) sim $(SWEEPS) $$bench --corner $$corner || status=1; \
