@@ -3,8 +3,8 @@
 
 * Fixed tank capacitance
 * Split into pairs of opposite plate orientation to keep both tank nodes loaded alike
-XCfix0 p n sky130_fd_pr__cap_mim_m3_1 w=15.22 l=15.22   $ 15.22 um puts the corrected band edges 19 MHz inside 2.28 GHz at ff_cold and 20 MHz inside 2.6 GHz at ss_hot
-XCfix1 n p sky130_fd_pr__cap_mim_m3_1 w=15.22 l=15.22   $ 15.22 um puts the corrected band edges 19 MHz inside 2.28 GHz at ff_cold and 20 MHz inside 2.6 GHz at ss_hot
+XCfix0 p n sky130_fd_pr__cap_mim_m3_1 w=15.01 l=15.01   $ 15.01 um keeps the corrected bottom under 2.28 GHz at ff_cold and band 5 on the 2.4 GHz state at ss_cold
+XCfix1 n p sky130_fd_pr__cap_mim_m3_1 w=15.01 l=15.01   $ 15.01 um keeps the corrected bottom under 2.28 GHz at ff_cold and band 5 on the 2.4 GHz state at ss_cold
 
 * Bit 3, 8 unit cells
 XMinvp3 bias3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum logic size

@@ -3,7 +3,7 @@
 set cap_bank_width 31.88
 
 # side of the two fixed MIMs across the tank, as XCfix0 and XCfix1 in the schematic
-set cap_bank_fixed_side 15.22
+set cap_bank_fixed_side 15.01
 
 # flip a placed instance left to right in place
 proc cap_bank_flip {name} {
