@@ -5,35 +5,32 @@ import math
 import numpy as np
 
 from frolock import inband, measure, search, spice
-from frolock.design import F_TARGET, STEP_PS, T_REF
+from frolock.design import STEP_PS, T_REF
 
 REF_EDGE = 200e-12
 KICK_AT = 0.5e-9
 KICK_WIDTH = 80e-12
 KICK_CHARGE_PER_VOLT = 1.8e-12
 FIT_CROSSINGS = 8
-# 12 tank cycles, so each clock edge meets the sine a whole number of cycles plus the slip later
-NULL_PERIOD = 12 / F_TARGET
-NULL_READ = 2e-9
-HOLD_STILL_FACTOR = 10.0
+# The slave is read this long before the next REF edge, once it has settled on the sample
+HELD_READ = 0.3e-9
+GATES = ("xmsspd.gate_a", "xmsspd.gate_b")
 
 
-def deck(title, vdd, band, gsel, vctrl, tstop, amplitude, ref_delay=None, save=("outp", "outn"),
-         sine=False, ref_period=T_REF, ref_starts=None):
+def deck(title, vdd, band, gsel, vctrl, tstop, amplitude, save=("outp", "outn"), ref_starts=None):
     """Oscillator, detector, gm and filter as in the top cell, preset held.
 
-    ref_delay None holds REF low, so one master tracks the tank for the whole run, and
-    ref_starts, when given, places each REF edge on its own instead. The
-    tank is kicked to about the given differential peak amplitude. With sine, a sine of that
-    amplitude drives outp and outn through 100 ohm a side instead, and the oscillator idles
-    off on nodes of its own."""
+    REF runs from t = 0 at its own period, or with its rising edges starting at ref_starts.
+    Either way its first edge comes at t = 0, because that edge resolves the detector's
+    toggle, which the operating point can leave between the rails. The tank is kicked to
+    about the given differential peak amplitude."""
     lines = [f"* {title}", spice.header_includes().rstrip(), spice.TRANSIENT_OPTIONS,
              f".include {spice.PROJECT_ROOT}/cells/vco.spice"]
 
     # supplies and static controls
     lines.append(f"vsupply vdd 0 {vdd}")
     lines.append(f"ven en 0 {vdd}")
-    lines.append(f"vvco_en vco_en 0 {0 if sine else vdd}")
+    lines.append(f"vvco_en vco_en 0 {vdd}")
     lines += search.bits("b", band, search.BAND_BITS, vdd)
     lines += search.bits("g", gsel, search.BAND_BITS, vdd)
     lines.append(f"vpreset preset_source 0 {vdd}")
@@ -42,21 +39,18 @@ def deck(title, vdd, band, gsel, vctrl, tstop, amplitude, ref_delay=None, save=(
     lines.append("rtap tap_source tap 50")
 
     # reference through 50 ohm with 200 ps edges
-    if ref_starts is not None:
-        lines.append(f"vref ref_source 0 pwl({ref_pwl(ref_starts, vdd)})")
-    elif ref_delay is None:
-        lines.append("vref ref_source 0 0")
+    if ref_starts is None:
+        lines.append(search.reference(vdd))
     else:
-        high = T_REF / 2 - REF_EDGE if ref_period == T_REF else ref_period / 2 - REF_EDGE
-        lines.append(f"vref ref_source 0 pulse(0 {vdd} {ref_delay:.6e} {REF_EDGE:.0e} {REF_EDGE:.0e} "
-                     f"{high:.6e} {ref_period:.6e})")
-    lines.append("rref ref_source ref 50")
+        if ref_starts[0] != 0.0:
+            raise ValueError("the first REF edge must start at t = 0")
+        lines.append(f"vref ref_source 0 pwl({ref_pwl(ref_starts, vdd)})")
+        lines.append("rref ref_source ref 50")
 
     # blocks as wired in the top cell
     # The instance order stays the same in every deck, because each instance draws its
     # mismatch in turn and a mismatch sample must be one circuit across the runs.
-    tank = "idle_p idle_n" if sine else "outp outn"
-    lines.append(f"xvco {tank} vctrl b3 b2 b1 b0 vco_en vdd 0 vco")
+    lines.append("xvco outp outn vctrl b3 b2 b1 b0 vco_en vdd 0 vco")
     lines.append("xmsspd outp outn ref held_p held_n en vdd 0 msspd")
     lines.append("xgm held_n held_p icp g3 g2 g1 g0 en vdd 0 gm")
     lines.append("xfilter icp vctrl tap preset_on vdd 0 loop_filter")
@@ -66,16 +60,10 @@ def deck(title, vdd, band, gsel, vctrl, tstop, amplitude, ref_delay=None, save=(
               "cw_icp icp 0 3f", "cw_vctrl vctrl 0 5f", "cw_ref ref 0 5f",
               f"cbuffer_p outp 0 {search.LOAD_BUFFER}", f"cbuffer_n outn 0 {search.LOAD_BUFFER}"]
 
-    if sine:
-        # drive the detector about VDD through 100 ohm a side
-        lines.append(f"vtp tp 0 sin({vdd} {amplitude / 2:.6f} {F_TARGET})")
-        lines.append(f"vtn tn 0 sin({vdd} {-amplitude / 2:.6f} {F_TARGET})")
-        lines += ["rtp tp outp 100", "rtn tn outn 100"]
-    else:
-        # kick the tank to its amplitude within a tenth of a cycle
-        # A smaller, longer kick left the amplitude, and with it the frequency, settling for 10 ns.
-        kick = KICK_CHARGE_PER_VOLT * amplitude / KICK_WIDTH
-        lines.append(f"ikick outn outp pulse(0 {kick:.5f} {KICK_AT:.1e} 10p 10p {KICK_WIDTH - 10e-12:.1e} 1)")
+    # kick the tank to its amplitude within a tenth of a cycle
+    # A smaller, longer kick left the amplitude, and with it the frequency, settling for 10 ns.
+    kick = KICK_CHARGE_PER_VOLT * amplitude / KICK_WIDTH
+    lines.append(f"ikick outn outp pulse(0 {kick:.5f} {KICK_AT:.1e} 10p 10p {KICK_WIDTH - 10e-12:.1e} 1)")
 
     vectors = " ".join(f"v({node})" for node in save)
     lines += [".control", "set num_threads=1", f"save {' '.join(save)}",
@@ -92,11 +80,11 @@ def ref_pwl(starts, vdd):
     starts = np.asarray(starts, dtype=float)
     if starts.ndim != 1 or starts.size == 0:
         raise ValueError("no REF edges given")
-    if starts[0] < REF_EDGE:
-        raise ValueError(f"first REF edge at {starts[0]:g} s leaves no low level before it")
+    if starts[0] < 0.0:
+        raise ValueError(f"first REF edge at {starts[0]:g} s starts before the run")
     if np.any(np.diff(starts) < T_REF / 2 + 2 * REF_EDGE):
         raise ValueError("REF edges closer than half a reference period")
-    points = [(0.0, 0.0)]
+    points = [(0.0, 0.0)] if starts[0] > 0.0 else []
     for start in starts:
         fall = start + T_REF / 2 - REF_EDGE
         points += [(start, 0.0), (start + REF_EDGE, vdd), (fall, vdd), (fall + REF_EDGE, 0.0)]
@@ -174,45 +162,34 @@ def plan_delay(edges, earliest, phase_deg):
     return offset + slope * (cycles + phase_deg / 360.0) - REF_EDGE / 2
 
 
-def detector_curve(vdd, band, gsel, vctrl, amplitude, phases=8):
-    """Held master voltage against the tank phase at the REF edge, from a sine drive.
-
-    The holding master is read just after it samples, so the clock can run at NULL_PERIOD,
-    because the sampling instant follows the REF edge by a fixed delay whatever the period.
-    The slave would need most of a reference period to slew through these large steps. The
-    phase is read from the detector's own input nodes, because the sampler load shifts them
-    against the 100 ohm source."""
-    slip = 1.0 / (F_TARGET * phases)
-    warm_up = 2
-    period = NULL_PERIOD + slip
-    stop = 1e-9 + (warm_up + phases) * period
-    masters = ["xmsspd.hold_ap", "xmsspd.hold_an", "xmsspd.hold_bp", "xmsspd.hold_bn"]
-    waves = run("detector_null", vdd, band, gsel, vctrl, stop, amplitude, ref_delay=1e-9,
-                save=["outp", "outn"] + masters, sine=True, ref_period=period)
-    time = waves["x"]
-    edges = measure.crossings(time, waves["outp"] - waves["outn"])
-    cycles = np.arange(warm_up, warm_up + phases)
-    ref_edges = 1e-9 + REF_EDGE / 2 + cycles * period
-    sampled = tank_phase(edges, ref_edges)
-    values = held_master(time, waves["xmsspd.hold_ap"] - waves["xmsspd.hold_an"],
-                         waves["xmsspd.hold_bp"] - waves["xmsspd.hold_bn"], ref_edges + NULL_READ)
-    return sampled, values
+def held_at_edges(time, held, ref):
+    """Slave's held voltage from each REF edge but the last, read just before the next one."""
+    time = np.asarray(time, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if time.ndim != 1 or time.shape != held.shape or not np.all(np.isfinite(held)):
+        raise measure.MeasurementError("held voltage must be a finite waveform on the time points")
+    ref = np.asarray(ref, dtype=float)
+    if ref.ndim != 1 or ref.size < 2 or np.any(np.diff(ref) <= HELD_READ):
+        raise measure.MeasurementError("need two or more rising REF edges")
+    reads = ref[1:] - HELD_READ
+    if reads[0] < time[0] or reads[-1] > time[-1]:
+        raise measure.MeasurementError("a held read falls outside the waveform")
+    return np.interp(reads, time, held)
 
 
-def held_master(time, master_a, master_b, reads):
-    """Value of whichever master holds at each read time.
+def placed_edges(ref, held, kpd, f_tank):
+    """REF edges each moved onto the null by the held voltage that it produced.
 
-    The tracking master sweeps at least the tank's peak over half a tank cycle, while the
-    holding one stays still, so the stiller of the two is taken."""
-    grid = np.linspace(0.0, 0.5 / F_TARGET, 11)
-    values = []
-    for read in reads:
-        spans, levels = [], []
-        for master in (master_a, master_b):
-            trace = np.interp(read + grid, time, master)
-            spans.append(trace.max() - trace.min())
-            levels.append(trace[0])
-        if max(spans) < HOLD_STILL_FACTOR * min(spans):
-            raise measure.MeasurementError(f"neither master holds at {read:g} s")
-        values.append(levels[int(np.argmin(spans))])
-    return np.array(values)
+    The held voltage rises with the tank phase at the stable null, so an edge that left a
+    positive voltage sampled late and moves earlier by held / (Kpd 2 pi f). The edge that
+    closes the window follows the last one by a reference period."""
+    ref = np.asarray(ref, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if ref.ndim != 1 or held.shape != (ref.size - 1,):
+        raise measure.MeasurementError("need one held voltage for each REF edge but the last")
+    if not np.all(np.isfinite(held)):
+        raise measure.MeasurementError("a held voltage is not finite")
+    if not kpd > 0 or not f_tank > 0:
+        raise measure.MeasurementError("Kpd and the tank frequency must be positive")
+    moved = ref[:-1] - held / (kpd * 2.0 * math.pi * f_tank)
+    return np.append(moved, moved[-1] + T_REF)

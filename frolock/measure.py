@@ -141,3 +141,68 @@ def spur_from_ripple(ripple_v, kvco_hz_per_v, f_mod):
     if ripple_v <= 0 or kvco_hz_per_v <= 0 or f_mod <= 0:
         raise MeasurementError("ripple, KVCO and offset must be positive")
     return sideband_dbc(kvco_hz_per_v * ripple_v / f_mod)
+
+
+# A sampler gate under this fraction of VDD tracks the tank, and one over its complement holds
+GATE_LOW = 0.3
+# The sampler gates change over within this time of the middle of a REF edge (2.5 ns at ss_cold)
+HANDOVER_TIME = 5e-9
+
+
+def tracking_masters(t, gate_a, gate_b, vdd, t0, t1, handovers=()):
+    """Master ("a" or "b") that tracks the tank in each stretch of [t0, t1] between handovers.
+
+    The master samplers are PMOS, so a low gate tracks. Every point of a stretch must have
+    exactly one gate low and the other high, leaving out HANDOVER_TIME after each handover
+    (the middle of a REF rising edge, which may come shortly before t0), and across a handover
+    the other master must take over. With no handovers given, REF is held and one master must
+    track for the whole window."""
+    t, a = _checked(t, gate_a)
+    _, b = _checked(t, gate_b)
+    if not vdd > 0:
+        raise MeasurementError(f"supply {vdd} V is not positive")
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise MeasurementError(f"window {t0:g} to {t1:g} s reaches outside the waveform")
+    edges = sorted(float(edge) for edge in handovers if t0 - HANDOVER_TIME < edge < t1)
+    if any(later - earlier <= HANDOVER_TIME for earlier, later in zip(edges, edges[1:])):
+        raise MeasurementError("handovers closer than the time the sampler gates take to change")
+
+    # check each stretch between handovers, a handover just before the window included
+    starts = [t0] + [max(t0, edge + HANDOVER_TIME) for edge in edges]
+    stops = [max(t0, edge) for edge in edges] + [t1]
+    low, high = GATE_LOW * vdd, (1.0 - GATE_LOW) * vdd
+    masters = []
+    for start, stop in zip(starts, stops):
+        inside = (t >= start) & (t <= stop)
+        if start >= stop or np.count_nonzero(inside) < 2:
+            masters.append(None)
+            continue
+        level_a, level_b = a[inside], b[inside]
+        a_tracks = (level_a < low) & (level_b > high)
+        b_tracks = (level_b < low) & (level_a > high)
+        if np.all(a_tracks):
+            masters.append("a")
+        elif np.all(b_tracks):
+            masters.append("b")
+        else:
+            bad = int(np.argmax(~(a_tracks if np.any(a_tracks) else b_tracks)))
+            when, value_a, value_b = t[inside][bad], level_a[bad], level_b[bad]
+            if value_a < low and value_b < low:
+                what = "both masters track"
+            elif value_a > high and value_b > high:
+                what = "neither master tracks"
+            elif np.any(a_tracks) and np.any(b_tracks):
+                what = "the masters change over without a handover"
+            else:
+                what = "a sampler gate sits between the rails"
+            raise MeasurementError(f"{what} at {when:.4g} s: gate_a {value_a:.3f} V, gate_b {value_b:.3f} V")
+
+    # the toggle hands over to the other master at every REF edge
+    for index in range(1, len(masters)):
+        if masters[index] is not None and masters[index] == masters[index - 1]:
+            raise MeasurementError(f"master {masters[index]} tracks on both sides of the REF edge at "
+                                   f"{edges[index - 1]:.4g} s")
+    checked = [master for master in masters if master is not None]
+    if not checked:
+        raise MeasurementError("no stretch of the window is clear of the handovers")
+    return checked

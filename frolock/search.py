@@ -3,6 +3,8 @@
 import math
 from dataclasses import dataclass, field
 
+import numpy as np
+
 from frolock import measure, spice
 from frolock.tank import find_state
 from frolock.design import F_TARGET, STEP_PS, T_REF, WINDOW_HIGH, WINDOW_LOW
@@ -21,7 +23,11 @@ GM_KVCO_NOMINAL = 6.0e-6 * 60e6
 SETTLE = 12e-9
 COUNT_SPAN = 12e-9
 LOAD_BUFFER = "30f"
+REF_EDGE = 200e-12
 CELLS = ("vco", "divider", "frolock")
+VCO_SAVE = ("outp", "outn", "xmsspd.gate_a", "xmsspd.gate_b")
+# Master sampler gates of the top cell
+TOP_GATES = ("xdut.xmsspd.gate_a", "xdut.xmsspd.gate_b")
 
 
 @dataclass
@@ -108,18 +114,36 @@ def run_top(name, vdd, band, preset, gsel, **options):
     return spice.read_wrdata(folder / f"{name}.txt", list(save))
 
 
+def reference(vdd):
+    """REF from t = 0 through 50 ohm with 200 ps edges, as in the top deck's counts."""
+    high = T_REF / 2 - REF_EDGE
+    return (f"vref ref_source 0 pulse(0 {vdd} 0 {REF_EDGE:.0e} {REF_EDGE:.0e} {high:.6e} {T_REF:.6e})\n"
+            "rref ref_source ref 50")
+
+
+def ref_edges(stop):
+    """Middles of the rising REF edges of a reference that starts at t = 0, up to stop."""
+    return REF_EDGE / 2 + T_REF * np.arange(math.floor(stop / T_REF) + 1)
+
+
 def tank(data):
     return data["x"], data["outp"] - data["outn"]
 
 
 def count(name, vdd, band, preset, gsel=6, div_en=True):
     """Tank frequency in a short run, standing for the band-select counter."""
-    data = run_top(name, vdd, band, preset, gsel, div_en=div_en, tstop=SETTLE + COUNT_SPAN)
+    stop = SETTLE + COUNT_SPAN
+    data = run_top(name, vdd, band, preset, gsel, div_en=div_en, tstop=stop, save=("outp", "outn") + TOP_GATES)
     time, diff = tank(data)
-    f = measure.frequency(time, diff, SETTLE, SETTLE + COUNT_SPAN)
-    if measure.amplitude(time, diff, SETTLE, SETTLE + COUNT_SPAN) < MIN_AMPLITUDE:
+    f = measure.frequency(time, diff, SETTLE, stop)
+    if measure.amplitude(time, diff, SETTLE, stop) < MIN_AMPLITUDE:
         raise measure.MeasurementError(f"{name}: the tank has not started")
-    print(f"  {name}: band {band} preset {preset} -> {f / 1e9:.5f} GHz", flush=True)
+
+    # REF runs from t = 0, and exactly one master must track between its edges
+    tracking = "".join(measure.tracking_masters(time, data[TOP_GATES[0]], data[TOP_GATES[1]], vdd, SETTLE,
+                                                min(stop, time[-1]), ref_edges(stop)))
+    print(f"  {name}: band {band} preset {preset} -> {f / 1e9:.5f} GHz, master {tracking} tracking",
+          flush=True)
     return f
 
 
@@ -232,38 +256,50 @@ def frozen_state(vdd=None):
 
 
 def vco_deck(title, vdd, band, vctrl, tstop, step_ps=STEP_PS):
-    """Deck of the oscillator with the detector on its tank and vctrl set through the filter's R and C1."""
+    """Deck of the oscillator with the detector on its tank and vctrl set through the filter's R and C1.
+
+    REF runs from t = 0 as in the locked loop, because its first edge resolves a toggle that the
+    operating point leaves between the rails, and one master then tracks the tank."""
     lines = [f"* {title}", spice.header_includes().rstrip(), spice.TRANSIENT_OPTIONS,
              f".include {spice.PROJECT_ROOT}/cells/vco.spice"]
     lines.append(f"vsupply vdd 0 {vdd}")
     lines.append(f"ven en 0 {vdd}")
     lines += bits("b", band, BAND_BITS, vdd)
+    # A detector enable raised after the operating point would also resolve the toggle, but
+    # its follower bias then settles for some 50 ns and moves the tank by 150 to 240 ppm.
+    lines.append(reference(vdd))
     lines.append(f"vset vctrl_source 0 {vctrl:.6f}")
     lines.append("xrset vctrl_source vctrl 0 sky130_fd_pr__res_high_po_0p69 l=40")
     lines.append("xcset vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5")
     lines.append("xvco outp outn vctrl b3 b2 b1 b0 en vdd 0 vco")
-    lines.append("xmsspd outp outn 0 held_p held_n en vdd 0 msspd")
+    lines.append("xmsspd outp outn ref held_p held_n en vdd 0 msspd")
     lines.append(f"cbuffer_p outp 0 {LOAD_BUFFER}")
     lines.append(f"cbuffer_n outn 0 {LOAD_BUFFER}")
     lines.append("ikick outn outp pulse(0 2m 1n 50p 50p 400p 1)")
-    lines += [".control", "set num_threads=1", "save outp outn",
+    vectors = " ".join(f"v({node})" for node in VCO_SAVE)
+    lines += [".control", "set num_threads=1", f"save {' '.join(VCO_SAVE)}",
               f"tran {step_ps}p {tstop:.6e} 0 {step_ps}p",
-              f"wrdata {title}.txt v(outp) v(outn)", ".endc", ".end"]
+              f"wrdata {title}.txt {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def vco_tone(name, vdd, band, vctrl, step_ps=STEP_PS):
-    """Frequency (Hz) and differential peak amplitude (V) of the oscillator with vctrl set."""
+    """Frequency (Hz) and differential peak amplitude (V) of the oscillator with vctrl set.
+
+    The run counts only with exactly one master tracking over the whole count."""
     folder = spice.work_folder()
     stop = 1e-9 + SETTLE + COUNT_SPAN
     spice.run(vco_deck(name, vdd, band, vctrl, stop, step_ps), folder, name)
-    time, diff = tank(spice.read_wrdata(folder / f"{name}.txt", ["outp", "outn"]))
+    data = spice.read_wrdata(folder / f"{name}.txt", list(VCO_SAVE))
+    time, diff = tank(data)
+    master = "".join(measure.tracking_masters(time, data["xmsspd.gate_a"], data["xmsspd.gate_b"], vdd,
+                                              stop - COUNT_SPAN, min(stop, time[-1]), ref_edges(stop)))
     f = measure.frequency(time, diff, stop - COUNT_SPAN, stop)
     amplitude = measure.amplitude(time, diff, stop - COUNT_SPAN, stop)
     if amplitude < MIN_AMPLITUDE:
         raise measure.MeasurementError(f"{name}: the tank swings {amplitude * 1e3:.1f} mV, it has not started")
     print(f"  {name}: band {band} vctrl {vctrl:.4f} V -> {f / 1e9:.5f} GHz, "
-          f"{amplitude * 1e3:.0f} mV", flush=True)
+          f"{amplitude * 1e3:.0f} mV, master {master} tracking", flush=True)
     return f, amplitude
 
 

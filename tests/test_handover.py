@@ -135,22 +135,58 @@ def test_modulation_of_a_known_sideband():
     assert sidebands[80e6] < -80.0
 
 
-def test_held_master_takes_the_still_one_in_both_orders():
-    print("a held level beside a tracking sine, in both orders")
-    t = np.arange(0.0, 5e-9, STEP)
-    tracking = 0.3 * np.sin(2 * math.pi * F_VCO * t)
-    held = np.full_like(t, -0.12)
-    reads = [1e-9, 2.1e-9]
-    assert handover.held_master(t, held, tracking, reads) == pytest.approx([-0.12, -0.12])
-    assert handover.held_master(t, tracking, held, reads) == pytest.approx([-0.12, -0.12])
+def test_held_at_edges_reads_each_period_before_the_next_edge():
+    print("a held staircase of one level a reference period")
+    ref = 4e-9 + 25e-9 * np.arange(5)
+    t = np.arange(0.0, ref[-1] + 1e-9, STEP)
+    levels = np.array([0.05, -0.02, 0.11, -0.3])
+    held = np.zeros_like(t)
+    for start, level in zip(ref[:-1], levels):
+        # the slave settles on each sample 2 ns after its edge
+        held = np.where(t >= start + 2e-9, level, held)
+    assert handover.held_at_edges(t, held, ref) == pytest.approx(levels)
 
 
-def test_held_master_refuses_two_moving_masters():
-    print("two tracking masters fail")
-    t = np.arange(0.0, 5e-9, STEP)
-    tracking = 0.3 * np.sin(2 * math.pi * F_VCO * t)
+def test_held_at_edges_refuses_bad_input():
+    print("edges out of the record, a single edge or a garbled value fail")
+    t = np.arange(0.0, 60e-9, STEP)
+    held = np.zeros_like(t)
     with pytest.raises(measure.MeasurementError):
-        handover.held_master(t, tracking, 0.9 * tracking, [1e-9])
+        handover.held_at_edges(t, held, [4e-9, 29e-9, 54e-9, 79e-9])
+    with pytest.raises(measure.MeasurementError):
+        handover.held_at_edges(t, held, [4e-9])
+    held[100] = float("nan")
+    with pytest.raises(measure.MeasurementError):
+        handover.held_at_edges(t, held, [4e-9, 29e-9])
+
+
+def test_placed_edges_move_a_late_sample_earlier():
+    print("+0.1 V at 0.4 V/rad moves the edge 0.25 rad of 2.4 GHz earlier, -0.1 V later")
+    ref = 4e-9 + 25e-9 * np.arange(3)
+    moved = handover.placed_edges(ref, [0.1, -0.1], 0.4, F_VCO)
+    shift = 0.25 / (2 * math.pi * F_VCO)
+    assert moved[0] == pytest.approx(ref[0] - shift, abs=1e-16)
+    assert moved[1] == pytest.approx(ref[1] + shift, abs=1e-16)
+    assert moved[2] == pytest.approx(moved[1] + 25e-9, abs=1e-16)
+
+
+def test_placed_edges_null_a_sine_detector():
+    print("edges placed on a sine detector's rising null from 30 deg away read near zero")
+    null, kpd = 1.1, 0.4
+    curve = lambda t: kpd * np.sin(2 * math.pi * F_VCO * t - null)
+    # 60 tank cycles a reference period, every edge 30 deg past the null
+    start = (null + math.radians(30.0)) / (2 * math.pi * F_VCO) + (10 + 60 * np.arange(4)) / F_VCO
+    assert curve(start[:-1]) == pytest.approx(kpd * 0.5)
+    moved = handover.placed_edges(start, curve(start[:-1]), kpd, F_VCO)
+    assert np.all(np.abs(curve(moved[:-1])) < kpd * math.sin(math.radians(5.0)))
+    assert np.all(np.abs(curve(moved[:-1])) < 0.2 * np.abs(curve(start[:-1])))
+
+
+@pytest.mark.parametrize("held, kpd", [([0.1], 0.4), ([0.1, float("nan")], 0.4), ([0.1, 0.0], 0.0),
+                                       ([0.1, 0.0], -0.4)])
+def test_placed_edges_refuse_bad_input(held, kpd):
+    with pytest.raises(measure.MeasurementError):
+        handover.placed_edges(4e-9 + 25e-9 * np.arange(3), held, kpd, F_VCO)
 
 
 def test_ref_pwl_places_each_edge():
@@ -164,7 +200,14 @@ def test_ref_pwl_places_each_edge():
     assert falling == pytest.approx([s + 12.5e-9 for s in starts], abs=1e-15)
 
 
-@pytest.mark.parametrize("starts", [[], [0.0, 25e-9], [4e-9, 10e-9], [30e-9, 4e-9]])
+def test_ref_pwl_from_t_zero():
+    print("an edge starting at t = 0 rises from the operating point's low level")
+    values = [float(v) for v in handover.ref_pwl([0.0, 25e-9], 1.8).split()]
+    assert values[:4] == pytest.approx([0.0, 0.0, 200e-12, 1.8])
+    assert all(later > earlier for earlier, later in zip(values[0::2], values[2::2]))
+
+
+@pytest.mark.parametrize("starts", [[], [-1e-9, 25e-9], [4e-9, 10e-9], [30e-9, 4e-9]])
 def test_ref_pwl_refuses_bad_edges(starts):
     with pytest.raises(ValueError):
         handover.ref_pwl(starts, 1.8)

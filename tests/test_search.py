@@ -127,7 +127,8 @@ def test_preset_search_fails_when_the_bracket_does_not_close():
 def test_oscillator_count_rejects_a_tank_that_has_not_started(monkeypatch, tmp_path, swing, fails):
     time = np.arange(0, 26e-9, 5e-12)
     wave = {"x": time, "outp": 1.8 + swing / 2 * np.sin(2 * np.pi * 2.4e9 * time),
-            "outn": 1.8 - swing / 2 * np.sin(2 * np.pi * 2.4e9 * time)}
+            "outn": 1.8 - swing / 2 * np.sin(2 * np.pi * 2.4e9 * time),
+            "xmsspd.gate_a": np.full_like(time, 1.8), "xmsspd.gate_b": np.zeros_like(time)}
     monkeypatch.setattr(search.spice, "work_folder", lambda: tmp_path)
     monkeypatch.setattr(search.spice, "header_includes", lambda: "")
     monkeypatch.setattr(search.spice, "run", lambda *arguments, **options: "")

@@ -1,10 +1,11 @@
 """Tank phase modulation from the sampler handover, loop open."""
 
+import math
 import sys
 
 import numpy as np
 
-from frolock import handover, measure, release, search, spice
+from frolock import detector, handover, measure, release, search, spice
 from frolock.design import F_TARGET, STEP_PS, T_REF
 
 BAND_SETTLE = 3e-9
@@ -16,11 +17,20 @@ SECANT_STEPS = 4
 SECANT_TOLERANCE_PPM = 4.0
 AMPLITUDE_GUESS = 0.65
 GSEL_SEARCH = 6
-FIRST_EDGE = 4e-9
+# REF's edge at t = 0 resolves the toggle, and the measured edges begin a little over half a
+# reference period later
+FIRST_EDGE = 16e-9
 WINDOW_PERIODS = 10
 OFFSETS = (20e6, 40e6, 80e6)
 # A sample further than this from the null no longer reads the disturbance of the lock phase.
-PLACEMENT_LIMIT_DEG = 10.0
+HELD_LIMIT_DEG = 10.0
+# The unstable null also holds near zero, half a turn from the stable one, so every placed edge
+# must meet the tank within a quarter turn of the detector run's stable null
+SIDE_LIMIT_DEG = 90.0
+# A placed run that leaves more than this is placed once more from its own held voltage
+PLACEMENT_AIM_DEG = 5.0
+PLACEMENT_RUNS = 2
+SAVE = ("outp", "outn", "held_p", "held_n") + handover.GATES
 
 
 def tank(data):
@@ -28,7 +38,7 @@ def tank(data):
 
 
 class Oscillator:
-    """Short runs of the oscillator with REF held low, each kicked to the last amplitude."""
+    """Short runs of the oscillator with REF from t = 0, each kicked to the last amplitude."""
 
     def __init__(self, vdd):
         self.vdd = vdd
@@ -36,12 +46,17 @@ class Oscillator:
 
     def count(self, name, band, vctrl, settle, span):
         stop = handover.KICK_AT + settle + span
-        time, diff = tank(handover.run(name, self.vdd, band, GSEL_SEARCH, vctrl, stop, self.amplitude))
+        data = handover.run(name, self.vdd, band, GSEL_SEARCH, vctrl, stop, self.amplitude,
+                            save=("outp", "outn") + handover.GATES)
+        time, diff = tank(data)
+        master = "".join(measure.tracking_masters(time, data[handover.GATES[0]], data[handover.GATES[1]],
+                                                  self.vdd, stop - span, min(stop, time[-1]),
+                                                  search.ref_edges(stop)))
         f = measure.frequency(time, diff, stop - span, stop)
         inside = time >= stop - span
         self.amplitude = 0.5 * (diff[inside].max() - diff[inside].min())
         print(f"  {name}: band {band} vctrl {vctrl:.5f} V -> {f / 1e9:.7f} GHz, "
-              f"{self.amplitude * 1e3:.0f} mV", flush=True)
+              f"{self.amplitude * 1e3:.0f} mV, master {master} tracking", flush=True)
         return f, measure.crossings(time, diff)
 
 
@@ -82,73 +97,97 @@ def oscillator_state(oscillator, vdd):
     return band, points[-1][0], points[-1][1], kvco, edges
 
 
+class HandoverRun:
+    """One run with REF edges at t = 0 and at ref, checked for one master tracking between them."""
+
+    def __init__(self, name, vdd, band, gsel, vctrl, amplitude, ref):
+        stop = ref[-1] + handover.REF_EDGE
+        starts = np.append(0.0, ref - handover.REF_EDGE / 2)
+        data = handover.run(name, vdd, band, gsel, vctrl, stop, amplitude, save=SAVE, ref_starts=starts)
+        time = data["x"]
+        middles = starts + handover.REF_EDGE / 2
+        masters = measure.tracking_masters(time, data[handover.GATES[0]], data[handover.GATES[1]], vdd,
+                                           middles[0], ref[-1], middles)
+        held = data["held_p"] - data["held_n"]
+        inside = (time >= ref[0]) & (time <= ref[-1])
+        self.ref = ref
+        self.edges = measure.crossings(*tank(data))
+        self.held_edges = handover.held_at_edges(time, held, ref)
+        self.held = float(np.mean(held[inside]))
+        print(f"  {name}: masters {''.join(masters)} in turn, held {self.held * 1e3:.1f} mV "
+              f"(edges {self.held_edges.min() * 1e3:.1f} to {self.held_edges.max() * 1e3:.1f} mV)", flush=True)
+
+
 def main():
     vdd = spice.corner_vdd()
+    folder = spice.work_folder()
     print(f"# open-loop handover at corner {spice.environment('SIGNOFF_CORNER')}, "
           f"fixed step {STEP_PS} ps", flush=True)
 
-    # oscillator state with REF held low
+    # oscillator state between the first two REF edges
     print("oscillator state", flush=True)
     oscillator = Oscillator(vdd)
     band, vctrl, f_static, kvco, static_edges = oscillator_state(oscillator, vdd)
     gsel = search.gsel_for(kvco)
-    print(f"band {band} vctrl {vctrl:.5f} V kvco {kvco / 1e6:.1f} MHz/V gsel {gsel}", flush=True)
+    amplitude = oscillator.amplitude
+    print(f"band {band} vctrl {vctrl:.5f} V kvco {kvco / 1e6:.1f} MHz/V gsel {gsel} "
+          f"amplitude {amplitude * 1e3:.0f} mV", flush=True)
 
-    # stable null at this tank amplitude
-    print("detector null", flush=True)
-    phases, values = handover.detector_curve(vdd, band, gsel, vctrl, oscillator.amplitude)
-    null_deg, slope = handover.stable_null(phases, values)
-    print(f"stable null at {null_deg:.1f} deg, master slope {slope:.3f} V/rad", flush=True)
+    # Kpd at the gm input and the stable null at this tank amplitude
+    print("running the phase-stepped detector transient", flush=True)
+    gain = detector.measure_detector(folder, gsel, amplitude)
+    kpd = gain["kpd"]
+    null_deg, null_slope = handover.stable_null(np.degrees(gain["phases"]), gain["values"])
+    held_limit = kpd * math.sin(math.radians(HELD_LIMIT_DEG))
+    print(f"kpd {kpd:.3f} V/rad, stable null at {null_deg:.1f} deg of the drive, slope there "
+          f"{null_slope:.3f} V/rad, held limit {held_limit * 1e3:.1f} mV", flush=True)
 
-    # handover run, first REF edge on the null in the last oscillator run's trajectory
+    # first run, REF edges on the drive's null in the last oscillator run's trajectory
     ref_delay = handover.plan_delay(static_edges, FIRST_EDGE, null_deg)
     ref = ref_delay + handover.REF_EDGE / 2 + T_REF * np.arange(WINDOW_PERIODS + 1)
-    stop = ref[-1] + handover.REF_EDGE
-    print(f"handover run, REF delay {ref_delay * 1e9:.4f} ns", flush=True)
-    data = handover.run("handover", vdd, band, gsel, vctrl, stop, oscillator.amplitude, ref_delay=ref_delay,
-                        save=("outp", "outn", "held_p", "held_n"))
-    edges = measure.crossings(*tank(data))
-    sampled = release.wrap(handover.tank_phase(edges, ref[:-1]) - null_deg)
+    print(f"first handover run, REF delay {ref_delay * 1e9:.4f} ns", flush=True)
+    run = HandoverRun("handover", vdd, band, gsel, vctrl, amplitude, ref)
+    first_held = run.held
 
-    # move each REF edge onto the null in that run's own trajectory, as a locked loop would
-    # A run that starts with en high drifts by up to a few hundred ppm while the tail and
-    # varactor bias networks settle, which walks a fixed-period REF off the null.
-    tracked = float(np.max(np.abs(sampled))) > PLACEMENT_LIMIT_DEG
-    if tracked:
-        print(f"sampling phase walked {sampled[0]:.1f} to {sampled[-1]:.1f} deg from the null; "
-              "rerun with each REF edge moved onto it", flush=True)
-        moved = ref[:-1] - sampled / (360.0 * f_static)
-        ref = np.append(moved, moved[-1] + T_REF)
-        stop = ref[-1] + handover.REF_EDGE
-        data = handover.run("handover_tracked", vdd, band, gsel, vctrl, stop, oscillator.amplitude,
-                            ref_starts=ref - handover.REF_EDGE / 2, save=("outp", "outn", "held_p", "held_n"))
-        edges = measure.crossings(*tank(data))
-        sampled = release.wrap(handover.tank_phase(edges, ref[:-1]) - null_deg)
-    time = data["x"]
-    inside = (time >= ref[0]) & (time <= ref[-1])
-    held = np.mean(data["held_p"][inside] - data["held_n"][inside])
+    # move each REF edge onto the null by the held voltage it produced
+    # The open-loop tank drifts by up to a few hundred ppm while its bias networks settle,
+    # so each edge is moved on its own, as the locked loop would move it.
+    placements = 0
+    while placements < PLACEMENT_RUNS:
+        placements += 1
+        ref = handover.placed_edges(run.ref, run.held_edges, null_slope, f_static)
+        run = HandoverRun(f"handover_placed_{placements}", vdd, band, gsel, vctrl, amplitude, ref)
+        if abs(run.held) <= kpd * math.sin(math.radians(PLACEMENT_AIM_DEG)):
+            break
+
+    # phase modulation over the placed window
     t0, t1 = ref[0], ref[-1]
-    f_run = handover.periodic_frequency(edges, t0, WINDOW_PERIODS - 1)
+    f_run = handover.periodic_frequency(run.edges, t0, WINDOW_PERIODS - 1)
+    sampled = release.wrap(handover.tank_phase(run.edges, ref[:-1]) - null_deg)
     # the ping-pong detector can modulate the tank at any multiple of half the reference
-    sidebands = measure.sidebands(edges, t0, t1, OFFSETS, grid=0.5 / T_REF)
+    sidebands = measure.sidebands(run.edges, t0, t1, OFFSETS, grid=0.5 / T_REF)
 
     print("# phase modulation from the tank's zero crossings over "
-          f"{WINDOW_PERIODS} reference periods; sampling phase at the REF edge against the stable null")
+          f"{WINDOW_PERIODS} reference periods, each REF edge placed from the slave's held voltage")
     figures = {
         "band": band,
         "gsel": gsel,
         "vctrl_v": vctrl,
         "kvco_mhz_per_v": kvco / 1e6,
-        "amplitude_mv": oscillator.amplitude * 1e3,
-        "master_slope_v_per_rad": slope,
+        "amplitude_mv": amplitude * 1e3,
+        "kpd_v_per_rad": kpd,
+        "null_slope_v_per_rad": null_slope,
         "null_deg": null_deg,
         "static_ppm": measure.ppm_error(f_static, F_TARGET),
         "ferr_ppm": measure.ppm_error(f_run, F_TARGET),
-        "phase_from_null_deg": float(np.mean(sampled)),
-        "held_mv": held * 1e3,
-        "phase_first_deg": sampled[0],
-        "phase_last_deg": sampled[-1],
-        "ref_tracked": int(tracked),
+        "first_held_mv": first_held * 1e3,
+        "held_mv": run.held * 1e3,
+        "held_limit_mv": held_limit * 1e3,
+        "held_deg": math.degrees(math.asin(max(-1.0, min(1.0, run.held / kpd)))),
+        "held_edge_max_mv": float(np.max(np.abs(run.held_edges))) * 1e3,
+        "phase_from_drive_null_deg": float(np.mean(sampled)),
+        "phase_spread_deg": float(np.ptp(release.wrap(sampled - sampled[0]))),
+        "placement_runs": placements,
         "ho_pm20_dbc": sidebands[20e6],
         "ho_pm40_dbc": sidebands[40e6],
         "ho_pm80_dbc": sidebands[80e6],
@@ -157,10 +196,15 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
-    worst = float(np.max(np.abs(sampled)))
-    if worst > PLACEMENT_LIMIT_DEG:
+    side = float(np.max(np.abs(sampled)))
+    if side >= SIDE_LIMIT_DEG:
         raise measure.MeasurementError(
-            f"sampling phase reached {worst:.1f} deg from the null, beyond {PLACEMENT_LIMIT_DEG:.0f} deg")
+            f"a placed REF edge meets the tank {side:.1f} deg from the detector run's stable null, "
+            "on the unstable null's side")
+    if abs(run.held) > held_limit:
+        raise measure.MeasurementError(
+            f"mean held voltage {run.held * 1e3:.1f} mV over the window is beyond Kpd sin "
+            f"{HELD_LIMIT_DEG:.0f} deg ({held_limit * 1e3:.1f} mV): the sample is off the null")
     return 0
 
 
