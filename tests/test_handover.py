@@ -211,3 +211,42 @@ def test_ref_pwl_from_t_zero():
 def test_ref_pwl_refuses_bad_edges(starts):
     with pytest.raises(ValueError):
         handover.ref_pwl(starts, 1.8)
+
+
+def handover_wave(ref):
+    """Tank, slave and sampler gates of a run whose masters take turns at each REF edge."""
+    t = np.arange(0.0, ref[-1] + 1e-9, STEP)
+    swing = 0.25 * np.sin(2 * math.pi * F_VCO * t)
+    middles = np.append(100e-12, ref)
+    turns = np.searchsorted(middles + 2e-9, t) % 2
+    return {"x": t, "outp": 1.6 + swing, "outn": 1.6 - swing, "held_p": np.full_like(t, 1.1),
+            "held_n": np.full_like(t, 1.1), "xmsspd.gate_a": 1.8 * turns, "xmsspd.gate_b": 1.8 * (1 - turns)}
+
+
+@pytest.mark.parametrize("note, repeats", [("Timestep too small; time = 1.66e-07", True),
+                                           ("singular matrix", False)])
+def test_handover_run_repeats_once_on_a_stalled_timestep(monkeypatch, tmp_path, note, repeats):
+    from frolock.benches import handover as bench
+    print(f"the first run fails with '{note}'")
+    ref = 16e-9 + 25e-9 * np.arange(4)
+    calls = []
+
+    def run(name, vdd, band, gsel, vctrl, tstop, amplitude, save, ref_starts):
+        calls.append(np.array(ref_starts))
+        if len(calls) == 1:
+            (tmp_path / f"{name}.log").write_text(f"doAnalyses: TRAN:  {note}\n")
+            raise bench.spice.SimulationError("ngspice exit 1")
+        return handover_wave(ref_starts[1:] + handover.REF_EDGE / 2)
+
+    monkeypatch.setattr(bench.spice, "work_folder", lambda: tmp_path)
+    monkeypatch.setattr(bench.handover, "run", run)
+    if not repeats:
+        with pytest.raises(bench.spice.SimulationError):
+            bench.HandoverRun("placed", 1.8, 8, 4, 1.0, 0.58, ref)
+        return
+    result = bench.HandoverRun("placed", 1.8, 8, 4, 1.0, 0.58, ref)
+    assert len(calls) == 2
+    assert calls[1][0] == 0.0
+    assert calls[1][1:] - calls[0][1:] == pytest.approx(np.full(4, bench.RETRY_SHIFT), abs=1e-18)
+    assert result.ref == pytest.approx(ref + bench.RETRY_SHIFT, abs=1e-18)
+    assert result.held == pytest.approx(0.0)

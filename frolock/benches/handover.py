@@ -31,6 +31,9 @@ SIDE_LIMIT_DEG = 90.0
 PLACEMENT_AIM_DEG = 5.0
 PLACEMENT_RUNS = 2
 SAVE = ("outp", "outn", "held_p", "held_n") + handover.GATES
+# ngspice can stall on a REF breakpoint ("Timestep too small"), as at tt sample 4 on
+# 2026-12-21; the run is then repeated once with every REF edge this much later (0.2 deg)
+RETRY_SHIFT = 0.2e-12
 
 
 def tank(data):
@@ -101,9 +104,17 @@ class HandoverRun:
     """One run with REF edges at t = 0 and at ref, checked for one master tracking between them."""
 
     def __init__(self, name, vdd, band, gsel, vctrl, amplitude, ref):
-        stop = ref[-1] + handover.REF_EDGE
+        try:
+            data = self.simulate(name, vdd, band, gsel, vctrl, amplitude, ref)
+        except spice.SimulationError:
+            log = spice.work_folder() / f"{name}.log"
+            if not log.is_file() or "Timestep too small" not in log.read_text():
+                raise
+            print(f"  {name}: timestep too small, repeated with REF {RETRY_SHIFT * 1e12:.1f} ps later",
+                  flush=True)
+            ref = ref + RETRY_SHIFT
+            data = self.simulate(name, vdd, band, gsel, vctrl, amplitude, ref)
         starts = np.append(0.0, ref - handover.REF_EDGE / 2)
-        data = handover.run(name, vdd, band, gsel, vctrl, stop, amplitude, save=SAVE, ref_starts=starts)
         time = data["x"]
         middles = starts + handover.REF_EDGE / 2
         masters = measure.tracking_masters(time, data[handover.GATES[0]], data[handover.GATES[1]], vdd,
@@ -116,6 +127,12 @@ class HandoverRun:
         self.held = float(np.mean(held[inside]))
         print(f"  {name}: masters {''.join(masters)} in turn, held {self.held * 1e3:.1f} mV "
               f"(edges {self.held_edges.min() * 1e3:.1f} to {self.held_edges.max() * 1e3:.1f} mV)", flush=True)
+
+    @staticmethod
+    def simulate(name, vdd, band, gsel, vctrl, amplitude, ref):
+        stop = ref[-1] + handover.REF_EDGE
+        starts = np.append(0.0, ref - handover.REF_EDGE / 2)
+        return handover.run(name, vdd, band, gsel, vctrl, stop, amplitude, save=SAVE, ref_starts=starts)
 
 
 def main():
