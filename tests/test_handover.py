@@ -247,6 +247,7 @@ def test_handover_run_repeats_once_on_a_stalled_timestep(monkeypatch, tmp_path, 
     result = bench.HandoverRun("placed", 1.8, 8, 4, 1.0, 0.58, ref)
     assert len(calls) == 2
     assert calls[1][0] == 0.0
-    assert calls[1][1:] - calls[0][1:] == pytest.approx(np.full(4, bench.RETRY_SHIFT), abs=1e-18)
-    assert result.ref == pytest.approx(ref + bench.RETRY_SHIFT, abs=1e-18)
+    shifts = bench.RETRY_SHIFT * np.arange(1, 5)
+    assert calls[1][1:] - calls[0][1:] == pytest.approx(shifts, abs=1e-18)
+    assert result.ref == pytest.approx(ref + shifts, abs=1e-18)
     assert result.held == pytest.approx(0.0)

@@ -32,7 +32,8 @@ PLACEMENT_AIM_DEG = 5.0
 PLACEMENT_RUNS = 2
 SAVE = ("outp", "outn", "held_p", "held_n") + handover.GATES
 # ngspice can stall on a REF breakpoint ("Timestep too small"), as at tt sample 4 on
-# 2026-12-21; the run is then repeated once with every REF edge this much later (0.2 deg)
+# 2026-12-21, and stalls again when every edge moves by the same amount. The run is then
+# repeated once with the n-th REF edge n times this much later (2 ps, 1.7 deg, at the last).
 RETRY_SHIFT = 0.2e-12
 
 
@@ -110,9 +111,9 @@ class HandoverRun:
             log = spice.work_folder() / f"{name}.log"
             if not log.is_file() or "Timestep too small" not in log.read_text():
                 raise
-            print(f"  {name}: timestep too small, repeated with REF {RETRY_SHIFT * 1e12:.1f} ps later",
-                  flush=True)
-            ref = ref + RETRY_SHIFT
+            print(f"  {name}: timestep too small, repeated with the n-th REF edge "
+                  f"{RETRY_SHIFT * 1e12:.1f} ps times n later", flush=True)
+            ref = ref + RETRY_SHIFT * np.arange(1, ref.size + 1)
             data = self.simulate(name, vdd, band, gsel, vctrl, amplitude, ref)
         starts = np.append(0.0, ref - handover.REF_EDGE / 2)
         time = data["x"]
