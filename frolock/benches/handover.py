@@ -178,7 +178,8 @@ def main():
         if abs(run.held) <= kpd * math.sin(math.radians(PLACEMENT_AIM_DEG)):
             break
 
-    # phase modulation over the placed window
+    # phase modulation over the placed window, whose edges a repeated run has moved
+    ref = run.ref
     t0, t1 = ref[0], ref[-1]
     f_run = handover.periodic_frequency(run.edges, t0, WINDOW_PERIODS - 1)
     sampled = release.wrap(handover.tank_phase(run.edges, ref[:-1]) - null_deg)
