@@ -24,7 +24,7 @@ def test_bench_prints_its_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(detector, "measure_gm_limit", lambda *args: (2.2e-6, -2.1e-6))
     monkeypatch.setattr(detector, "measure_filter", lambda folder: (20e3, 9.1e-12, 0.285e-12))
     monkeypatch.setattr(pn_inband, "inband_noise", lambda *args: {"l100k_dbc": -126.5})
-    monkeypatch.setattr(pn_vco, "vco_noise", lambda folder, vdd: {"total": 10 ** -11.76, "amplitude": 0.588})
+    monkeypatch.setattr(pn_vco, "vco_noise", lambda folder, vdd, state=None: {"total": 10 ** -11.76, "amplitude": 0.588})
     monkeypatch.setattr(model, "JITTER_SEGMENTS", 3)
     assert bench.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)

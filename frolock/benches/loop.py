@@ -50,9 +50,13 @@ def main():
     # frozen state with the divider powered down and the preset held
     print("frozen run", flush=True)
     data = search.run_top("frozen", vdd, frozen.band, frozen.preset, frozen.gsel,
-                          div_off=DIVIDER_OFF, tstop=FROZEN_STOP, save=("outp", "outn", "vctrl"))
+                          div_off=DIVIDER_OFF, tstop=FROZEN_STOP,
+                          save=("outp", "outn", "vctrl") + search.TOP_GATES)
     time, diff = search.tank(data)
     settled = DIVIDER_OFF + 4e-9
+    masters = measure.tracking_masters(time, *(data[gate] for gate in search.TOP_GATES), vdd, settled,
+                                       min(FROZEN_STOP, time[-1]), search.ref_edges(FROZEN_STOP))
+    print(f"  masters tracking in turn: {' '.join(masters)}", flush=True)
     vctrl_frozen = float(np.mean(data["vctrl"][time >= settled]))
     f_frozen = measure.frequency(time, diff, settled, FROZEN_STOP)
     start_error = f_frozen - search.F_TARGET

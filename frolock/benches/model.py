@@ -70,8 +70,8 @@ def main():
 
     # Noise densities from the pn_inband and pn_vco computations
     inband = pn_inband.inband_noise(folder, state, gain, temperature)
-    print("running the VCO noise runs", flush=True)
-    vco = pn_vco.vco_noise(folder / "vco_noise", vdd)
+    print("running the VCO noise runs at the same state", flush=True)
+    vco = pn_vco.vco_noise(folder / "vco_noise", vdd, (state.band, state.vctrl))
     vco_dbc = isf.dbc(vco["total"])
 
     figures = model.Figures(

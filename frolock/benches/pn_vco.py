@@ -132,17 +132,21 @@ def input_referred(log, tag):
     return tail * gain, others * gain
 
 
-def vco_noise(folder, vdd):
+def vco_noise(folder, vdd, state=None):
     """Phase noise at OFFSET of the oscillator at this corner's own 2.4 GHz state.
 
+    state, a (band, vctrl) pair that another search of this corner found, skips the search.
     Returns the carrier, band, amplitude, normalised rms ISF, each term and the total, as
     powers relative to the carrier in 1 Hz."""
     # Find this corner's own 2.4 GHz state
-    try:
-        band, vctrl, _ = tank.find_state(lambda code, value: count(folder, code, value), BAND_BITS,
-                                         WINDOW_LOW * vdd, WINDOW_HIGH * vdd, F_TARGET)
-    except ValueError as error:
-        raise measure.MeasurementError(str(error)) from error
+    if state is None:
+        try:
+            band, vctrl, _ = tank.find_state(lambda code, value: count(folder, code, value), BAND_BITS,
+                                             WINDOW_LOW * vdd, WINDOW_HIGH * vdd, F_TARGET)
+        except ValueError as error:
+            raise measure.MeasurementError(str(error)) from error
+    else:
+        band, vctrl = state
     print(f"state: band {band}, vctrl {vctrl:.4f} V", flush=True)
 
     # Measure the carrier
