@@ -320,6 +320,24 @@ Sampler strips half covered in metal1
    sampler strip carries metal1, which leaves about 10 to 20 ohm of local interconnect in series.
    The capacitance-only extraction does not simulate that resistance.
 
+Bank bottom met through the step
+   vco_band judged the bank at the fixed 15 ps step, where trapezoidal integration runs the tank
+   slow. In signoff sim runs of vco_band on 2026-12-21 the ff_cold bottom read 2.27311 GHz at
+   15 ps and 2.27910 GHz at 7.5 ps, so the circuit's bottom is 2.28110 GHz, over the 2.28 GHz row
+   that the 15 ps figure met. vco_band now reruns every point near an edge of the bank at half the
+   step and reports Richardson's extrapolation as fmin_ghz, fmax_ghz and overlap_mhz, beside the
+   15 ps figures. The fixed capacitors first went from 14.85 to 15.22 um sides, which left 19.2 MHz
+   at the ff_cold bottom and 19.7 MHz at the ss_hot top, the most that a balanced fixed capacitor
+   can give because the MIM density is 11 % low at ff_cold and 11.5 % high at ss_hot. That move
+   put ss_cold's search on band 4 at 0.58 V, where the varactor gives 122 MHz/V over 16 preset
+   steps. The loop there read 126.7 MHz/V against the 120 MHz/V row, released 48 degrees from the
+   unstable null and missed lock at 18.7 ppm (signoff sim of the loop bench, 2026-12-21). At 15.01
+   um the band 5 count at the window top still reaches 2.4065 GHz at ss_cold, so the search keeps
+   band 5 and freezes it at preset 202 with 73.7 MHz/V. The corrected bank then reads 2.147 to
+   2.758 GHz at tt, 2.037 to 2.643 GHz at ss_hot, 2.042 to 2.671 GHz at ss_cold and 2.272 to
+   2.887 GHz at ff_cold, with 7.7 MHz left at the ff_cold bottom and 43 MHz at the ss_hot top
+   (signoff sim runs of 2026-12-21).
+
 Measurements and benches
 ------------------------
 
@@ -425,15 +443,115 @@ Release phase away from tt
    release_guard, and the loop bench places the request from the detector curve of a
    phase-stepped run at the corner's own tank amplitude.
 
+Both masters on the tank in the state runs
+   The oscillator runs that set the state of pn_inband and loopgain tied REF to 0 with en high
+   from t = 0. At ss_cold the operating point left msspd's toggle between the rails (q 0.74 V,
+   qb 1.19 V) and both sampler gates at 0 V for the whole run, so both hold capacitors loaded the
+   tank. Band 4 at vctrl 0.9558 V read 2.4234 GHz and 259 mV there, against 2.4653 GHz and 339 mV
+   with one master tracking. The handover bench's oscillator runs held REF low in the same way.
+   Every state run now runs REF from t = 0, as the locked loop does, and its first edge resolves
+   the toggle. Each run reads the master sampler gates over its count and stops with an error
+   unless exactly one is low between REF edges and the masters take turns at each edge. The
+   band-select counts of the top cell and the loop bench's frozen run make the same check in their
+   own runs. At ss_cold pn_inband moved from band 4 at 252 mV to band 5 at 314 mV, Kpd from 0.153
+   to 0.192 V/rad and l100k_dbc from -116.4 to -118.4 dBc/Hz, and loopgain's margin from 47.6 to
+   49.0 degrees. The other corners did not move (signoff sim runs of 2026-12-21, before the bank
+   moved).
+
+Detector enable raised after the operating point
+   Raising msspd's own enable at 0.5 ns also resolves the toggle, but the same enable starts the
+   follower bias, which then settles for some 50 ns (fbias 0.68 V of 0.79 V at 25 ns at ss_cold).
+   The count read 237 ppm high at ss_cold and 145 ppm high at tt, tt's two half-counts differed
+   by 185 ppm, and in the handover run the slave did not follow its master for the first reference
+   period. The state runs keep en high from the operating point and run REF instead. Note that
+   vco_band and pn_vco still raise the detector's enable at 0.5 ns in their loads (frolock/tank.py),
+   so their counts are taken while the follower bias settles and may read that much high. The
+   loads were left as they are, because an enable high from t = 0 would also move the operating
+   point at which pn_vco's .noise runs, and that has not been tried.
+
+Handover bench sampling away from the null
+   The bench took its null from a sine-driven detector run at a 5 ns REF period and its REF plan
+   from the oscillator runs above. At ss_hot its slave held +313 mV, about 47 degrees from the
+   tank's zero crossing, while it printed 0.6 degrees from the null. The bench now takes Kpd at the
+   gm input and a first null from the phase-stepped detector run at the oscillator's amplitude. It
+   runs once with the REF edges there, then again with each edge moved by the held voltage it
+   produced over the slope at the null, and once more if more than Kpd sin 5 degrees is left. A run
+   fails when its mean held voltage is beyond Kpd sin 10 degrees, or when a placed edge lies 90
+   degrees or more from the stable null, because the unstable null also holds near zero. The first
+   runs held +62 to +179 mV at the corners, because the detector run's 100 ohm drive puts its null
+   16 to 22 degrees late, and -415 to +225 mV over the tt samples. The judged runs held -15.9 to
+   +13.0 mV (signoff sim runs of 2026-12-21, before the bank moved). ss_cold, where the bench had
+   stopped on its own placement check, now measures.
+
+Stalled timestep on a REF edge
+   At tt sample 4 the placed handover run stopped with "Timestep too small" at the start of its
+   seventh REF edge, and stopped again with every edge 0.2 ps later. With the n-th edge n times
+   0.2 ps later it completed, so the bench repeats a stalled run once in that way.
+
+Tank shift under the trapezoidal prediction
+   At the bank's edges the shift between 15 and 7.5 ps is 0.73 to 1.04 of (w h)^2/12 · 3/4, not
+   the 1.07 of the step check's deck at band 7. Two points rerun at 3.75 and 1.875 ps (tt code 0
+   at the window top and ss_cold code 1 at the window bottom) converged as h^2, with successive
+   differences falling by 3.94 to 3.99, and the extrapolation from 15 and 7.5 ps agreed with the
+   one from 3.75 and 1.875 ps within 40 kHz. vco_band extrapolates a point only when its shift lies
+   between 0.6 and 1.25 of the prediction, and stops otherwise.
+
+Overlap pair reordered by the correction
+   The correction differs from point to point, so it can change which neighbouring codes set the
+   smallest overlap. At tt the 15 ps runs put it between codes 3 and 4 (11.84 MHz), and the
+   corrected ones between codes 1 and 2 (12.27 MHz against 12.65), with the bank at 15.22 um. The
+   corrections of one corner's overlaps differed by up to 0.13 of the step's error at the top of
+   the bank, so vco_band reruns every point within a quarter of that error of an edge.
+
+Real-number model
+-----------------
+
+gm current limit not reached at ff_cold
+   A sweep of one gm input over ±0.6 V left the slope at the ends at 13 % of the centre's at
+   ff_cold, where the degeneration keeps the cell linear further, and the loop bench stopped there
+   (signoff sim of the loop bench, 2026-12-21). The limit is now read with both inputs driven in
+   opposition over ±0.8 V about the slave's common mode, and the bench fails when either end's
+   slope is above a tenth of the centre's.
+
+Jitter integral low on a 1/f² density
+   Summing whole 2.44 kHz bins inside the band lost part of the first bin and read a random walk
+   4 to 5 % low. The density is now integrated as a power law between bins and interpolated at the
+   band edges, which is exact on white and 1/f² densities.
+
+Model run time
+   The first model sub-stepped 32 times a period with trapezoidal phase and took 2 CPU minutes
+   for 135,000 periods. The filter is now solved exactly between events and the VCO advanced at
+   the exact mean vctrl of each interval, in 15 CPU s. One million Box-Muller draws cost 15 CPU s
+   in vvp, so the VCO's random walk takes one step a period.
+
+Lock sweep misses at the slow corners
+   Before the state runs were mended, the model bench locked all 96 starts at tt and ff_cold but
+   missed 5 at ss_hot (releases 37 to 45 degrees from the unstable null, 10.9 to 23.1 ppm) and 48
+   at ss_cold, where the guard's 141 mV threshold against Kpd 0.153 V/rad holds every release 67
+   degrees from either null and the releases on the drifting side of the stable null ended at 12.9
+   to 35.2 ppm (signoff sim runs of 2026-12-21). Both follow the tank amplitude (DC-4 in the design
+   review). In the whole run of 2026-12-21 started 15:28 (commit bd7f71a), with the state runs
+   mended and the bank moved, the sweep misses 4 starts at ss_hot and 9 at ss_cold (11.7 to 30.9
+   ppm), which stand as listed misses in signoff/pending. The model also ends the loop bench's own
+   ss_cold release at 18.0 ppm, where the transistors end it at 4.8 ppm, so at that corner it is
+   the more pessimistic of the two.
+
+Model fault caught at one corner
+   The planted fault gives the loop filter's zero resistor a tenth of its length, which leaves the
+   loop with 1 to 4 degrees of phase margin. The model's jitter rises to 0.61, 0.92, 1.36 and
+   0.77 ps at tt, ss_hot, ss_cold and ff_cold (signoff sim runs of 2026-12-21), so only ss_cold
+   crosses the 1.0 ps row. The jitter row cannot see a fault that leaves the loop stable, and a
+   worse slip makes the loop unstable, where the model bench stops on its own phase check.
+
 CPU time
 --------
 
-The table gives each bench's time in the final whole sign-off run of 2026-12-21 (09:11, commit
-3482abe, a clean clone in CI's own layout, 8 cores, the four core cells extracted), taken from the
-first and last file of each run folder. Every ngspice run uses one thread, so the time is close to
-CPU time, here with all eight cores loaded. The whole `.ci/run` took 41.6 minutes (about 255 CPU
-minutes in the benches of both configurations, faults apart), and the loop bench 24.0 to 26.9
-minutes a corner, over the 25 asked at two corners. It has not been timed on two cores.
+The table gives each bench's time in the final whole sign-off run of 2026-12-21 (started 15:28,
+commit bd7f71a, a clean clone in CI's own layout, 8 cores, the four core cells extracted), taken
+from the first and last file of each run folder. Every ngspice run uses one thread, so the time is
+close to CPU time, here with all eight cores loaded. The whole `.ci/run` took 61.3 minutes (402
+CPU minutes), over the 60 asked, and the loop bench 29.3 to 33.0 minutes a corner, over the 25
+asked at every corner. It has not been timed on two cores.
 
 .. list-table::
    :header-rows: 1
@@ -443,70 +561,75 @@ minutes a corner, over the 25 asked at two corners. It has not been timed on two
      - Minutes each
      - Minutes in all
      - Limit
-   * - loop (search in 8 to 11 counts, frozen, detector and one to three aiming runs, 52 cycles)
+   * - loop (search in 8 to 11 counts, frozen, detector and one to three aiming runs, 52 cycles, then the model's own release)
      - 4 corners
-     - 24.0 to 26.9
-     - 103.8
+     - 29.3 to 33.0
+     - 124.7
      - 90
-   * - handover (a second run where the REF edges follow the tank)
+   * - handover (a first run at the detector run's null, one or two runs placed from the held voltage)
      - 4 corners and 10 samples at tt
-     - 1.5 to 3.0
-     - 32.4
-     - 10
+     - 4.9 to 8.2
+     - 86.3
+     - 18
    * - loopgain
      - 4 corners and 10 samples at tt
-     - 1.6 to 2.0
-     - 25.3
+     - 1.6 to 2.5
+     - 31.9
      - 30
-   * - vco_band
+   * - vco_band (every point near an edge again at 7.5 ps)
      - 4 corners
-     - 3.5 to 4.0
-     - 14.9
+     - 5.4 to 6.7
+     - 24.3
      - 60
+   * - model (state, table, detector, gm, filter, both densities, 2^17 periods and the 96-start sweep in Icarus)
+     - 4 corners
+     - 4.9 to 5.3
+     - 20.5
+     - 24
    * - divider
      - 10 samples at ss_hot
-     - 1.3 to 1.5
-     - 14.2
-     - 30
-   * - release_guard
-     - 4 corners and 10 samples at tt
-     - 0.7 to 1.0
-     - 12.7
-     - 30
-   * - startup
-     - 10 samples at ss_hot
-     - 1.0 to 1.3
-     - 12.1
+     - 1.5 to 1.9
+     - 17.6
      - 30
    * - pn_vco
      - 4 corners
-     - 2.3 to 2.8
-     - 9.9
+     - 3.5 to 4.0
+     - 14.8
+     - 30
+   * - release_guard
+     - 4 corners and 10 samples at tt
+     - 0.8 to 1.2
+     - 14.4
+     - 30
+   * - startup
+     - 10 samples at ss_hot
+     - 1.2 to 1.4
+     - 13.3
      - 30
    * - pn_inband
      - 4 corners
-     - 1.4 to 1.6
-     - 5.9
+     - 2.0 to 2.4
+     - 8.6
      - 30
    * - power
      - tt
-     - 1.9
-     - 1.9
+     - 2.0
+     - 2.0
      - 30
    * - gm_block, filter_block, preset_block
      - 4 corners each
      - under 0.2
-     - 1.6
+     - 1.5
      - 30
    * - core.toml: detector_block, pair_block, bank_block, gm_block, with DRC, LVS and extraction
      - 3 corners each
-     - 1.0 to 1.1 (detector_block), under 0.3 (the others)
-     - 3.7
+     - 1.5 (detector_block), under 0.4 (the others)
+     - 5.4
      - 20 (detector_block), 30
-   * - faults (divider, startup and guard rows again; the master-skew row on the patched layout)
-     - 4 faults
+   * - faults (divider, startup, guard and model-jitter rows again; the master-skew row on the patched layout)
+     - 5 faults
      - not timed apart
-     - 7.7 and 1.2 wall
+     - 10.4 and 1.7 wall
      - as their benches
 
 The extracted core costs little, because its fingers are joined back into the schematic's

@@ -267,3 +267,149 @@ the figures that the benches measured at each corner.
        tail bias is filtered with a start-up bypass.
      - pn_vco at every corner prints each term and the rms ISF; its method is tested on an ideal
        oscillator.
+
+Review of the drawn core
+------------------------
+
+The landed design with its four core cells drawn and extracted was read as a design review: its
+netlists, a whole sign-off run on a clean clone, the benches' own decks and waveforms at every
+corner, a split of the locked tank into phase and amplitude modulation, and a per-device .noise
+breakdown of pn_inband's deck. DC-10 to DC-14 concern the amplitude loop, the lock detect and the
+drift step that come after the specification's rows, and stay open until those steps are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DC-1
+     - The oscillator runs that give pn_inband, loopgain and the handover bench their state held
+       REF low with en high from t = 0. The operating point left the detector's toggle between the
+       rails (q 0.74 V, qb 1.19 V at ss_cold) and both sampler gates low, so both hold capacitors
+       loaded the tank. At ss_cold band 4 and vctrl 0.9558 V then read 2.423 GHz and 259 mV, against
+       2.466 GHz and 340 mV with one master tracking, and the benches worked with Kpd 0.153 V/rad
+       where the loop has 0.193.
+     - major
+     - Every state run runs REF from t = 0, whose first edge resolves the toggle, and checks from
+       the sampler gates that exactly one master tracks between REF edges and that the masters take
+       turns. A run where both or neither do stops with an error. A detector enable raised after
+       the operating point was tried and dropped, because the follower bias then settles late and
+       moves the count by 145 to 237 ppm.
+     - tests/test_masters.py on saved ss_cold gate waveforms, where both gates low fails.
+       pn_inband, loopgain, handover and the model bench check the sampler gates in every
+       state run, the loop bench in its counts and its frozen run, and the first three print the
+       state's amplitude at every corner (whole run of 2026-12-21 started 15:28, commit bd7f71a).
+   * - DC-2
+     - The handover bench placed its REF edges from the sine-driven detector run and from
+       oscillator runs with both masters on the tank. At ss_hot its slave held +313 mV through the
+       whole run, about 47 degrees from the tank's zero crossing, while the bench printed 0.6
+       degrees from the null. A sample away from the crossing reads the handover disturbance low.
+     - major
+     - The REF edges are moved from the circuit's own held voltage, and the run fails when the mean
+       held voltage over the window is beyond Kpd·sin 10°. The bench prints held_mv.
+     - handover at every corner and over 10 samples at tt prints held_mv beside its limit
+       (whole run of 2026-12-21 started 15:28, commit bd7f71a: -16.8 to +23.6 mV against
+       limits of 34 to 86 mV). Unit tests cover the held-voltage reading and the edge placement.
+   * - DC-3
+     - gm's output branch, not the detector, sets the in-band floor. A .noise breakdown at tt puts
+       about a third of the output noise in the nfet mirror pair, a fifth in the pfet output units
+       and a tenth in the gsel tails, 229 nV/√Hz white at the gm input against the masters' kT/C at
+       -141.6 dBc/Hz.
+     - major
+     - Cut the output branch's current noise referred to the input until kT/C is within 6 dB of the
+       total. This is a step past the specification's rows (in-band target -125 dBc/Hz).
+     - Open. pn_inband prints the kT/C and amplifier terms apart at every corner.
+   * - DC-4
+     - The constant-gm tail falls 39 % at ss_cold. The locked tank swings 311 mV there against 573
+       mV at tt, Kpd spreads from 0.19 to 0.48 V/rad, the guard's fixed threshold sits 47 degrees up
+       the detector curve, and a phase-domain model of the release nearest the unstable null ends
+       at 10.4 ppm.
+     - major
+     - An amplitude loop in vco_tail at 500 mV ±10 % at every corner, past the specification's rows.
+     - Open (tank_amplitude and tank_amplitude_spread in signoff/pending). The model bench's lock
+       sweep prints every miss at every corner.
+   * - DC-5
+     - msspd_kpd was widened from 0.33 to 0.52 V/rad to 0.25 to 0.55 before the row landed, when the
+       first extracted msspd read 0.277 at ss_hot.
+     - minor
+     - The first bounds, 0.33 to 0.52 V/rad.
+     - msspd_kpd in signoff/core.toml at tt, ss_hot and ff_cold (whole run of 2026-12-21 started 15:28, commit bd7f71a).
+   * - DC-6
+     - The rms ISF of 1.41 in LR-16 came from the masters' handover kicks, not from AM-to-PM.
+     - record
+     - None needed. pn_vco already subtracts a run without injection.
+     - pn_vco prints rms_isf at every corner.
+   * - DC-7
+     - KLU was taken to give nothing on the whole-circuit decks. At the 15 ps step it solves 80 ns
+       of the tt loop deck 1.43 times faster with identical waveforms.
+     - record
+     - KLU in every transient deck, never in a .noise deck.
+     - The CPU table in the design notes.
+   * - DC-8
+     - At ff_cold the search froze preset 251 of 255, so the lock point sits near the window's top,
+       and no run shows that lock holds when the temperature moves after band select.
+     - minor
+     - A drift step past the specification: the band frozen at one temperature end and run at the
+       other.
+     - Open, after the specification's rows.
+   * - DC-9
+     - bank_low met at ff_cold only through the simulator's own error. At the 15 ps step the
+       trapezoidal rule runs the tank about 3500 ppm slow. Code 15 at the window bottom read
+       2.27311 GHz at 15 ps and 2.2811 GHz by Richardson's extrapolation from 7.5 and 3.75 ps, 1.1
+       MHz above the 2.28 GHz row.
+     - major
+     - vco_band reruns every point near an edge of the bank at half the step and reports Richardson's
+       extrapolation, after checking that the shift is the trapezoidal one. The fixed bank
+       capacitors went from 14.85 to 15.01 um sides. A move to 15.22 um, which balanced both ends,
+       put ss_cold's search on band 4 at 0.58 V, where it read 126.7 MHz/V and missed lock.
+     - vco_band at every corner prints the 15 ps and the corrected edges with each point's
+       shift against the prediction (whole run of 2026-12-21 started 15:28, commit bd7f71a). tests/test_stepcheck.py and
+       tests/test_vco_band.py cover the extrapolation and the choice of points.
+   * - DC-10
+     - An amplitude target that is a ratio of VDD moves ±10 % with the supply alone.
+     - major
+     - The amplitude loop's target comes from a reference that follows neither supply nor
+       temperature, against a replica detector at zero swing.
+     - Open, with the amplitude loop.
+   * - DC-11
+     - pn_vco's .noise runs at the DC operating point, where an amplitude loop's detector reads no
+       swing and its error amplifier sits at the rail, so the tail would be noised at three to six
+       times its real current.
+     - major
+     - The noise deck holds the loop at its regulated point and adds the loop's own term on its own
+       line.
+     - Open, with the amplitude loop.
+   * - DC-12
+     - A railed amplitude-loop start breaks the short benches (power's window, the search's counts),
+       and settling after en costs about 16 CPU minutes on the loop bench.
+     - major
+     - A clamped start-up drive, a bypass that ends at the target, and state runs that leave the
+       VCO's enable alone (the state runs of DC-1 now run REF from t = 0 instead).
+     - Open, with the amplitude loop.
+   * - DC-13
+     - A fixed guard threshold gives guard angles from 18 to 42 degrees across four amplitude codes.
+     - major
+     - The guard's threshold follows the amplitude code.
+     - Open, with the power modes.
+   * - DC-14
+     - A lock detect from the guard's window comparator accepts a beat slower than about 0.3 MHz
+       with a count of 20.
+     - major
+     - The locked flag needs at least 256 consecutive in-window edges.
+     - Open, with the lock detect.
+   * - DC-15
+     - `make loop` on a fresh clone stopped at once, because the loop and bench targets did not
+       build the drawn core that the configuration simulates.
+     - minor
+     - The loop, bench, step-check and crossed targets depend on the core build.
+     - make loop and make unit on a fresh clone with an empty HOME (2026-12-21).
+   * - DC-16
+     - The logic that acts during the lock run (divider power-down, preset_on, the wait for
+       released) is not in the ngspice run; sources stand for it.
+     - minor
+     - band_select gets a manual mode and the loop bench runs its RTL through d_cosim.
+     - Open, with band_select.

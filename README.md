@@ -44,77 +44,89 @@ cap_bank, msspd and gm) are drawn, and every bench simulates their extracted lay
 ## Results
 
 Every figure below is from the whole sign-off run (`make test` through `.ci/run`) on a clean clone
-of this tree on 2026-12-21 (commit 3482abe, 41.6 minutes on 8 cores), with the four drawn core
-cells simulated from their extracted layout (capacitance only) and every other block from its
-schematic, at a fixed step of 15 ps. The core's configuration ended SIGNOFF PASS and the whole
-circuit's SIGNOFF OPEN, with every failure listed in signoff/pending and all four planted faults
-caught. Phase noise and spur figures are estimates from .noise and from the locked run's ripple,
-as their rows say. Blank cells are corners that a row does not name, or rows whose bench does
-not exist yet. Ranges are over the 10 fixed-seed mismatch samples.
+of this tree on 2026-12-21 (started 15:28, commit bd7f71a, 61.3 minutes on 8 cores), with the
+four drawn core cells simulated from their extracted layout (capacitance only) and every other
+block from its schematic, at a fixed step of 15 ps. The core's configuration ended SIGNOFF PASS and
+the whole circuit's SIGNOFF OPEN, with every failure listed in signoff/pending and all five planted
+faults caught. Phase noise and spur figures are estimates from .noise and from the locked run's
+ripple, as their rows say, and the jitter comes from the real-number model. Blank cells are
+corners that a row does not name, or rows whose bench does not exist yet. Ranges are over the 10
+fixed-seed mismatch samples.
 
 | Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| lock_tt | loop.ferr_ppm | <= 10 ppm | 1.109 |  |  |  |
-| lock | loop.ferr_ppm | <= 10 ppm | 1.109 | 4.387 | 1.379 | 0.3005 |
-| inband_pn | pn_inband.l100k_dbc | <= -112 dBc/Hz | -126.5 | -121 | -116.4 | -129.1 |
-| inband_pn_stretch | pn_inband.l100k_dbc | <= -120 dBc/Hz | -126.5 | -121 | -116.4 | -129.1 |
-| vco_pn | pn_vco.l1m_dbc | <= -106 dBc/Hz | -117.6 | -115.2 | -115.1 | -119.5 |
-| bank_low | vco_band.fmin_ghz | <= 2.28 GHz | 2.148 | 2.039 | 2.044 | 2.273 |
-| bank_high | vco_band.fmax_ghz | >= 2.6 GHz | 2.765 | 2.65 | 2.676 | 2.892 |
-| bank_gap | vco_band.overlap_mhz | >= 0 MHz | 11.95 | 4.167 | 20.62 | 24 |
+| lock_tt | loop.ferr_ppm | <= 10 ppm | 0.9057 |  |  |  |
+| lock | loop.ferr_ppm | <= 10 ppm | 0.9057 | 1.141 | 4.767 | 0.6607 |
+| inband_pn | pn_inband.l100k_dbc | <= -112 dBc/Hz | -125.4 | -120.8 | -119.9 | -128 |
+| inband_pn_stretch | pn_inband.l100k_dbc | <= -120 dBc/Hz | -125.4 | -120.8 | -119.9 | -128 |
+| vco_pn | pn_vco.l1m_dbc | <= -106 dBc/Hz | -115.2 | -115.4 | -115 | -116 |
+| bank_low | vco_band.fmin_ghz | <= 2.28 GHz | 2.147 | 2.037 | 2.042 | 2.272 |
+| bank_high | vco_band.fmax_ghz | >= 2.6 GHz | 2.758 | 2.643 | 2.671 | 2.887 |
+| bank_gap | vco_band.overlap_mhz | >= 0 MHz | 12.31 | 5.466 | 22.53 | 22.8 |
 | divider_low | divider.cycles_min | >= 60 |  | 60 to 60 |  |  |
 | divider_high | divider.cycles_max | <= 60 |  | 60 to 60 |  |  |
-| spur | loop.spur_dbc | <= -50 dBc | -83.84 | -87.12 | -78.71 | -84.14 |
-| jitter | model.jitter_ps | <= 1 ps |  |  |  |  |
-| power | power.total_mw | <= 9 mW | 7.743 |  |  |  |
-| model_vctrl | loop.vctrl_err_mv | <= 25 mV |  |  |  |  |
-| stability | loopgain.pm_deg | >= 45 deg | 50.06 to 51.28 |  |  |  |
-| stability_corners | loopgain.pm_deg | >= 45 deg | 50.18 | 53.07 | 47.61 | 46.77 |
-| startup_time | startup.t_ns | <= 100 ns |  | 48.05 to 53.07 |  |  |
-| startup_amp | startup.amp_mv | >= 200 mV |  | 262.1 to 304.8 |  |  |
+| spur | loop.spur_dbc | <= -50 dBc | -83.96 | -88.42 | -79.67 | -79.93 |
+| jitter | model.jitter_ps | <= 1 ps | 0.1956 | 0.2565 | 0.2868 | 0.1553 |
+| power | power.total_mw | <= 9 mW | 7.739 |  |  |  |
+| model_vctrl | loop.vctrl_err_mv | <= 25 mV | 5.424 | 3.398 | 1.015 | 2.126 |
+| stability | loopgain.pm_deg | >= 45 deg | 49.76 to 51.39 |  |  |  |
+| stability_corners | loopgain.pm_deg | >= 45 deg | 51.14 | 52.97 | 48.74 | 47.71 |
+| startup_time | startup.t_ns | <= 100 ns |  | 48.17 to 53.69 |  |  |
+| startup_amp | startup.amp_mv | >= 200 mV |  | 260.3 to 303.1 |  |  |
 | fsm_bench | fsm_bench.failures | <= 0 |  |  |  |  |
 | fsm_reset | fsm_reset.unknown | <= 0 |  |  |  |  |
 | fsm_setup | fsm_flow.setup_slack_ns | >= 0 ns |  |  |  |  |
 | fsm_hold | fsm_flow.hold_slack_ns | >= 0 ns |  |  |  |  |
 | fsm_route | fsm_flow.violations | <= 0 |  |  |  |  |
-| search_kvco | loop.kvco_mhz_per_v | >= 25 and <= 120 MHz/V | 93.76 | 91.63 | 114.7 | 73.38 |
-| preset_step | loop.preset_step_mhz | <= 0.5 MHz | 0.2912 | 0.2561 | 0.3205 | 0.2507 |
-| spur_20mhz | loop.spur20_dbc | <= -50 dBc | -80.72 | -87.69 | -70.14 | -72.05 |
-| tank_pm_20mhz | loop.pm20_dbc | <= -50 dBc | -69.57 | -76.51 | -70.6 | -69.68 |
-| tank_pm_40mhz | loop.pm40_dbc | <= -50 dBc | -67.58 | -78.96 | -53.47 | -61.54 |
+| search_kvco | loop.kvco_mhz_per_v | >= 25 and <= 120 MHz/V | 98.95 | 100.8 | 73.66 | 97.14 |
+| preset_step | loop.preset_step_mhz | <= 0.5 MHz | 0.3073 | 0.2819 | 0.2059 | 0.3319 |
+| spur_20mhz | loop.spur20_dbc | <= -50 dBc | -79.86 | -80.96 | -68.93 | -73.17 |
+| tank_pm_20mhz | loop.pm20_dbc | <= -50 dBc | -74.56 | -78.24 | -71.23 | -68.82 |
+| tank_pm_40mhz | loop.pm40_dbc | <= -50 dBc | -67.22 | -75.52 | -53.67 | -64.13 |
 | gm_r_unit | gm_block.gm_r_unit | >= 0.018 and <= 0.022 | 0.01989 | 0.01839 | 0.01932 | 0.02087 |
 | release_kick | filter_block.kick_abs_mv | <= 1.4 mV | 0.3607 | 0.2805 | 0.2113 | 0.4527 |
 | preset_dac_step | preset_block.step_max_mv | <= 4.5 mV | 3.126 | 2.814 | 2.809 | 3.794 |
 | preset_dac_monotonic | preset_block.step_min_mv | >= 0 mV | 3.106 | 2.412 | 2.705 | 3.398 |
-| tank_amplitude | loop.amp_mv | >= 400 mV | 573.1 | 480.7 | 310.6 | 616.9 |
-| tank_amplitude_spread | loop.amp_mv | >= 504 and <= 756 mV | 573.1 | 480.7 | 310.6 | 616.9 |
-| stability_kvco_low | loopgain.pm_kvco_low_deg | >= 45 deg | 50.83 | 53.2 | 46.9 | 47.58 |
-| stability_kvco_high | loopgain.pm_kvco_high_deg | >= 45 deg | 50.67 | 53.21 | 47.19 | 47.39 |
+| tank_amplitude | loop.amp_mv | >= 400 mV | 574.6 | 483.3 | 314.9 | 618.2 |
+| tank_amplitude_spread | loop.amp_mv | >= 504 and <= 756 mV | 574.6 | 483.3 | 314.9 | 618.2 |
+| stability_kvco_low | loopgain.pm_kvco_low_deg | >= 45 deg | 50.84 | 53.17 | 49.06 | 47.56 |
+| stability_kvco_high | loopgain.pm_kvco_high_deg | >= 45 deg | 50.69 | 53.2 | 49.25 | 47.36 |
 | guard_threshold_pos | release_guard.thr_pos_mv | >= 130 and <= 190 mV | 159 | 145 | 145 | 173 |
 | guard_threshold_neg | release_guard.thr_neg_mv | >= 130 and <= 190 mV | 159 | 143 | 143 | 173 |
 | guard_threshold_mismatch | release_guard.thr_pos_mv | >= 130 and <= 190 mV | 151 to 169 |  |  |  |
 | guard_sequence | release_guard.sequence_errors | <= 0 | 0 | 0 | 0 | 0 |
-| handover_pm_20mhz | handover.ho_pm20_dbc | <= -50 dBc | -75.4 | -76.13 | stopped (-77.17) | -71.57 |
-| handover_pm_20mhz_mismatch | handover.ho_pm20_dbc | <= -50 dBc | -79.18 to -55.7 |  |  |  |
-| handover_pm_40mhz | handover.ho_pm40_dbc | <= -50 dBc | -57.79 | -63.74 | stopped (-50) | -55.44 |
-| handover_pm_80mhz | handover.ho_pm80_dbc | <= -50 dBc | -60.79 | -67.67 | stopped (-56.15) | -59.11 |
+| handover_pm_20mhz | handover.ho_pm20_dbc | <= -50 dBc | -70.37 | -74.3 | -70.89 | -68.98 |
+| handover_pm_20mhz_mismatch | handover.ho_pm20_dbc | <= -50 dBc | -78.03 to -56.66 |  |  |  |
+| handover_pm_40mhz | handover.ho_pm40_dbc | <= -50 dBc | -66.21 | -73.1 | -54.62 | -63.24 |
+| handover_pm_80mhz | handover.ho_pm80_dbc | <= -50 dBc | -65.32 | -66.14 | -60.45 | -63.79 |
 
 The rows after tank_pm_40mhz are the project's own, beside the specification's. The loop locks
-at every corner from a release that release_guard chose at its first decision edge, 29, 39, 57
+at every corner from a release that release_guard chose at its first decision edge, 29, 38, 54
 and 27 degrees from the unstable null at tt, ss_hot, ss_cold and ff_cold (guard angles 23, 30,
-47 and 21 degrees). The misses are all at ss_cold, where the constant-gm tail current falls 39 %:
-the locked tank swings 311 mV there, under the 400 mV floor and 46 % below tt (ss_hot's 481 mV
-is also outside the ±20 % band), and the open-loop handover bench, whose tank swings 253 mV,
-stops on its own 10 degree placement check with its 40 MHz line at -50.0 dBc. The in-band
-stretch row misses at ss_cold only (-116.4 dBc/Hz).
+46 and 21 degrees). The misses are at ss_cold, where the constant-gm tail current falls 39 %: the
+locked tank swings 315 mV there, under the 400 mV floor and 45 % below tt (ss_hot's 483 mV is also
+outside the ±20 % band). The in-band stretch row misses at ss_cold only (-119.9 dBc/Hz). The bank
+rows are judged at the circuit's frequency (Richardson's extrapolation from 15 and 7.5 ps at the
+bank's edges), and the handover rows on a run whose slave holds within Kpd·sin 10° of zero
+(-16.8 to +23.6 mV over the corners and samples).
+
+The jitter row comes from the real-number model with each corner's own block figures, and
+model_vctrl compares the model's settled vctrl with the transistors' in the loop bench. For the
+loop bench's own release the model predicts lock after 23, 31, 37 and 19 reference cycles at tt,
+ss_hot, ss_cold and ff_cold (the first cycle from which every period stays within 20 ppm), against
+28, 30 and 24 cycles on the transistors at tt, ss_hot and ff_cold. At ss_cold the transistors'
+periods still leave 20 ppm at cycle 50, and their mean over cycles 30 to 50 is 4.8 ppm, where the
+model reads 18.0 ppm. The model's lock sweep at
+±0.73 MHz start error locks all 96 starts at tt and ff_cold, but misses 4 at ss_hot and 9 at
+ss_cold, which signoff/pending lists.
 
 ![lock at tt](doc/loop_tt.png)
 
 The plot is the whole loop at tt from the same sign-off run (core extracted), drawn by `make
-loop`'s plot step from the loop bench's waveform. The preset holds vctrl at 0.637 V with the tank
-about 90 ppm below 2.4 GHz. After the release edge (dashed) the loop turns the phase away from
-the unstable null, runs up to about +1580 ppm and down to -630 ppm, and settles at 0.647 V,
-within 20 ppm in every reference period from the 30th after release.
+loop`'s plot step from the loop bench's waveform. The preset holds vctrl at 0.758 V with the tank
+within 1 ppm of 2.4 GHz. After the release edge (dashed) the loop turns the phase away from the
+unstable null, runs up to about +1600 ppm and down to -650 ppm, and settles at 0.763 V, within
+20 ppm in every reference period from the 28th after release.
 
 ## Drawn core
 
@@ -127,20 +139,20 @@ against each cell's schematic, and one row on each block alone at tt, ss_hot and
 extracts every finger as a transistor of its own. layout/merge.py joins the fingers of each
 transistor back into the schematic's form and keeps every capacitor, and every bench of both
 configurations simulates that netlist (capacitance only, no wire resistance). The figures below
-are from the whole run of 2026-12-21 (commit 3c930a6), extracted layout.
+are from the whole run of 2026-12-21 (15:28, commit bd7f71a), extracted layout.
 
 | Cell | Area (um²) | Wiring (fF) | Drawn for matching |
 | --- | --- | --- | --- |
 | vco_pair | 485 | 204 | 92 fingers on one diffusion, two-finger units in ABBA order, a dummy pair at each end, its p-well in a deep n-well tied to tail |
-| cap_bank | 8188 | 866 | rows in bit order 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3, so every bit is centred on the middle row; the n half the mirror of the p half; p and n on metal4 and metal5 spines |
+| cap_bank | 8201 | 867 | rows in bit order 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3, so every bit is centred on the middle row; the n half the mirror of the p half; p and n on metal4 and metal5 spines |
 | msspd | 4976 | 542 | the four samplers in one row (ap bp bn an) with each tank pin midway between its A and B samplers, hold capacitors under their samplers, master B's gate logic the mirror of A's, the pulse lines shielded from the toggle's nets |
 | gm | 3695 | 336 | input pair in ABBA order, each output mirror unit in the middle of its diode row, the two halves of each degeneration resistor side by side, the tail units of both sides interleaved |
 
 | Row (core.toml) | Figure | Limit | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- | --- |
-| pair_startup_gain | pair_block.startup_gain | >= 1.5 | 2.16 | 1.60 | 2.98 |
+| pair_startup_gain | pair_block.startup_gain | >= 1.5 | 2.15 | 1.59 | 2.96 |
 | bank_lsb | bank_block.lsb_ff | 55 to 82 fF | 65.5 | 74.6 | 56.9 |
-| msspd_kpd | detector_block.kpd_v_per_rad | 0.25 to 0.55 V/rad | 0.416 | 0.345 | 0.462 |
+| msspd_kpd | detector_block.kpd_v_per_rad | 0.33 to 0.52 V/rad | 0.416 | 0.345 | 0.462 |
 | msspd_master_skew | detector_block.master_skew_ps | -1 to 1 ps | 0.134 | 0.429 | 0.360 |
 | gm_unit | gm_block.gm_r_unit | 0.018 to 0.022 | 0.0199 | 0.0184 | 0.0209 |
 
@@ -148,9 +160,33 @@ The planted layout fault draws master B's sampler gate line 40 um longer than ma
 same run's rerun of the skew row on the patched copy read -1.43 ps at tt, -1.73 ps at ss_hot and
 -0.82 ps at ff_cold, so the row caught it at two of its three corners.
 
+## Real-number model
+
+The loop is also modelled in SystemVerilog with real-valued signals (model/, one module a block,
+run in Icarus). It steps at each REF edge. The detector holds Kpd sin θ after the slave's settling
+delay, gm drives -gm times the held voltage into the filter within its current limit, the R, C1,
+C2 filter is solved exactly between events, and the VCO follows the frozen band's measured
+f(vctrl) table. While the preset tie is closed vctrl sits at the preset, and the guard opens the
+tie at the first REF edge after a held voltage beyond 0.087 VDD in either sign. The in-band
+density (detector and gm, referred to phase) is added to each sample as white phase, and the VCO
+density as a random walk of its phase, both from fixed seeds.
+
+The model bench (`make bench BENCH=model CORNER=tt`) takes every figure from block runs at its own
+corner and state: Kpd and the slave's delay from the phase-stepped detector run, gm and its limit,
+the filter's .ac fit, the state and four oscillator runs around it for the table, and the pn_inband
+and pn_vco computations for the densities. It prints the jitter from 10 kHz to 10 MHz of a locked
+run of 2^17 reference periods, and sweeps 48 release-request phases with a start error of ±0.73
+MHz, listing every start that misses 10 ppm over cycles 30 to 50. The loop bench runs the same
+model with its own block figures and prints the model's settled vctrl and lock time beside the
+transistors'.
+
+The model leaves out the detector curve's harmonics, the handover sidebands at 20, 40 and 80 MHz
+(the loop bench reads them on transistors), amplitude noise, the vctrl ripple inside a reference
+period, the divider and the band search.
+
 ## Running it
 
-You need ngspice 45, Magic 8.3, the sky130A PDK under `$PDK_ROOT`, Python 3 with pip, and
+You need ngspice 45, Magic 8.3, Icarus Verilog 13, the sky130A PDK under `$PDK_ROOT`, Python 3 with pip, and
 `signoff`, the project's sign-off command (KLayout only for the layout picture). Every make target installs the Python packages it imports from
 requirements.txt. Only a run whose last
 line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
@@ -190,7 +226,8 @@ the low supply, slow transistors with low resistors and capacitors, fast ones wi
 | cells/ | one subcircuit a block, parents vco, divider and frolock |
 | layout/ | Magic scripts of the drawn core (core.tcl and one a cell), the finger merge of its extraction, the layout picture |
 | benches/ | ngspice decks (startup, divider, power, release_guard, gm_block, filter_block, preset_block, pair_block, bank_block) |
-| frolock/ | measurement code and the command benches (vco_band, pn_vco, pn_inband, loopgain, handover, loop, detector_block) |
+| model/ | the real-number SystemVerilog model of the loop, one module a block |
+| frolock/ | measurement code, the model's Python side and the command benches (vco_band, pn_vco, pn_inband, loopgain, handover, loop, model, detector_block) |
 | signoff/ | the configurations (frolock.toml for the whole circuit, core.toml for the drawn cells), the locked limits and the open items |
 | sweeps/ | the crossed corners and the step check, run by make targets outside the sign-off run |
 | tests/ | unit tests, their inputs in tests/cases, planted faults in tests/faults |
