@@ -197,6 +197,8 @@ def main():
                                threshold=GUARD_THRESHOLD_FRACTION * vdd)
     requested = float(release.wrap(release.tank_phase(edges, f_frozen, sample_edge) - lock_phase))
     predicted = model.release_run(loop_model, folder, "model_release", vctrl_frozen, requested)
+    if not predicted["released"]:
+        raise measure.MeasurementError("the model's guard never released at the loop's own request phase")
     agreement = {
         "vctrl_frozen_v": vctrl_frozen,
         "request_phase_deg": requested,
@@ -205,8 +207,6 @@ def main():
         "model_vctrl_v": predicted["vctrl_settled"],
         "vctrl_err_mv": abs(predicted["vctrl_settled"] - figures["vctrl_v"]) * 1e3,
     }
-    if not predicted["released"]:
-        raise measure.MeasurementError("the model's guard never released at the loop's own request phase")
     if predicted["lock_cycles"] is not None:
         agreement["model_lock_cycles"] = predicted["lock_cycles"]
     print("# model: settled vctrl and lock time beside the transistors'; the handover sidebands "
