@@ -116,9 +116,8 @@ loop bench's own release the model predicts lock after 23, 31, 37 and 19 referen
 ss_hot, ss_cold and ff_cold (the first cycle from which every period stays within 20 ppm), against
 28, 30 and 24 cycles on the transistors at tt, ss_hot and ff_cold. At ss_cold the transistors'
 periods still leave 20 ppm at cycle 50, and their mean over cycles 30 to 50 is 4.8 ppm, where the
-model reads 18.0 ppm. The model's lock sweep at
-±0.73 MHz start error locks all 96 starts at tt and ff_cold, but misses 4 at ss_hot and 9 at
-ss_cold, which signoff/pending lists.
+model reads 18.0 ppm. The model's lock sweep at ±0.73 MHz start error locks all 96 starts at tt and
+ff_cold, but misses 4 at ss_hot and 9 at ss_cold, which signoff/pending lists.
 
 ![lock at tt](doc/loop_tt.png)
 
