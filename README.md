@@ -48,7 +48,8 @@ of this tree on 2026-12-21 (started 15:28, commit bd7f71a, 61.3 minutes on 8 cor
 four drawn core cells simulated from their extracted layout (capacitance only) and every other
 block from its schematic, at a fixed step of 15 ps. The core's configuration ended SIGNOFF PASS and
 the whole circuit's SIGNOFF OPEN, with every failure listed in signoff/pending and all five planted
-faults caught. Phase noise and spur figures are estimates from .noise and from the locked run's
+faults caught. A second whole run on commit e5b8544 (started 16:34) gave the same values in
+55.9 minutes. Phase noise and spur figures are estimates from .noise and from the locked run's
 ripple, as their rows say, and the jitter comes from the real-number model. Blank cells are
 corners that a row does not name, or rows whose bench does not exist yet. Ranges are over the 10
 fixed-seed mismatch samples.
