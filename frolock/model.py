@@ -1,14 +1,13 @@
 """Real-number model of the loop in Icarus."""
 
 import math
-import re
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from frolock import measure, spice
+from frolock import measure, release, spice
 from frolock.design import F_REF, F_TARGET
 
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
@@ -18,7 +17,6 @@ SOURCES = tuple(PROJECT_ROOT / "model" / name for name in (
 PROGRAM = "frolock_model.vvp"
 RATIO = 60
 VCO_OFFSET = 1e6
-LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 # Lock judged as the loop bench does: mean frequency over cycles 30 to 50 after the release
 WINDOW = (30, 50)
@@ -138,7 +136,7 @@ def parse_output(text):
         stripped = line.strip()
         if not stripped or stripped.startswith("#") or "$finish called" in stripped:
             continue
-        match = LINE.match(stripped)
+        match = spice.PRINT_LINE.match(stripped)
         if not match:
             raise ModelError(f"unparsed model output line: {stripped}")
         values[match.group(1)] = float(match.group(2))
@@ -196,10 +194,6 @@ def tank_frequency(phase):
     return RATIO * F_REF + np.diff(phase) * F_REF / (2 * math.pi)
 
 
-def wrap_degrees(angle):
-    return (float(angle) + 180.0) % 360.0 - 180.0
-
-
 def lock_figures(phase, vctrl):
     """Lock figures of a run from its phase and vctrl at the REF edges from the release on."""
     if phase.size <= WINDOW[1]:
@@ -234,8 +228,8 @@ def release_run(figures, folder, name, preset_vctrl, request_phase_deg, cycles=6
     if edge < 1 or trace["tie"][edge] != 0 or trace["tie"][edge - 1] != 1:
         raise ModelError(f"{name}: the trace does not show the tie opening at edge {edge}")
     result = {"released": True, "waited": edge - 1,
-              "release_phase_deg": wrap_degrees(math.degrees(trace["phase"][edge - 1])),
-              "first_phase_deg": wrap_degrees(math.degrees(trace["phase"][edge]))}
+              "release_phase_deg": float(release.wrap(math.degrees(trace["phase"][edge - 1]))),
+              "first_phase_deg": float(release.wrap(math.degrees(trace["phase"][edge])))}
     result.update(lock_figures(trace["phase"][edge:], trace["vctrl"][edge:]))
     return result
 
