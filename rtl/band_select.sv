@@ -1,7 +1,8 @@
 // Band-select logic
 module band_select #(
-  parameter int M_COARSE = 4096,   // reference cycles a count, band search and upper preset bits
-  parameter int M_FINE = 32768,    // reference cycles a count, last two preset bits and KVCO
+  parameter int M_COARSE = 4096,   // reference cycles a count, band and preset binary searches
+  parameter int M_FINE = 32768,    // reference cycles a count, preset correction and KVCO
+  parameter int BAND_MARGIN = 2,   // counts above the target that a band must reach at the window top
   parameter int SETTLE = 64,       // reference cycles after a code change before a count
   parameter int TIMEOUT = 256      // reference cycles without released before the preset moves
 ) (
@@ -39,8 +40,8 @@ module band_select #(
     return n[3:0];
   endfunction
 
-  function automatic logic [COUNT_BITS:0] distance(input logic [COUNT_BITS-1:0] count);
-    return (count >= M_FINE) ? count - M_FINE : M_FINE - count;
+  function automatic logic [COUNT_BITS:0] distance(input logic [COUNT_BITS-1:0] value);
+    return (value >= M_FINE) ? value - M_FINE : M_FINE - value;
   endfunction
 
   // divider edges counted in their own domain, Gray coded for the crossing
@@ -83,35 +84,34 @@ module band_select #(
 
   // sequence
   typedef enum logic [3:0] {
-    S_BEGIN, S_SETTLE, S_GATE, S_DECIDE, S_POWER_DOWN, S_WAIT, S_DONE
+    S_BEGIN, S_SETTLE, S_GATE, S_DECIDE, S_WALK, S_POWER_DOWN, S_WAIT, S_DONE
   } state_t;
-  typedef enum logic [1:0] {P_BAND, P_PRESET, P_OTHER, P_KVCO} phase_t;
+  typedef enum logic [2:0] {P_BAND, P_COARSE, P_CENTRE, P_SLOPE, P_LOW, P_HIGH} phase_t;
 
   state_t state;
   phase_t phase;
   logic [2:0] bit_index;
-  logic [3:0] band_code, band_keep;
-  logic [7:0] preset_code, preset_keep, trial_last, final_code, alt_code;
-  logic [3:0] gsel_code;
-  logic [COUNT_BITS-1:0] count, count_trial, count_other, edges_start;
+  logic [3:0] band_code, band_keep, gsel_code;
+  logic [7:0] preset_code, preset_keep, coarse_code, low_code, final_code, alt_code;
+  logic [COUNT_BITS-1:0] count, count_centre, count_low, edges_start, gate_length;
+  logic signed [23:0] predicted;
+  logic signed [COUNT_BITS:0] slope;
   logic [15:0] timer;
-  logic [COUNT_BITS-1:0] gate_length;
   logic moved;
 
-  wire fine = (phase != P_BAND) && !(phase == P_PRESET && bit_index >= 3'd2);
+  wire fine = (phase != P_BAND) && (phase != P_COARSE);
   wire [COUNT_BITS-1:0] m_now = fine ? COUNT_BITS'(M_FINE) : COUNT_BITS'(M_COARSE);
+  wire [7:0] slope_code = (coarse_code >= KVCO_STEPS) ? coarse_code - 8'(KVCO_STEPS)
+                                                      : coarse_code + 8'(KVCO_STEPS);
 
   // decisions on the count just taken
-  wire [3:0] band_kept = (count >= gate_length) ? band_code : band_keep;
-  wire preset_below = (count <= gate_length);
-  wire [7:0] preset_kept = preset_below ? preset_code : preset_keep;
-  wire trial_nearer = (distance(count_trial) == distance(count)) ? (trial_last < preset_code)
-                                                                 : (distance(count_trial) < distance(count));
-  wire [7:0] nearer_code = trial_nearer ? trial_last : preset_code;
-  wire [COUNT_BITS-1:0] count_final = (final_code == trial_last) ? count_trial : count_other;
-  wire signed [COUNT_BITS:0] delta = (final_code >= KVCO_STEPS)
-                                     ? $signed({1'b0, count_final}) - $signed({1'b0, count})
-                                     : $signed({1'b0, count}) - $signed({1'b0, count_final});
+  wire [3:0] band_kept = (count >= gate_length + COUNT_BITS'(BAND_MARGIN)) ? band_code : band_keep;
+  wire [7:0] preset_kept = (count <= gate_length) ? preset_code : preset_keep;
+  wire signed [COUNT_BITS:0] slope_now = (coarse_code >= KVCO_STEPS)
+                                         ? $signed({1'b0, count_centre}) - $signed({1'b0, count})
+                                         : $signed({1'b0, count}) - $signed({1'b0, count_centre});
+  wire low_nearer = distance(count_low) <= distance(count);
+  wire signed [23:0] step_up = predicted + 24'(slope);
   wire [7:0] manual_alt = alt_up ? ((preset_in == PRESET_TOP) ? preset_in - 8'd1 : preset_in + 8'd1)
                                  : ((preset_in == 8'd0) ? 8'd1 : preset_in - 8'd1);
 
@@ -122,18 +122,21 @@ module band_select #(
       bit_index <= 3'd3;
       band_code <= '0;
       band_keep <= '0;
+      gsel_code <= '0;
       preset_code <= PRESET_TOP;
       preset_keep <= '0;
-      trial_last <= '0;
+      coarse_code <= '0;
+      low_code <= '0;
       final_code <= '0;
       alt_code <= '0;
-      gsel_code <= '0;
       count <= '0;
-      count_trial <= '0;
-      count_other <= '0;
+      count_centre <= '0;
+      count_low <= '0;
       edges_start <= '0;
-      timer <= '0;
       gate_length <= '0;
+      predicted <= '0;
+      slope <= '0;
+      timer <= '0;
       moved <= 1'b0;
       preset_on <= 1'b1;
       div_en <= 1'b0;
@@ -186,12 +189,12 @@ module band_select #(
           timer <= 16'(SETTLE);
           state <= S_SETTLE;
           case (phase)
-            // keep the largest band code that still reaches the target
+            // keep the largest band code that reaches the target with a margin
             P_BAND: begin
               band_keep <= band_kept;
               if (bit_index == 3'd0) begin
                 band_code <= band_kept;
-                phase <= P_PRESET;
+                phase <= P_COARSE;
                 bit_index <= 3'd7;
                 preset_keep <= '0;
                 preset_code <= 8'b1000_0000;
@@ -201,41 +204,70 @@ module band_select #(
               end
             end
 
-            // keep the largest preset at or below the target
-            P_PRESET: begin
+            // keep the largest preset at or below the target, on short counts
+            P_COARSE: begin
               preset_keep <= preset_kept;
               if (bit_index == 3'd0) begin
-                count_trial <= count;
-                trial_last <= preset_code;
-                if (!preset_below) preset_code <= preset_code - 8'd1;
-                else if (preset_code == PRESET_TOP) preset_code <= PRESET_TOP - 8'd1;
-                else preset_code <= preset_code + 8'd1;
-                phase <= P_OTHER;
+                coarse_code <= preset_kept;
+                preset_code <= preset_kept;
+                phase <= P_CENTRE;
               end else begin
                 bit_index <= bit_index - 3'd1;
                 preset_code <= preset_kept | (8'd1 << (bit_index - 3'd1));
               end
             end
 
-            // keep the nearer of the two bracketing presets, then count 16 steps away for KVCO
-            P_OTHER: begin
-              count_other <= count;
-              final_code <= nearer_code;
-              alt_code <= trial_nearer ? preset_code : trial_last;
-              preset_code <= (nearer_code >= KVCO_STEPS) ? nearer_code - 8'(KVCO_STEPS)
-                                                         : nearer_code + 8'(KVCO_STEPS);
-              phase <= P_KVCO;
+            // count the binary search's preset on a long count
+            P_CENTRE: begin
+              count_centre <= count;
+              predicted <= 24'(signed'({1'b0, count})) - 24'(M_FINE);
+              preset_code <= slope_code;
+              phase <= P_SLOPE;
             end
 
-            // turn the count difference into a gm setting and freeze the preset
-            P_KVCO: begin
-              gsel_code <= gsel_table(delta);
-              preset_code <= final_code;
+            // count 16 presets away for KVCO, then walk to the predicted bracket
+            P_SLOPE: begin
+              slope <= slope_now;
+              gsel_code <= gsel_table(slope_now);
+              predicted <= predicted * 24'sd16;
+              low_code <= (coarse_code == PRESET_TOP) ? PRESET_TOP - 8'd1 : coarse_code;
+              state <= S_WALK;
+            end
+
+            // keep the nearer of the two bracketing presets
+            P_LOW: begin
+              count_low <= count;
+              preset_code <= low_code + 8'd1;
+              phase <= P_HIGH;
+            end
+
+            P_HIGH: begin
+              final_code <= low_nearer ? low_code : low_code + 8'd1;
+              alt_code <= low_nearer ? low_code + 8'd1 : low_code;
+              preset_code <= low_nearer ? low_code : low_code + 8'd1;
               div_en <= 1'b0;
               timer <= '0;
               state <= S_POWER_DOWN;
             end
+
+            default: state <= S_BEGIN;
           endcase
+        end
+
+        // step one preset a cycle along the measured slope to the largest code predicted at or below the target
+        S_WALK: begin
+          if (slope > 0 && predicted > 0 && low_code > 8'd0) begin
+            low_code <= low_code - 8'd1;
+            predicted <= predicted - 24'(slope);
+          end else if (slope > 0 && predicted <= 0 && step_up <= 0 && low_code < PRESET_TOP - 8'd1) begin
+            low_code <= low_code + 8'd1;
+            predicted <= step_up;
+          end else begin
+            preset_code <= low_code;
+            phase <= P_LOW;
+            timer <= 16'(SETTLE);
+            state <= S_SETTLE;
+          end
         end
 
         // one reference cycle with the divider off before the release request
