@@ -13,6 +13,9 @@ BAND_BITS = 4
 PRESET_BITS = 8
 PRESET_TOP = (1 << PRESET_BITS) - 1
 KVCO_STEPS = 16
+# A band must reach the target by two counts of 4096 reference cycles at the window's top, as
+# band_select requires, so that the preset never ends on the DAC's last code
+BAND_MARGIN = 2.0 / 4096
 PRESET_SEARCH_COUNTS = 8
 # A tank below this differential swing has not started, so its frequency means nothing
 MIN_AMPLITUDE = 0.1
@@ -159,12 +162,12 @@ def preset_volts(code, vdd):
 
 
 def band_search(frequency_at_top):
-    """Largest band code that still reaches the target at the window's top, and its frequency."""
+    """Largest band code that still reaches the target with the margin at the window's top, and its frequency."""
     band, f_band = 0, None
     for bit in reversed(range(BAND_BITS)):
         trial = band | (1 << bit)
         f = frequency_at_top(trial)
-        if f >= F_TARGET:
+        if f >= F_TARGET * (1 + BAND_MARGIN):
             band, f_band = trial, f
     return band, f_band
 

@@ -41,6 +41,16 @@ def test_band_search_keeps_largest_code_that_reaches_target():
     assert search.band_search(lambda code: 2.0e9) == (0, None)
 
 
+def test_band_search_needs_the_margin():
+    # code 5 reaches the target by half the margin only, code 4 by more
+    tops = {code: search.F_TARGET + 20e6 - 4e6 * code for code in range(5)}
+    tops.update({5: search.F_TARGET + 0.6e6})
+    tops.update({code: search.F_TARGET - 30e6 * (code - 5) for code in range(6, 16)})
+    band, _ = search.band_search(lambda code: tops[code])
+    assert tops[5] >= search.F_TARGET
+    assert band == 4
+
+
 def test_frozen_state_on_a_model_oscillator(monkeypatch):
     monkeypatch.setattr(search, "count",
                         lambda name, vdd, band, preset, gsel=6, div_en=True: model_frequency(band, preset))
