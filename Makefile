@@ -10,7 +10,7 @@ STAMP = build/.requirements
 CORE = vco_pair cap_bank msspd gm
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: test unit layout core core-plot signoff pending loop bench step-check crossed clean
+.PHONY: test unit layout core core-plot signoff pending loop bench step-check crossed datasheet clean
 
 # Python packages that the targets import
 $(STAMP): requirements.txt
@@ -48,6 +48,13 @@ unit: $(STAMP)
 
 pending:
 	@cat signoff/pending
+
+# datasheet plots and tables from a whole run: make datasheet RUN=build/signoff/frolock NAME="2026-12-21 16:34, commit e5b8544"
+RUN ?= build/signoff/frolock
+datasheet: $(STAMP) core-plot
+	@test -n "$(NAME)" || { echo "name the run: make datasheet RUN=folder NAME=\"date time, commit\""; exit 1; }
+	$(PYTHON) -m frolock.plot_datasheet $(RUN) "$(NAME)" doc
+	$(PYTHON) -m frolock.results_table $(RUN) "$(NAME)" doc build/datasheet/readme_results.md
 
 # whole loop locking at one corner, with its plot
 loop: $(STAMP) core

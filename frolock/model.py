@@ -293,22 +293,34 @@ def integrated_jitter(phase, rate=F_REF, band=JITTER_BAND, segment=JITTER_SEGMEN
     return math.sqrt(band_power(frequency, density, *band)) / (2 * math.pi * carrier)
 
 
+def jitter_count():
+    """REF edges of the locked run that the jitter integrates, half-overlapping segments."""
+    return JITTER_SEGMENT * (JITTER_SEGMENTS + 1) // 2
+
+
 def jitter(figures, folder, name, seed=1):
     """Integrated jitter (s rms) from 10 kHz to 10 MHz of a long locked run with noise."""
     if figures.inband_dbc is None or figures.vco_dbc is None:
         raise ModelError("the jitter run needs both noise densities")
-    count = JITTER_SEGMENT * (JITTER_SEGMENTS + 1) // 2
     lock = vctrl_at(figures, F_TARGET)
-    values, trace = run(figures, folder, name, lock, 0.0, JITTER_SETTLE + count, seed,
+    values, trace = run(figures, folder, name, lock, 0.0, JITTER_SETTLE + jitter_count(), seed,
                         start_released=True, substeps=JITTER_SUBSTEPS)
+    return integrated_jitter(jitter_phase(values, trace, name))
+
+
+def jitter_phase(values, trace, name):
+    """Phase (rad) of a locked run with noise at the REF edges that the jitter integrates."""
     if int(values["release_edge"]) != 0 or np.any(trace["tie"][1:] != 0):
         raise ModelError(f"{name}: the run did not start released")
+    count = jitter_count()
     phase = trace["phase"][JITTER_SETTLE + 1:]
+    if phase.size < count:
+        raise ModelError(f"{name}: {phase.size} REF edges after the settling, {count} needed")
     wander = float(np.max(np.abs(phase)))
     if wander > LOCKED_PHASE_RAD:
         raise ModelError(f"{name}: the sampled phase wanders {math.degrees(wander):.1f} deg from the "
                          f"stable null, off the detector curve's stable half, so the loop is not locked")
-    return integrated_jitter(phase[:count])
+    return phase[:count]
 
 
 def lock_sweep(figures, folder, vctrl_for_error, start_error_hz, phases=48):

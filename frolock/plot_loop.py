@@ -18,7 +18,8 @@ def netlist_source(folder):
     return "schematic"
 
 
-def main(folder, picture):
+def draw(folder, run_name=None):
+    """Figure of vctrl and the frequency error, its title naming the netlists and the run."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -49,9 +50,14 @@ def main(folder, picture):
     lower.set_ylim(-2000, 2000)
     lower.set_ylabel("frequency error (ppm)")
     lower.set_xlabel("time (ns)")
-    figure.suptitle(f"frolock lock at {Path(folder).name} ({netlist_source(folder)}); dashed: release")
+    title = f"frolock lock at {Path(folder).name} ({netlist_source(folder)}); dashed: release"
+    figure.suptitle(f"{title}\nwhole sign-off run {run_name}" if run_name else title)
     figure.tight_layout()
-    figure.savefig(picture, dpi=90)
+    return figure
+
+
+def main(folder, picture):
+    draw(folder).savefig(picture, dpi=90)
     print(f"wrote {picture}")
 
 

@@ -1,0 +1,2 @@
+* The cells of bench gm_block
+* gm, extracted by the project

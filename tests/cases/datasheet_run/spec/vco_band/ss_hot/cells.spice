@@ -1,0 +1,3 @@
+* The cells of bench vco_band
+* vco_pair
+* cap_bank
