@@ -225,12 +225,36 @@ def save(figure, picture):
     print(f"wrote {picture} ({Path(picture).stat().st_size // 1024} kB)", flush=True)
 
 
+def panels(plt, corners):
+    """One panel a corner, two to a row; the shown panels and those that carry the axis labels."""
+    rows = math.ceil(len(corners) / 2)
+    figure, axes = plt.subplots(rows, 2, sharex=True, sharey=True, figsize=(8, 3.2 * rows), squeeze=False)
+    shown = list(axes.flat[:len(corners)])
+    for axis in axes.flat[len(corners):]:
+        axis.set_visible(False)
+    bottom = [axis for index, axis in enumerate(shown) if index + 2 >= len(shown)]
+    for axis in bottom:
+        axis.xaxis.set_tick_params(labelbottom=True)
+    return figure, shown, bottom, shown[::2]
+
+
+def no_figure(axis, corner, row):
+    """Say in the panel that the run made no figure there, rather than leave it blank."""
+    axis.text(0.5, 0.5, f"the run made no {row} figure at {corner}", transform=axis.transAxes,
+              ha="center", va="center", fontsize=8)
+    axis.set_title(corner, fontsize=9)
+    print(f"no {row} figure at {corner}: panel left empty", flush=True)
+
+
 def draw_tuning(run, picture):
     plt = pyplot()
-    figure, axes = plt.subplots(2, 2, sharex=True, sharey=True, figsize=(8, 6.4))
+    figure, axes, bottom, left = panels(plt, run.corners)
     colours = plt.get_cmap("viridis")
     sources, steps = set(), set()
-    for axis, corner in zip(axes.flat, run.corners):
+    for axis, corner in zip(axes, run.corners):
+        if run.value("bank_low", corner) is None:
+            no_figure(axis, corner, "bank_low")
+            continue
         folder = run.bench("vco_band", corner)
         tuning = read_tuning(folder / "command.log")
         same_figure(tuning.printed["fmin_ghz"], run.value("bank_low", corner), f"vco_band at {corner}")
@@ -250,9 +274,11 @@ def draw_tuning(run, picture):
         axis.axhline(F_TARGET / 1e9, color="red", linestyle="--", linewidth=0.8)
         axis.set_title(f"{corner}, searched code {tuning.searched}", fontsize=9)
         axis.grid(True, linewidth=0.3)
-    for axis in axes[-1]:
+    if not sources:
+        raise PlotError("the run made no bank figure at any corner, so there is no tuning to draw")
+    for axis in bottom:
         axis.set_xlabel("vctrl (V)")
-    for axis in axes[:, 0]:
+    for axis in left:
         axis.set_ylabel("tank frequency (GHz)")
     figure.suptitle(f"Tuning of the 16 bank codes at the fixed {' / '.join(f'{step:g}' for step in sorted(steps))} "
                     f"ps step, not corrected for the step; dashed: 2.4 GHz\n"
@@ -288,9 +314,13 @@ def phase_noise(folder):
 
 def draw_phase_noise(run, picture):
     plt = pyplot()
-    figure, axes = plt.subplots(2, 2, sharex=True, sharey=True, figsize=(8, 6.4))
-    sources = set()
-    for axis, corner in zip(axes.flat, run.corners):
+    figure, axes, bottom, left = panels(plt, run.corners)
+    sources, legend = set(), None
+    lowest, highest = -160, -80
+    for axis, corner in zip(axes, run.corners):
+        if run.value("jitter", corner) is None:
+            no_figure(axis, corner, "jitter")
+            continue
         folder = run.bench("model", corner)
         noise = phase_noise(folder)
         same_figure(noise["jitter"] * 1e12, run.value("jitter", corner), f"model at {corner}")
@@ -314,12 +344,19 @@ def draw_phase_noise(run, picture):
                       linestyle="--", label="VCO free-running")
         axis.set_title(f"{corner}: {noise['jitter'] * 1e12:.3f} ps rms, 10 kHz to 10 MHz", fontsize=9)
         axis.set_xlim(*model.JITTER_BAND)
-        axis.set_ylim(-160, -80)
         axis.grid(True, which="both", linewidth=0.3)
-    axes.flat[0].legend(fontsize=6, loc="upper right")
-    for axis in axes[-1]:
+        legend = legend or axis.legend(fontsize=6, loc="upper right")
+
+        # Widen the shared scale to hold every total
+        total = dbc(noise["welch_density"])
+        lowest = min(lowest, 10 * math.floor(total.min() / 10) - 10)
+        highest = max(highest, 10 * math.ceil(total.max() / 10) + 10)
+    if not sources:
+        raise PlotError("the run made no jitter figure at any corner, so there is no phase noise to draw")
+    axes[0].set_ylim(lowest, highest)
+    for axis in bottom:
         axis.set_xlabel("offset from 2.4 GHz (Hz)")
-    for axis in axes[:, 0]:
+    for axis in left:
         axis.set_ylabel("phase noise (dBc/Hz)")
     figure.suptitle(f"Phase noise of the real-number model with each corner's block figures, "
                     f"densities estimated from .noise\nblock runs: {' / '.join(sorted(sources))}, "
@@ -365,6 +402,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
     except (PlotError, results_table.TableError, spice.SimulationError, model.ModelError,
-            ValueError) as error:
+            FileNotFoundError, ValueError) as error:
         print(f"plot_datasheet failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,6 +1,7 @@
 """Readers and noise terms of the datasheet plots."""
 
 import math
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -127,3 +128,22 @@ def test_missing_trace_fails(tmp_path, monkeypatch):
                                          "sigma_inband_rad = 1e-3\nsigma_vco_rad = 1e-3\n")
     with pytest.raises(plot_datasheet.PlotError, match="missing model trace"):
         plot_datasheet.phase_noise(tmp_path)
+
+
+def test_tuning_plot_draws_the_corners_that_have_figures(tmp_path):
+    print("drawing the tuning of a run with figures at tt alone")
+    run = tmp_path / "run"
+    shutil.copytree(CASES / "datasheet_run", run)
+    values = run / "spec" / "values.csv"
+    kept = [line for line in values.read_text().splitlines() if not line.startswith("bank_")]
+    values.write_text("\n".join(kept + ["bank_low,tt,2.18567,GHz,schematic",
+                                        "bank_high,tt,2.772,GHz,schematic"]) + "\n")
+    shutil.copy(LOG, run / "spec" / "vco_band" / "tt" / "command.log")
+    picture = tmp_path / "tuning.png"
+    plot_datasheet.draw_tuning(plot_datasheet.Run(run, "known run", CASES / "datasheet.toml"), picture)
+    assert picture.stat().st_size > 10000
+
+    # A bank figure that the folder's log does not print belongs to another run
+    values.write_text(values.read_text().replace("bank_high,tt,2.772", "bank_high,tt,2.758"))
+    with pytest.raises(plot_datasheet.PlotError, match="not this run's"):
+        plot_datasheet.draw_tuning(plot_datasheet.Run(run, "known run", CASES / "datasheet.toml"), picture)

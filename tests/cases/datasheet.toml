@@ -15,6 +15,12 @@ max = 2.28
 unit = "GHz"
 
 [[spec]]
+name = "bank_high"
+figure = "vco_band.fmax_ghz"
+min = 2.6
+unit = "GHz"
+
+[[spec]]
 name = "inband_pn"
 figure = "pn_inband.l100k_dbc"
 max = -112
