@@ -152,8 +152,7 @@ def main():
         if not table_path.exists():
             raise BenchError(f"{table_path} is missing")
         table_text = table_path.read_text()
-        header, points = read_table(table_path)
-        shift = header.get("divider_shift_hz", 0.0)
+        _, points = read_table(table_path)
         step = bank_step(points)
         print(f"{corner}: bank step {step / 1e6:.2f} MHz at the target", flush=True)
         for eighth in range(OFFSETS):
@@ -164,12 +163,14 @@ def main():
             results.append(result)
 
         # a start error near zero at the stable null, which the guard's time-out must resolve; the
-        # bank offset is moved until the frozen preset lands there, and that run is the case
+        # bank offset is moved until the frozen preset lands there, and that run is the case.
+        # The divider's power-down shift is left out here, because at most corners it is nearly
+        # half a preset step, and a start error near zero would sit on the nearer-of-two boundary.
         offset, previous = 0.0, None
         for attempt in range(NEAR_ZERO_TRIES):
             name = f"{corner}_time_out_{attempt}"
             result = run_case(folder, name, case_text(table_text, offset_hz=f"{offset:.1f}", phase_deg=0.0,
-                                                      expect_timeout=1))
+                                                      divider_shift_hz=0.0, expect_timeout=1))
             error = result["start_error_hz"]
             if abs(error - NEAR_ZERO_HZ) < 10.0:
                 report(name, result, failures)
@@ -181,8 +182,8 @@ def main():
             print(f"  {name}: start error {error:+.0f} Hz, moving the bank offset", flush=True)
             offset, previous = offset + NEAR_ZERO_HZ - error, error
         if corner not in near_zero:
-            unforced.append(f"{corner}: the nearest start error the search reaches is {error / 1e3:+.1f} kHz "
-                            f"(the divider's power-down shift is {shift / 1e3:+.0f} kHz), so no time-out is forced")
+            unforced.append(f"{corner}: the nearest start error the search reaches is {error / 1e3:+.1f} kHz, "
+                            "so no time-out is forced")
             print(f"  {unforced[-1]}", flush=True)
 
     # manual mode with one corner's own codes, released at once and after a time-out
@@ -192,8 +193,9 @@ def main():
     table_text = (TABLES / f"fsm_table_{corner}.txt").read_text()
     codes = dict(band_in=forced["band"], preset_in=forced["preset"], gsel_in=forced["gsel"], alt_up=0)
     for name, phase in ((f"{corner}_manual", 60.0), (f"{corner}_manual_time_out", 0.0)):
-        result = run_case(folder, name, case_text(table_text, manual=1, offset_hz=f"{offset:.1f}",
-                                                  phase_deg=phase, expect_timeout=int(phase == 0.0), **codes))
+        text = case_text(table_text, manual=1, offset_hz=f"{offset:.1f}", divider_shift_hz=0.0, phase_deg=phase,
+                         expect_timeout=int(phase == 0.0), **codes)
+        result = run_case(folder, name, text)
         report(name, result, failures)
         results.append(result)
 
