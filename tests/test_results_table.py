@@ -144,3 +144,39 @@ def test_documents_name_the_script_and_run():
     assert "| bank_low | vco_band.fmin_ghz | <= 2.28 GHz | extracted core (tt), schematic (ss_hot) | " \
            "2.147 | 2.037 | - |" in table
     assert "The run made no figure for fsm_bench." in table
+
+
+def write_logs(root, loop_lines, fsm_lines="band_select_ms = 4.5386\n"):
+    for corner in ("tt", "ss_hot", "ss_cold", "ff_cold"):
+        folder = root / "spec" / "loop" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(loop_lines[corner])
+        (folder / "cells.spice").write_text("* vco_pair, extracted by magic\n* cap_bank, extracted by magic\n"
+                                            "* msspd, extracted by magic\n* gm, extracted by magic\n")
+    folder = root / "spec" / "fsm_bench" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(fsm_lines)
+
+
+def test_timing_rows_read_each_corner_in_its_place(tmp_path):
+    lines = {corner: f"waited_cycles = {index}\nlock_cycles = {20 + index}\nmodel_lock_cycles = {30 + index}\n"
+             for index, corner in enumerate(("tt", "ss_hot", "ss_cold", "ff_cold"))}
+    lines["ss_cold"] = "waited_cycles = 2\nmodel_lock_cycles = 37\n"
+    write_logs(tmp_path, lines)
+    rows = {row["figure"]: row for row in results_table.timing_rows(tmp_path, ["tt", "ss_hot", "ss_cold", "ff_cold"])}
+    assert rows["loop.lock_cycles"]["cells"] == ["20", "21", "-", "23"]
+    assert rows["loop.model_lock_cycles"]["cells"] == ["30", "31", "37", "33"]
+    assert rows["fsm_bench.band_select_ms"]["cells"] == ["4.539"]
+    assert rows["loop.lock_cycles"]["source"] == "extracted core"
+
+
+def test_timing_rows_missing_log_or_figure_fail(tmp_path):
+    lines = {corner: "waited_cycles = 0\nlock_cycles = 20\nmodel_lock_cycles = 30\n"
+             for corner in ("tt", "ss_hot", "ss_cold", "ff_cold")}
+    write_logs(tmp_path, lines, fsm_lines="failures = 0\n")
+    with pytest.raises(results_table.TableError, match="band_select_ms"):
+        results_table.timing_rows(tmp_path, ["tt", "ss_hot", "ss_cold", "ff_cold"])
+    (tmp_path / "spec" / "fsm_bench" / "tt" / "command.log").write_text("band_select_ms = 4.5\n")
+    (tmp_path / "spec" / "loop" / "ss_hot" / "command.log").unlink()
+    with pytest.raises(results_table.TableError, match="missing"):
+        results_table.timing_rows(tmp_path, ["tt", "ss_hot", "ss_cold", "ff_cold"])
