@@ -188,16 +188,17 @@ def main():
 
     # manual mode with one corner's own codes, released at once and after a time-out
     if not near_zero:
-        raise BenchError("no corner's table let the search start near zero, so no time-out was forced")
-    corner, (offset, forced) = next(iter(near_zero.items()))
-    table_text = (TABLES / f"fsm_table_{corner}.txt").read_text()
-    codes = dict(band_in=forced["band"], preset_in=forced["preset"], gsel_in=forced["gsel"], alt_up=0)
-    for name, phase in ((f"{corner}_manual", 60.0), (f"{corner}_manual_time_out", 0.0)):
-        text = case_text(table_text, manual=1, offset_hz=f"{offset:.1f}", divider_shift_hz=0.0, phase_deg=phase,
-                         expect_timeout=int(phase == 0.0), **codes)
-        result = run_case(folder, name, text)
-        report(name, result, failures)
-        results.append(result)
+        failures.append("no corner's table let the search start near zero, so no time-out was forced "
+                        "and the manual cases did not run")
+    for corner, (offset, forced) in list(near_zero.items())[:1]:
+        table_text = (TABLES / f"fsm_table_{corner}.txt").read_text()
+        codes = dict(band_in=forced["band"], preset_in=forced["preset"], gsel_in=forced["gsel"], alt_up=0)
+        for name, phase in ((f"{corner}_manual", 60.0), (f"{corner}_manual_time_out", 0.0)):
+            text = case_text(table_text, manual=1, offset_hz=f"{offset:.1f}", divider_shift_hz=0.0,
+                             phase_deg=phase, expect_timeout=int(phase == 0.0), **codes)
+            result = run_case(folder, name, text)
+            report(name, result, failures)
+            results.append(result)
 
     automatic = [result for result in results if "kvco_mhz_per_v" in result]
     print("# band-select RTL around the model: VCO tables from a whole run, offsets over one bank step")

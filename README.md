@@ -184,6 +184,34 @@ The model leaves out the detector curve's harmonics, the handover sidebands at 2
 (the loop bench reads them on transistors), amplitude noise, the vctrl ripple inside a reference
 period, the divider and the band search.
 
+## Band-select logic
+
+band_select (rtl/band_select.sv, synthesisable SystemVerilog) runs the start-up on the reference
+clock. It counts divider edges in the divider's own clock domain as a Gray code, synchronised onto
+the reference, and compares each count over M reference cycles with M. It searches the bank code
+from the MSB with the preset at the window's top, keeping the largest code that reaches 2.4 GHz
+by two counts (M = 4096). It searches the preset from the MSB on M = 4096, counts the result and a
+preset 16 steps away on M = 32768, walks along that slope to the two presets that bracket the
+target, counts both on M = 32768 and keeps the nearer. The same pair of long counts sets g from a
+table. It then powers the divider down, drops preset_on one reference cycle later and waits for
+released. After 256 reference cycles without it, it moves the preset once to the other bracketing
+code. In manual mode the host's band, preset and gain go straight to the top cell and the
+sequence starts at the power-down. The loop bench runs the RTL in that mode inside its ngspice
+run of the lock, through d_cosim with Icarus.
+
+Three benches judge the logic, each once and without corners. fsm_bench runs the RTL against the
+real-number model's bank VCO, detector and guard, over VCO tables of every corner taken from a
+whole run (tests/cases/fsm_table_*.txt, written by frolock/fsm_cases.py), bank offsets over one
+step in eighths, a start error near zero that forces the guard's time-out, and manual mode. It
+checks band, preset, gsel, the order of power-down, request, release and done, the start error
+against the 0.73 MHz budget and the 5 ms budget. fsm_reset is a reset test in Icarus that fails on
+any unknown output. fsm_flow takes the RTL through the kit's stock OpenROAD flow on sky130hd and
+prints setup and hold slack at the slow and fast corners with a 5 % derate, and the routing
+violations.
+
+The datasheet (doc/datasheet.rst) describes the IP for its user, with the start-up sequence, the
+results per corner and their sources, and plots drawn from the last whole run.
+
 ## Running it
 
 You need ngspice 45, Magic 8.3, Icarus Verilog 13, the sky130A PDK under `$PDK_ROOT`, Python 3 with pip, and
@@ -211,6 +239,12 @@ One bench at one corner, while you work:
 
     make bench BENCH=vco_band CORNER=ss_hot
 
+Redraw the datasheet's plots (doc/tuning.png, doc/phase_noise.png, doc/loop_tt.png) and its
+tables (doc/datasheet_results.rst, doc/datasheet_timing.rst, and the README's table in
+build/datasheet/readme_results.md) from a whole run's folder:
+
+    make datasheet RUN=build/signoff/frolock NAME="date time, commit"
+
 Two design sweeps run outside the sign-off run, and their results are recorded in
 doc/design_notes.rst: the tank frequency at the fixed step and at half of it against the
 trapezoidal prediction, and each block's shortest bench at the crossed corners (fast and hot at
@@ -225,10 +259,11 @@ the low supply, slow transistors with low resistors and capacitors, fast ones wi
 | --- | --- |
 | cells/ | one subcircuit a block, parents vco, divider and frolock |
 | layout/ | Magic scripts of the drawn core (core.tcl and one a cell), the finger merge of its extraction, the layout picture |
-| benches/ | ngspice decks (startup, divider, power, release_guard, gm_block, filter_block, preset_block, pair_block, bank_block) |
-| model/ | the real-number SystemVerilog model of the loop, one module a block |
-| frolock/ | measurement code, the model's Python side and the command benches (vco_band, pn_vco, pn_inband, loopgain, handover, loop, model, detector_block) |
+| benches/ | ngspice decks (startup, divider, power, release_guard, gm_block, filter_block, preset_block, pair_block, bank_block) and the logic's testbenches (fsm_bench, fsm_reset) |
+| rtl/ | band_select, the start-up logic |
+| model/ | the real-number SystemVerilog model of the loop, one module a block, and the bank VCO that fsm_bench runs band_select against |
+| frolock/ | measurement code, the model's Python side and the command benches (vco_band, pn_vco, pn_inband, loopgain, handover, loop, model, detector_block, fsm_bench, fsm_reset, fsm_flow), the datasheet scripts |
 | signoff/ | the configurations (frolock.toml for the whole circuit, core.toml for the drawn cells), the locked limits and the open items |
 | sweeps/ | the crossed corners and the step check, run by make targets outside the sign-off run |
 | tests/ | unit tests, their inputs in tests/cases, planted faults in tests/faults |
-| doc/ | design review and design notes |
+| doc/ | datasheet with its generated tables and plots, design review and design notes |
