@@ -68,9 +68,9 @@ module band_select #(
       gray_sync <= gray_meta;
     end
 
-  always_comb begin
-    edges[COUNT_BITS-1] = gray_sync[COUNT_BITS-1];
-    for (int i = COUNT_BITS - 2; i >= 0; i--) edges[i] = edges[i+1] ^ gray_sync[i];
+  assign edges[COUNT_BITS-1] = gray_sync[COUNT_BITS-1];
+  for (genvar i = 0; i < COUNT_BITS - 1; i++) begin : decode
+    assign edges[i] = edges[i+1] ^ gray_sync[i];
   end
 
   // synchronise start and find its rising edge
