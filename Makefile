@@ -10,7 +10,7 @@ STAMP = build/.requirements
 CORE = vco_pair cap_bank msspd gm
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: test unit layout core core-plot signoff pending loop bench step-check crossed clean
+.PHONY: test unit layout core core-plot signoff pending loop bench flow step-check crossed clean
 
 # Python packages that the targets import
 $(STAMP): requirements.txt
@@ -57,6 +57,10 @@ loop: $(STAMP) core
 # one bench at one corner: make bench BENCH=vco_band CORNER=ss_hot
 bench: $(STAMP) core
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# band-select logic through the stock flow, routed and timed at its slow and fast corners
+flow: $(STAMP)
+	$(SIGNOFF) sim $(CONFIG) fsm_flow --corner tt
 
 # tank frequency at the fixed step and at half of it, against the trapezoidal prediction
 step-check: $(STAMP) core

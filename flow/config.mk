@@ -1,0 +1,25 @@
+# band_select on sky130hd
+
+export DESIGN_NAME = band_select
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(FROLOCK_ROOT)/rtl/band_select.sv
+export SDC_FILE = $(FROLOCK_ROOT)/flow/band_select.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# The flow takes ABC's delay target from the first -period word of the SDC, which names a Tcl
+# variable here, so the target of the faster clock (div_out) is given in ps
+export ABC_CLOCK_PERIOD_IN_PS = 20000
+
+# repair and time both Liberty corners that the block is held to
+SKY130_HD_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.2
+
+# small floorplan, cells spread over the core, which took a quarter off the detailed
+# router's time against a density of 0.55
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.40
