@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from frolock import flowreport
+from frolock.benches import fsm_flow
 
 CASES = Path(__file__).parent / "cases"
 
@@ -170,3 +171,16 @@ def test_broken_timing_report_fails(edit):
     reports["slow"] = broken(edit)
     with pytest.raises(flowreport.ReportError):
         flowreport.worst_slacks(reports)
+
+
+def test_writes_into_the_flow_folder_are_found(tmp_path):
+    print("writes into the flow folder")
+    (tmp_path / "scripts").mkdir()
+    (tmp_path / "scripts" / "flow.tcl").write_text("puts flow\n")
+    before = fsm_flow.tree_state(tmp_path)
+    assert fsm_flow.changed_paths(before, fsm_flow.tree_state(tmp_path)) == []
+    (tmp_path / "scripts" / "flow.tcl").write_text("puts changed flow\n")
+    (tmp_path / "results").mkdir()
+    changed = fsm_flow.changed_paths(before, fsm_flow.tree_state(tmp_path))
+    assert str(tmp_path / "scripts" / "flow.tcl") in changed
+    assert str(tmp_path / "results") in changed

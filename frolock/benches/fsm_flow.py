@@ -35,6 +35,19 @@ def flow_home():
     return home
 
 
+def tree_state(folder):
+    """Size and modification time of every file and folder under a folder."""
+    state = {}
+    for path in [folder, *folder.rglob("*")]:
+        status = path.lstat()
+        state[str(path)] = (status.st_size, status.st_mtime_ns)
+    return state
+
+
+def changed_paths(before, after):
+    return sorted(path for path in before.keys() | after.keys() if before.get(path) != after.get(path))
+
+
 def make_command(home, work, *targets):
     return ["make", "-f", str(home / "Makefile"), f"FLOW_HOME={home}",
             f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", f"NUM_CORES={THREADS}", *targets]
@@ -88,6 +101,7 @@ def main():
     # start from an empty flow folder, so no stale step is taken as done
     for name in FLOW_OUTPUTS:
         shutil.rmtree(work / name, ignore_errors=True)
+    untouched = tree_state(home)
     libraries = corner_libraries(home, work)
     print(f"fsm_flow: band_select on sky130hd, {THREADS} threads, corners "
           + ", ".join(f"{corner} {Path(files[0]).stem}" for corner, files in libraries.items()),
@@ -110,6 +124,9 @@ def main():
                            CORNER_NAME=corner, CORNER_LIBS=" ".join(files))
         reports[corner] = read(log)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    changed = changed_paths(untouched, tree_state(home))
+    if changed:
+        raise FlowError(f"the flow wrote into {home}: {', '.join(changed[:3])}")
 
     # read the router's and the timer's own reports
     route_log = read(work / "logs" / STAGES / "5_2_route.log")
