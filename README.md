@@ -214,11 +214,12 @@ results per corner and their sources, and plots drawn from the last whole run.
 
 ## Running it
 
-You need ngspice 45, Magic 8.3, Icarus Verilog 13, the sky130A PDK under `$PDK_ROOT`, Python 3 with pip, and
-`signoff`, the project's sign-off command (KLayout only for the layout picture). Every make target installs the Python packages it imports from
-requirements.txt. Only a run whose last
-line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
-signoff/pending.
+You need ngspice 45 (with d_cosim and Icarus' ivlng module), Magic 8.3, Icarus Verilog 13, Yosys
+with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under
+`$PDK_ROOT`, Python 3 with pip, and `signoff`, the project's sign-off command (KLayout only for the
+layout picture). Every make target installs the Python packages it imports from requirements.txt.
+Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is listed in signoff/pending.
 
 Lock the whole loop at the typical corner and plot vctrl and the tank frequency against time
 (20 to 35 minutes of CPU, depending on how busy the machine is):
@@ -238,6 +239,12 @@ benches simulate), and redraw doc/core_layout.png:
 One bench at one corner, while you work:
 
     make bench BENCH=vco_band CORNER=ss_hot
+
+Take the band-select logic through the kit's stock OpenROAD flow on sky130hd, routed, and time it
+after routing at the slow and fast Liberty corners with a 5 % derate (about 9 minutes and 15 CPU
+minutes on two threads):
+
+    make flow
 
 Redraw the datasheet's plots (doc/tuning.png, doc/phase_noise.png, doc/loop_tt.png) and its
 tables (doc/datasheet_results.rst, doc/datasheet_timing.rst, and the README's table in
@@ -261,6 +268,7 @@ the low supply, slow transistors with low resistors and capacitors, fast ones wi
 | layout/ | Magic scripts of the drawn core (core.tcl and one a cell), the finger merge of its extraction, the layout picture |
 | benches/ | ngspice decks (startup, divider, power, release_guard, gm_block, filter_block, preset_block, pair_block, bank_block) and the logic's testbenches (fsm_bench, fsm_reset) |
 | rtl/ | band_select, the start-up logic |
+| flow/ | the band-select logic's flow configuration, constraints and corner timing script, run by the fsm_flow bench |
 | model/ | the real-number SystemVerilog model of the loop, one module a block, and the bank VCO that fsm_bench runs band_select against |
 | frolock/ | measurement code, the model's Python side and the command benches (vco_band, pn_vco, pn_inband, loopgain, handover, loop, model, detector_block, fsm_bench, fsm_reset, fsm_flow), the datasheet scripts |
 | signoff/ | the configurations (frolock.toml for the whole circuit, core.toml for the drawn cells), the locked limits and the open items |
