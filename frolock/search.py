@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from frolock import measure, spice
+from frolock import cosim, measure, spice
 from frolock.tank import find_state
 from frolock.design import F_TARGET, STEP_PS, T_REF, WINDOW_HIGH, WINDOW_LOW
 
@@ -50,60 +50,65 @@ def bits(name, value, width, vdd):
     return lines
 
 
-def top_deck(title, vdd, band, preset, gsel, *, tstop, div_en=True, div_off=None, ref_delay=0.0,
-             release=None, save=("outp", "outn"), kick=True):
-    """Deck of the whole circuit with static band-select outputs.
+def top_deck(title, vdd, band, preset, gsel, *, tstop, div_en=True, ref_delay=0.0, logic=None,
+             save=("outp", "outn"), kick=True):
+    """Deck of the whole circuit with static band-select outputs, or with band_select's own
+    logic driving them for a cosim.Plan given as logic.
 
-    div_off is the time at which the running divider is powered down, release the time at
-    which preset_on falls; None leaves either as it is."""
+    A run with the logic also writes the logic's waveforms to TITLE_logic.txt and prints the
+    extremes of every code pin."""
+    if logic is not None and ((band, preset, gsel) != (logic.band, logic.preset, logic.gsel) or div_en):
+        raise cosim.LogicError("the logic's codes differ from the deck's, or the divider is asked to run")
     lines = [f"* {title}", spice.header_includes().rstrip(), spice.TRANSIENT_OPTIONS]
     lines += [f".include {spice.PROJECT_ROOT}/cells/{cell}.spice" for cell in CELLS]
 
-    # supplies and static controls
+    # supplies and band-select controls
     lines.append(f"vsupply vdd 0 {vdd}")
     lines.append(f"ven en 0 {vdd}")
-    lines += bits("b", band, BAND_BITS, vdd)
-    lines += bits("p", preset, PRESET_BITS, vdd)
-    lines += bits("g", gsel, BAND_BITS, vdd)
-    # The running divider has no DC solution, so it is enabled just after the operating point.
-    if div_en and div_off is not None:
-        lines.append(f"vdiv div_en 0 pwl(0 0 0.5n 0 0.7n {vdd} {div_off:.6e} {vdd} {div_off + 200e-12:.6e} 0)")
-    elif div_en:
-        lines.append(f"vdiv div_en 0 pwl(0 0 0.5n 0 0.7n {vdd})")
+    if logic is not None:
+        lines += cosim.deck_lines(logic, vdd)
     else:
-        lines.append("vdiv div_en 0 0")
+        lines += bits("b", band, BAND_BITS, vdd)
+        lines += bits("p", preset, PRESET_BITS, vdd)
+        lines += bits("g", gsel, BAND_BITS, vdd)
+        # The running divider has no DC solution, so it is enabled just after the operating point.
+        if div_en:
+            lines.append(f"vdiv div_en 0 pwl(0 0 0.5n 0 0.7n {vdd})")
+        else:
+            lines.append("vdiv div_en 0 0")
+        lines.append(f"vpreset preset_source 0 {vdd}")
+        lines.append("rpreset preset_source preset_on 50")
 
     # reference through 50 ohm with 200 ps edges
     high = T_REF / 2 - 200e-12
     lines.append(f"vref ref_source 0 pulse(0 {vdd} {ref_delay:.6e} 200p 200p {high:.6e} {T_REF:.6e})")
     lines.append("rref ref_source ref 50")
 
-    # preset hold and release
-    if release is None:
-        lines.append(f"vpreset preset_source 0 {vdd}")
-    else:
-        lines.append(f"vpreset preset_source 0 pwl(0 {vdd} {release:.6e} {vdd} {release + 200e-12:.6e} 0)")
-    lines.append("rpreset preset_source preset_on 50")
-
     # circuit and loads
     lines.append("xdut ref en b3 b2 b1 b0 p7 p6 p5 p4 p3 p2 p1 p0 g3 g2 g1 g0 preset_on div_en "
                  "outp outn div_out released vctrl vdd 0 frolock")
     lines.append(f"cbuffer_p outp 0 {LOAD_BUFFER}")
     lines.append(f"cbuffer_n outn 0 {LOAD_BUFFER}")
-    # The flip-flop that stands for band select's input is left out of runs that power the
-    # divider down, because div_out then stays still and its load cannot reach the tank,
-    # while its 24 transistors cost about 12 % of every time point.
-    if div_off is None:
+    # The flip-flop that stands for band select's input is left out of runs with the divider
+    # powered down, because div_out then stays still and its load cannot reach the tank, while
+    # its 24 transistors cost about 12 % of every time point.
+    if div_en:
         lines.append("xflop div_out 0 0 0 vdd vdd flop_q sky130_fd_sc_hd__dfxtp_1")
 
     # start the tank near its amplitude to shorten the run
     if kick:
         lines.append("ikick outn outp pulse(0 2m 0 50p 50p 400p 1)")
 
+    logic_save = cosim.SAVE if logic is not None else ()
+    saved = list(dict.fromkeys((*save, *logic_save, *(cosim.CODE_PINS if logic is not None else ()))))
     vectors = " ".join(f"v({node})" for node in save)
-    lines += [".control", "set num_threads=1", f"save {' '.join(save)}",
-              f"tran {STEP_PS}p {tstop:.6e} 0 {STEP_PS}p",
-              f"wrdata {title}.txt {vectors}", ".endc", ".end"]
+    lines += [".control", "set num_threads=1", *(cosim.control_lines() if logic is not None else []),
+              f"save {' '.join(saved)}", f"tran {STEP_PS}p {tstop:.6e} 0 {STEP_PS}p",
+              f"wrdata {title}.txt {vectors}"]
+    if logic is not None:
+        lines.append(f"wrdata {title}_logic.txt {' '.join(f'v({node})' for node in logic_save)}")
+        lines += cosim.pin_lines()
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

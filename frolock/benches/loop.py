@@ -4,13 +4,14 @@ import sys
 
 import numpy as np
 
-from frolock import detector, measure, model, release, search, spice
+from frolock import cosim, detector, measure, model, release, search, spice
 from frolock.design import F_TARGET, GUARD_THRESHOLD_FRACTION, T_REF
 
-DIVIDER_OFF = 10e-9
+# Every whole-circuit run here keeps the divider powered down from t = 0, as band_select does
+# in manual mode, so the runs that plan the release share the lock run's history.
+FROZEN_SETTLED = 14e-9
 FROZEN_STOP = 32e-9
 EARLIEST_EDGE = 34e-9
-REQUEST_AFTER = 3e-9
 # The slave's held value is read this long before the REF edge at which the guard decides
 HELD_READ = 0.5e-9
 # The REF source's edge is 200 ps long and the detector's phase is taken at its middle
@@ -50,10 +51,10 @@ def main():
     # frozen state with the divider powered down and the preset held
     print("frozen run", flush=True)
     data = search.run_top("frozen", vdd, frozen.band, frozen.preset, frozen.gsel,
-                          div_off=DIVIDER_OFF, tstop=FROZEN_STOP,
+                          div_en=False, tstop=FROZEN_STOP,
                           save=("outp", "outn", "vctrl") + search.TOP_GATES)
     time, diff = search.tank(data)
-    settled = DIVIDER_OFF + 4e-9
+    settled = FROZEN_SETTLED
     masters = measure.tracking_masters(time, *(data[gate] for gate in search.TOP_GATES), vdd, settled,
                                        min(FROZEN_STOP, time[-1]), search.ref_edges(FROZEN_STOP))
     print(f"  masters tracking in turn: {' '.join(masters)}", flush=True)
@@ -83,7 +84,7 @@ def main():
             aim_edges, f_frozen, unstable, start_error, 0.0, EARLIEST_EDGE)
         print(f"aiming run {attempt}: REF delay {ref_delay * 1e9:.3f} ns", flush=True)
         data = search.run_top(f"aim_{attempt}", vdd, frozen.band, frozen.preset, frozen.gsel,
-                              div_off=DIVIDER_OFF, tstop=sample_edge + T_REF,
+                              div_en=False, tstop=sample_edge + T_REF,
                               ref_delay=(ref_delay - REF_RISE / 2) % T_REF,
                               save=("outp", "outn", "xdut.held_p", "xdut.held_n"))
         held = np.interp(sample_edge + T_REF - HELD_READ, data["x"], data["xdut.held_p"] - data["xdut.held_n"])
@@ -100,15 +101,23 @@ def main():
     ref_delay, sample_edge, target = release.plan_request(
         aim_edges, f_frozen, unstable, start_error, guard + GUARD_MARGIN_DEG, EARLIEST_EDGE)
 
-    # request the release so that the guard decides on a sample just beyond its threshold
+    # band_select's own logic in manual mode requests the release at the sample edge, its
+    # second REF edge after reset, so that the guard decides on a sample just beyond its threshold
     ref_delay = (ref_delay - REF_RISE / 2) % T_REF
-    request = sample_edge + REQUEST_AFTER
+    logic = cosim.plan(frozen.band, frozen.preset, frozen.gsel, frozen.f_search <= F_TARGET, sample_edge)
+    cosim.compile_logic(folder, logic)
     stop = sample_edge + (WINDOW[1] + SPARE_CYCLES) * T_REF
-    print(f"loop run: sample at {sample_edge * 1e9:.3f} ns, request at {request * 1e9:.3f} ns, "
-          f"REF delay {ref_delay * 1e9:.3f} ns", flush=True)
-    data = search.run_top("loop", vdd, frozen.band, frozen.preset, frozen.gsel, div_off=DIVIDER_OFF,
-                          tstop=stop, ref_delay=ref_delay, release=request,
-                          save=("outp", "outn", "vctrl", "ref", "xdut.preset_tie"))
+    print(f"loop run: sample at {sample_edge * 1e9:.3f} ns, rst_n released at "
+          f"{logic.reset_release * 1e9:.3f} ns, REF delay {ref_delay * 1e9:.3f} ns", flush=True)
+    save = ("outp", "outn", "vctrl", "ref", "xdut.preset_tie")
+    log = spice.run(search.top_deck("loop", vdd, frozen.band, frozen.preset, frozen.gsel, div_en=False,
+                                    tstop=stop, ref_delay=ref_delay, logic=logic, save=save), folder, "loop")
+    cosim.check_log((folder / "loop.log").read_text())
+    cosim.check_pins(spice.prints(log), logic, vdd)
+    data = spice.read_wrdata(folder / "loop.txt", list(save))
+    logic_data = spice.read_wrdata(folder / "loop_logic.txt", list(cosim.SAVE))
+    acted = cosim.evidence(logic_data["x"], logic_data, vdd, logic)
+    request = acted.request
     time, diff = search.tank(data)
     vctrl = data["vctrl"]
     edges = measure.crossings(time, diff)
@@ -120,6 +129,8 @@ def main():
         raise measure.MeasurementError("the release guard never opened the preset tie")
     ref_edges = measure.crossings(time, data["ref"], level=vdd / 2)
     release_edge = ref_edges[ref_edges <= ties[0]][-1]
+    if release_edge <= acted.request_edge + T_REF / 2:
+        raise measure.MeasurementError("the guard opened the tie at the request's own REF edge")
     waited = int(np.sum((ref_edges > request) & (ref_edges < release_edge)))
     t0 = release_edge + WINDOW[0] * T_REF
     t1 = release_edge + WINDOW[1] * T_REF
@@ -158,6 +169,7 @@ def main():
         "guard_angle_deg": guard,
         "planned_from_unstable_deg": abs(release.wrap(target - unstable)),
         "waited_cycles": waited,
+        **acted.figures(),
         "released_from_unstable_deg": abs(release.wrap(decided - loop_unstable)),
         "first_sample_from_unstable_deg": abs(release.wrap(first - loop_unstable)),
         "lock_phase_deg": release.wrap(lock_phase),
@@ -221,6 +233,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, measure.MeasurementError, model.ModelError) as error:
+    except (spice.SimulationError, measure.MeasurementError, model.ModelError, cosim.LogicError) as error:
         print(f"loop failed: {error}", file=sys.stderr)
         sys.exit(1)
