@@ -102,9 +102,10 @@ def reset_levels(run):
 
 def polarity(run):
     """The wrapper's POLARITY parameter: a 1 for every output that is high at the operating point."""
+    levels = reset_levels(run)
     value = 0
     for name in OUTPUTS:
-        value = (value << 1) | reset_levels(run)[name]
+        value = (value << 1) | levels[name]
     return value
 
 
