@@ -101,7 +101,7 @@ res_high_po ignores m
    units instead of seven at gsel 6. Parallel resistors are now separate instances.
 
 Slave switch too weak at the follower level
-   A pfet_01v8 slave switch (|Vt| near 1 V) took more than 10 ns to settle at 1.1 V. It is now a
+   A pfet_01v8 slave switch (threshold magnitude near 1 V) took more than 10 ns to settle at 1.1 V. It is now a
    pfet_01v8_lvt with L = 0.35 and settles in 2.3 ns.
 
 Late slave copy
@@ -542,6 +542,101 @@ Model fault caught at one corner
    0.77 ps at tt, ss_hot, ss_cold and ff_cold (signoff sim runs of 2026-12-21), so only ss_cold
    crosses the 1.0 ps row. The jitter row cannot see a fault that leaves the loop stable, and a
    worse slip makes the loop unstable, where the model bench stops on its own phase check.
+
+Band-select logic
+-----------------
+
+Binary search on short counts
+   The first band_select searched the preset from the MSB with M = 4096 on the upper six bits and
+   M = 32768 on the last two, as planned. A count of 4096 cycles resolves 0.59 MHz, two to eight
+   preset steps, and a binary search cannot undo a wrong upper bit, so fsm_bench froze the preset
+   up to 0.5 MHz from the target at tt and ss_hot (3 of the first 12 cases, one at preset 255).
+   The search now runs all eight bits on M = 4096 and counts the result again with M = 32768 and 16
+   presets away. The logic walks along that slope to the predicted bracketing pair, counts both
+   with M = 32768 and keeps the nearer. The KVCO count comes from the same pair of long counts. The
+   sequence takes 4.53 ms against the 5 ms budget.
+
+Preset at the DAC's top code
+   A band whose top lay less than a count above 2.4 GHz was kept, and the preset search then ended
+   at code 255. A band must now reach the target by two counts (1.2 MHz) at the window's top, in the
+   RTL and in the loop bench's own search. None of the whole run's searched bands were within 6 MHz
+   of that margin, so the frozen states did not move.
+
+Time-out at the nearer-of-two boundary
+   The divider's power-down lowers the tank by 85 to 215 kHz (whole run of 2026-12-21, 16:34), close
+   to half a preset step at every corner, so no frozen preset starts within a few kHz of the target
+   with that shift in. The time-out cases of fsm_bench leave the shift out, and the other cases keep
+   it.
+
+Reset in simulation
+   The divider-domain counter is reset only by an edge on rst_n, and its clock does not run before
+   band select starts, so a testbench that holds rst_n low from time zero leaves it unknown. Both
+   logic testbenches drive rst_n low after time zero.
+
+Testbench run time
+   The first fsm_bench took 18 s a case. Caching the tank frequency at each code change in the
+   bank VCO model brought it to 9 s, and decoding the synchronised Gray count with continuous
+   assignments in place of a combinational block with a loop brought it to 3.4 s (Icarus
+   re-evaluated that block at every change of the bits it wrote). The whole bench of 38 cases now
+   takes about 2.4 CPU minutes.
+
+Gain table at the supply corners
+   The gain table turns the count difference into KVCO for a 1.8 V supply, because the preset DAC's
+   step is a fraction of VDD. Over fsm_bench's cases gm·KVCO lands 10 % below to 23 % above
+   nominal: the 1 uS step alone spans ±17 % at KVCO above 100 MHz/V, and the supply adds 10 %. At
+   ff_cold's frozen state of the whole run of 2026-12-21 (16:34, KVCO 97.1 MHz/V at 1.98 V) the
+   RTL's table gives gsel 2, where the loop bench's search at the true supply gives 3. The
+   sampled-data loop with that run's ff_cold figures (frolock.loopgain, model only) gives 48.3
+   degrees and 3.1 MHz at gsel 2 against 46.7 degrees and 4.0 MHz at gsel 3, so the RTL's choice
+   keeps the margin. The loop bench runs band_select in manual mode with its own search's codes.
+
+No delay target for ABC
+   The stock flow takes ABC's delay target from the first -period word in the SDC, and the
+   project's SDC names its periods through Tcl variables, so the target came out empty and
+   synthesis ran without one. flow/config.mk now gives ABC_CLOCK_PERIOD_IN_PS = 20000.
+
+OpenROAD crash on a fanout count
+   sta::max_fanout_violation_count stopped OpenROAD with signal 11 in the corner timing session.
+   The session now reads report_check_types -max_slew -max_capacitance -max_fanout -violators,
+   which reports no violator at either corner.
+
+Unannotated drivers
+   The corner timing found 65 drivers without parasitics. They are unused half-adder outputs and
+   the clock tree's dummy loads, none of which drives a load. The bench counts only drivers with
+   loads (none with the parasitics read, 1736 without them).
+
+Flow run time
+   Pin access takes about 4 CPU minutes and runs twice, in global and in detailed routing, which is
+   half of the bench's time. Lowering the placement density from 0.55 to 0.40 cut one run from 10.6
+   to 8.6 minutes and from 16.9 to 14.2 CPU minutes on two threads. One thread at 0.55 took 15.4
+   minutes.
+
+Logic outputs at the operating point
+   d_cosim holds every output at 0 through the operating point. In a small deck, preset_on and the
+   codes started at 0 V and reached their levels only at 0.4 ns, where the preset tie must already
+   hold vctrl at the tap (C1 is 9.1 pF behind 20 kohm). The cosimulation wrapper
+   (benches/band_select_cosim.sv) now inverts each output that is high at the operating point, and
+   an XSPICE inverter, which the operating point does evaluate, turns it back ahead of its bridge.
+   An inverting dac_bridge (out_low above out_high) was tried first. It steps instead of ramping,
+   and after an unknown its output ran past 5 V within 0.4 ns.
+
+Unknown outputs before the reset edge
+   Icarus starts every flip-flop unknown, and d_cosim reports preset_on, div_en and done as unknown
+   until the first reset edge, so rst_n falls at 2 ps. In the tt lock run preset_on dipped by 20 mV
+   and div_en rose by 21 mV at 0.50 ns.
+
+Source resistance on the bank pins
+   Driving b3..b0 through 50 ohm raised the tank by 1090 ppm against ideal sources (14 ns runs of
+   the top cell at tt, band 7, preset 157), 5 ohm by 150 ppm and 500 ohm by 790 ppm. cap_bank's
+   switch gates hang straight on the pins, and bit 3's gates are large enough that 50 ohm no longer
+   holds them at RF ground. The codes and div_en are now driven straight from the bridges, as the
+   runs that plan the lock drive them, and preset_on keeps its 50 ohm. With that, 40 ns of the tank
+   matched a deck without the logic to 0.3 ps in its zero crossings. The bank's sensitivity to its
+   driver stays an open item (bank_drive).
+
+Transient tolerance with XSPICE devices
+   ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE device is present. The
+   lock run sets xtrtol = 7, so that it keeps the time steps of the runs that plan it.
 
 CPU time
 --------

@@ -411,5 +411,63 @@ drift step that come after the specification's rows, and stay open until those s
      - The logic that acts during the lock run (divider power-down, preset_on, the wait for
        released) is not in the ngspice run; sources stand for it.
      - minor
-     - band_select gets a manual mode and the loop bench runs its RTL through d_cosim.
-     - Open, with band_select.
+     - band_select gets a manual mode and the loop bench runs its RTL through d_cosim. The
+       divider stays off from t = 0 in the frozen, aiming and lock runs alike, preset_on falls
+       just after the planned REF edge, and the bench fails unless released and then done follow.
+     - The loop bench at every corner, in signoff sim runs of 2026-12-21 (commit cb90486) and the
+       whole run named in the README's results.
+
+Review of the band-select logic
+-------------------------------
+
+The logic was read against its own testbench around the model, its run through d_cosim in the
+lock run and its routed timing. BS-1 changed the preset search that the plan gave.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 8 38 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - BS-1
+     - A binary preset search with M = 4096 on the upper six bits cannot undo a wrong upper bit.
+       A count of 4096 cycles resolves 0.59 MHz, two to eight preset steps, and fsm_bench froze the
+       preset up to 0.5 MHz from the target in 3 of its first 12 cases, once at code 255.
+     - major
+     - All eight bits run on M = 4096. The result and a preset 16 steps away are counted on
+       M = 32768, the logic walks along that slope to the bracketing pair, and counts both on
+       M = 32768. The band must reach the target by two counts at the window's top. The sequence
+       takes 4.54 ms.
+     - fsm_bench (bank offsets over one step in eighths at every corner's table)
+   * - BS-2
+     - With the divider's power-down shift in (85 to 215 kHz, near half a preset step), no frozen
+       preset starts within a few kHz of the target, so a time-out cannot be forced at most corners.
+     - minor
+     - The time-out cases leave the shift out, and every other case keeps it.
+     - fsm_bench (a time-out forced at every corner's table)
+   * - BS-3
+     - The gain table reads KVCO for a 1.8 V supply, because the preset step is a fraction of VDD.
+       Over the fsm_bench cases gm·KVCO lands 10 % below to 23 % above nominal, and at ff_cold's
+       frozen state the table gives gsel 2 where the search at the true supply gives 3.
+     - minor
+     - None in the logic, which cannot see the supply. The sampled-data loop with ff_cold's figures
+       keeps 48.3 degrees at gsel 2 (46.7 at gsel 3).
+     - fsm_bench prints the spread; frolock.loopgain on the ff_cold figures of the whole run of
+       2026-12-21 (16:34), model only
+   * - BS-4
+     - cap_bank's switch gates hang straight on b3..b0, so 50 ohm of driver resistance raises the
+       tank by 1090 ppm.
+     - major
+     - Open (bank_drive). The benches drive the bank pins from ideal sources or straight from the
+       logic's bridges.
+     - 14 ns runs of the top cell at tt (2026-12-21)
+   * - BS-5
+     - d_cosim holds the logic's outputs at 0 through the operating point, so the preset tie and the
+       codes would arrive 0.4 ns late.
+     - minor
+     - The cosimulation wrapper inverts every output that is high at the operating point, and an
+       XSPICE inverter turns it back.
+     - loop bench at every corner
