@@ -165,11 +165,17 @@ preset DAC and the loop filter's C1 have settled.
 
 In manual mode the host's band, preset and gain go straight to the top cell, the divider stays off,
 and the sequence begins at step 4, so preset_on falls at the second reference edge after reset.
-The loop bench runs band_select's own RTL in this mode inside the ngspice run of the lock.
+If you calibrate the PLL from your own host, give it the band, preset and gain that your own counts
+found, and set alt_up toward the other code that brackets the target. The loop bench runs
+band_select's own RTL in this mode inside the ngspice run of the lock, through d_cosim with Icarus.
 
 Note that the gain table turns counts into KVCO for a 1.8 V supply, because the preset DAC's step
-is a fraction of VDD that the logic cannot see. At 1.62 V it reads KVCO 10 % low, which moves g
-up by one step at most.
+is a fraction of VDD that the logic cannot see. At 1.62 V it reads KVCO 10 % low and at 1.98 V 10 %
+high, which moves g by one step at most.
+
+Drive b3..b0 from a low-impedance source placed close to the bank. The bank's switch gates hang
+straight on these pins, and 50 ohm of source resistance raised the tank by about 1090 ppm in a
+short run at tt. Every bench drives them from ideal sources.
 
 .. include:: datasheet_timing.rst
 
@@ -227,5 +233,9 @@ What is not modelled
 - The extraction is capacitance only. The routes between blocks are not drawn and stand as
   estimated wire loads in the schematics.
 - The band-select testbench runs the RTL against VCO tables from a whole run, not against
-  transistors. On transistors the loop bench searches by the same rules in Python, and only the
-  release, in manual mode, runs the RTL.
+  transistors. On transistors the loop bench searches for the same nearer bracketing preset in
+  Python, and only the release, in manual mode, runs the RTL. The time-out's preset move has been
+  run against the model only, because the guard released at its first decision edge in every lock
+  run on transistors.
+- The logic's outputs enter the top cell through XSPICE bridges in the lock run, so the output
+  stage that would drive the bank and the preset pins is not simulated.

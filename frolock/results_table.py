@@ -327,6 +327,8 @@ TIMING = (
      "band_select RTL against every corner's VCO table, longest case"),
     ("reference edges from the release request to the guard's release", "loop", "waited_cycles", "cycles",
      True, None),
+    ("reference edges from the request to done, band_select's RTL in the lock run", "loop",
+     "request_to_done_edges", "edges", True, None),
     ("reference cycles from the release to lock (every period within 20 ppm)", "loop", "lock_cycles", "cycles",
      True, None),
     ("the same, real-number model from the loop's own release", "loop", "model_lock_cycles", "cycles",

@@ -160,8 +160,8 @@ def write_logs(root, loop_lines, fsm_lines="band_select_ms = 4.5386\n"):
 
 def test_timing_rows_read_each_corner_in_its_place(tmp_path):
     lines = {corner: f"waited_cycles = {index}\nlock_cycles = {20 + index}\nmodel_lock_cycles = {30 + index}\n"
-             for index, corner in enumerate(("tt", "ss_hot", "ss_cold", "ff_cold"))}
-    lines["ss_cold"] = "waited_cycles = 2\nmodel_lock_cycles = 37\n"
+             f"request_to_done_edges = 2\n" for index, corner in enumerate(("tt", "ss_hot", "ss_cold", "ff_cold"))}
+    lines["ss_cold"] = "waited_cycles = 2\nmodel_lock_cycles = 37\nrequest_to_done_edges = 2\n"
     write_logs(tmp_path, lines)
     rows = {row["figure"]: row for row in results_table.timing_rows(tmp_path, ["tt", "ss_hot", "ss_cold", "ff_cold"])}
     assert rows["loop.lock_cycles"]["cells"] == ["20", "21", "-", "23"]
@@ -171,7 +171,7 @@ def test_timing_rows_read_each_corner_in_its_place(tmp_path):
 
 
 def test_timing_rows_missing_log_or_figure_fail(tmp_path):
-    lines = {corner: "waited_cycles = 0\nlock_cycles = 20\nmodel_lock_cycles = 30\n"
+    lines = {corner: "waited_cycles = 0\nlock_cycles = 20\nmodel_lock_cycles = 30\nrequest_to_done_edges = 2\n"
              for corner in ("tt", "ss_hot", "ss_cold", "ff_cold")}
     write_logs(tmp_path, lines, fsm_lines="failures = 0\n")
     with pytest.raises(results_table.TableError, match="band_select_ms"):
