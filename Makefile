@@ -55,6 +55,7 @@ datasheet: $(STAMP) core-plot
 	@test -n "$(NAME)" || { echo "name the run: make datasheet RUN=folder NAME=\"date time, commit\""; exit 1; }
 	$(PYTHON) -m frolock.plot_datasheet $(RUN) "$(NAME)" doc
 	$(PYTHON) -m frolock.results_table $(RUN) "$(NAME)" doc build/datasheet/readme_results.md
+	$(PYTHON) -m frolock.cpu_table $(RUN) "$(NAME)" doc/cpu_time.rst
 
 # whole loop locking at one corner, with its plot
 loop: $(STAMP) core
