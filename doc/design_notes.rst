@@ -606,10 +606,54 @@ Unannotated drivers
    loads (none with the parasitics read, 1736 without them).
 
 Flow run time
-   Pin access takes about 4 CPU minutes and runs twice, in global and in detailed routing, which is
-   half of the bench's time. Lowering the placement density from 0.55 to 0.40 cut one run from 10.6
-   to 8.6 minutes and from 16.9 to 14.2 CPU minutes on two threads. One thread at 0.55 took 15.4
-   minutes.
+   Pin access took about 4 CPU minutes each time it ran, and it ran in global routing, again in
+   detailed routing, and once more when antenna repair added a diode and the detailed router ran
+   again. The first run on the present RTL took 25 CPU minutes and 14.3 minutes wall on a loaded
+   machine (signoff sim of 2026-12-21, 19:58). Detailed routing now takes the access points that
+   global routing stored, so pin access runs once. Most violations in the first detailed pass
+   were metal1 shorts, because global routing had placed nearly half of the wire on metal1; with
+   global routing's metal1 adjustment raised from 0.2 to 0.8 they fell from 797 to 508, and a core
+   of 25 % utilisation (density 0.45) with one site of padding beside each cell brought them to
+   431. The stock metrics reports and the repair after global routing are skipped, because the
+   bench reads neither and the repair moved no slack by more than 1 ps on this block. The bench
+   now takes 7.2 CPU minutes and 4.5 minutes wall on two threads (signoff sim of 2026-12-21, setup
+   slack 7.855 ns, hold slack 0.143 ns, no violation). If antenna repair ever adds a diode after
+   detailed routing, the second detailed route runs without pin access for it; no variant has met
+   that case, and the router's own report would judge it.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Variant (each beside one other flow, two threads)
+        - CPU min
+        - Wall min
+        - Setup ns
+        - Hold ns
+      * - stock reports and repair skipped
+        - 22.6
+        - 12.7
+        - 7.380
+        - 0.196
+      * - pin access reused, metal1 at 0.5
+        - 12.0
+        - 7.3
+        - 7.394
+        - 0.196
+      * - metal1 at 0.8
+        - 8.9
+        - 5.4
+        - 7.489
+        - 0.196
+      * - metal1 at 0.5 with padding
+        - 11.0
+        - 6.9
+        - 7.579
+        - 0.112
+      * - metal1 at 0.8 with padding (kept)
+        - 7.2
+        - 4.5
+        - 7.855
+        - 0.143
 
 Logic outputs at the operating point
    d_cosim holds every output at 0 through the operating point. In a small deck, preset_on and the
