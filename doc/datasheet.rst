@@ -182,7 +182,10 @@ short run at tt. Every bench drives them from ideal sources.
 Results
 -------
 
-Each table names the source of its figures: the extracted core (the four drawn cells extracted,
+Every table and plot in this section and in the start-up timing above comes from the whole
+sign-off run of 2026-12-21, started 20:44 on commit 9098bc2 (50.5 minutes on 8 cores), drawn by
+`make datasheet` from that run's folder. The picture of the core is drawn from the GDS that the
+same layout scripts build. Each table names the source of its figures: the extracted core (the four drawn cells extracted,
 capacitance only, every other block from its schematic), the schematic, or the real-number model.
 Phase noise and spurs are estimates from .noise and from the locked run's vctrl ripple, because
 ngspice has no periodic noise analysis and its devices are silent in transient.

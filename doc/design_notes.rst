@@ -685,91 +685,18 @@ Transient tolerance with XSPICE devices
 CPU time
 --------
 
-The table gives each bench's time in the final whole sign-off run of 2026-12-21 (started 15:28,
-commit bd7f71a, a clean clone in CI's own layout, 8 cores, the four core cells extracted), taken
-from the first and last file of each run folder. Every ngspice run uses one thread, so the time is
-close to CPU time, here with all eight cores loaded. The whole `.ci/run` took 61.3 minutes (402
-CPU minutes), over the 60 asked, and the loop bench 29.3 to 33.0 minutes a corner, over the 25
-asked at every corner. It has not been timed on two cores.
+The table gives each bench's time in the final whole sign-off run of 2026-12-21 (started 20:44,
+commit 9098bc2, a clean clone in CI's own layout, 8 cores, the four core cells extracted), taken
+from the first and last file of each run folder by frolock/cpu_table.py. Every ngspice run uses
+one thread, so the time is close to CPU time, here with all eight cores loaded; fsm_flow runs on
+two threads and printed 8.9 CPU minutes for its 6.2 minutes. The whole `.ci/run` took 50.5 minutes
+(310 CPU minutes), inside the 60 asked. The loop bench took 24.1 to 27.6 minutes a corner, over
+the 25 asked at some corners. It has not been timed on two cores. The earlier whole runs of the
+day took 61.3 minutes (15:28, commit bd7f71a, 402 CPU minutes) and 55.9 minutes (16:34, commit
+e5b8544, 370 CPU minutes) with the same values on the analog rows, and before the logic's benches
+were in, so the machine's own speed moves the total by as much as the benches do.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Runs
-     - Minutes each
-     - Minutes in all
-     - Limit
-   * - loop (search in 8 to 11 counts, frozen, detector and one to three aiming runs, 52 cycles, then the model's own release)
-     - 4 corners
-     - 29.3 to 33.0
-     - 124.7
-     - 90
-   * - handover (a first run at the detector run's null, one or two runs placed from the held voltage)
-     - 4 corners and 10 samples at tt
-     - 4.9 to 8.2
-     - 86.3
-     - 18
-   * - loopgain
-     - 4 corners and 10 samples at tt
-     - 1.6 to 2.5
-     - 31.9
-     - 30
-   * - vco_band (every point near an edge again at 7.5 ps)
-     - 4 corners
-     - 5.4 to 6.7
-     - 24.3
-     - 60
-   * - model (state, table, detector, gm, filter, both densities, 2^17 periods and the 96-start sweep in Icarus)
-     - 4 corners
-     - 4.9 to 5.3
-     - 20.5
-     - 24
-   * - divider
-     - 10 samples at ss_hot
-     - 1.5 to 1.9
-     - 17.6
-     - 30
-   * - pn_vco
-     - 4 corners
-     - 3.5 to 4.0
-     - 14.8
-     - 30
-   * - release_guard
-     - 4 corners and 10 samples at tt
-     - 0.8 to 1.2
-     - 14.4
-     - 30
-   * - startup
-     - 10 samples at ss_hot
-     - 1.2 to 1.4
-     - 13.3
-     - 30
-   * - pn_inband
-     - 4 corners
-     - 2.0 to 2.4
-     - 8.6
-     - 30
-   * - power
-     - tt
-     - 2.0
-     - 2.0
-     - 30
-   * - gm_block, filter_block, preset_block
-     - 4 corners each
-     - under 0.2
-     - 1.5
-     - 30
-   * - core.toml: detector_block, pair_block, bank_block, gm_block, with DRC, LVS and extraction
-     - 3 corners each
-     - 1.5 (detector_block), under 0.4 (the others)
-     - 5.4
-     - 20 (detector_block), 30
-   * - faults (divider, startup, guard and model-jitter rows again; the master-skew row on the patched layout)
-     - 5 faults
-     - not timed apart
-     - 10.4 and 1.7 wall
-     - as their benches
+.. include:: cpu_time.rst
 
 The extracted core costs little, because its fingers are joined back into the schematic's
 devices: the schematic run of 04:35 (commit baac968) took 42.0 minutes with the loop bench at

@@ -415,7 +415,7 @@ drift step that come after the specification's rows, and stay open until those s
        divider stays off from t = 0 in the frozen, aiming and lock runs alike, preset_on falls
        just after the planned REF edge, and the bench fails unless released and then done follow.
      - The loop bench at every corner, in signoff sim runs of 2026-12-21 (commit cb90486) and the
-       whole run named in the README's results.
+       whole run of 2026-12-21 (started 20:44, commit 9098bc2).
 
 Review of the band-select logic
 -------------------------------

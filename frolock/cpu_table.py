@@ -16,10 +16,11 @@ class CpuError(RuntimeError):
     pass
 
 
-def limits(config=CONFIG):
+def benches(config=CONFIG):
+    """Time limit of every bench, and whether it runs without corners."""
     with open(config, "rb") as handle:
-        benches = tomllib.load(handle).get("bench", [])
-    return {bench["name"]: bench.get("minutes", DEFAULT_MINUTES) for bench in benches}
+        listed = tomllib.load(handle).get("bench", [])
+    return {bench["name"]: (bench.get("minutes", DEFAULT_MINUTES), "no_corners" in bench) for bench in listed}
 
 
 def folder_minutes(folder):
@@ -35,7 +36,7 @@ def bench_rows(run, config=CONFIG):
     spec = Path(run) / "spec"
     if not spec.is_dir():
         raise CpuError(f"{spec} is missing")
-    bench_limits = limits(config)
+    listed = benches(config)
     rows = []
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
         runs = sorted(path for path in bench.iterdir() if path.is_dir())
@@ -51,11 +52,15 @@ def bench_rows(run, config=CONFIG):
             else:
                 corners.add(match["corner"])
         minutes = [folder_minutes(folder) for folder in runs]
-        parts = [f"{len(corners)} corner{'s' if len(corners) != 1 else ''}"] if corners else []
+        limit, once = listed.get(bench.name, (DEFAULT_MINUTES, False))
+        if once:
+            parts = ["once, no corners"]
+        else:
+            parts = [f"{len(corners)} corner{'s' if len(corners) != 1 else ''}"] if corners else []
         parts += [f"{len(numbers)} samples at {corner}" for corner, numbers in sorted(samples.items())]
         rows.append({"bench": bench.name, "runs": " and ".join(parts), "least": min(minutes),
                      "greatest": max(minutes), "total": sum(minutes),
-                     "limit": bench_limits.get(bench.name, DEFAULT_MINUTES)})
+                     "limit": limit})
     rows = sorted(rows, key=lambda row: -row["total"])
 
     # each planted fault reruns its row's bench on a patched copy

@@ -34,6 +34,9 @@ GROUPS = (
 
 # The model's agreement row compares the model with the transistors' loop run
 MODEL_AGAINST_TRANSISTORS = {"loop.vctrl_err_mv"}
+# The logic's benches simulate no netlist
+LOGIC_SOURCES = {"fsm_bench": "band_select RTL against the model", "fsm_reset": "band_select RTL in Icarus",
+                 "fsm_flow": "band_select routed on sky130hd"}
 
 WHERE = re.compile(r"^(\S+)(?: sample (\d+))?$")
 REFERENCE_FLOOR = re.compile(r"reference contribution for an assumed (-?\d+(?:\.\d*)?) dBc/Hz floor")
@@ -186,6 +189,8 @@ def netlist_label(folder):
 def source(row, figures, run):
     """What the row's figures were simulated on, from the cells of each run folder."""
     labels = {}
+    if row.bench in LOGIC_SOURCES:
+        return LOGIC_SOURCES[row.bench]
     for figure in figures:
         label = netlist_label(run_folder_of(figure, run, row.bench))
         if row.bench == "model":

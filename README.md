@@ -44,71 +44,74 @@ cap_bank, msspd and gm) are drawn, and every bench simulates their extracted lay
 ## Results
 
 Every figure below is from the whole sign-off run (`make test` through `.ci/run`) on a clean clone
-of this tree on 2026-12-21 (started 15:28, commit bd7f71a, 61.3 minutes on 8 cores), with the
-four drawn core cells simulated from their extracted layout (capacitance only) and every other
-block from its schematic, at a fixed step of 15 ps. The core's configuration ended SIGNOFF PASS and
-the whole circuit's SIGNOFF OPEN, with every failure listed in signoff/pending and all five planted
-faults caught. A second whole run on commit e5b8544 (started 16:34) gave the same values in
-55.9 minutes. Phase noise and spur figures are estimates from .noise and from the locked run's
-ripple, as their rows say, and the jitter comes from the real-number model. Blank cells are
-corners that a row does not name, or rows whose bench does not exist yet. Ranges are over the 10
-fixed-seed mismatch samples.
+of this tree on 2026-12-21 (started 20:44, commit 9098bc2, 50.5 minutes and 310 CPU minutes on 8
+cores), with the four drawn core cells simulated from their extracted layout (capacitance only)
+and every other block from its schematic, at a fixed step of 15 ps. The core's configuration
+ended SIGNOFF PASS and the whole circuit's SIGNOFF OPEN, with 41 of 43 rows met, both failures
+listed in signoff/pending, and all six planted faults caught (five in frolock.toml, one in
+core.toml). The table is drawn by `make datasheet` (frolock/results_table.py) from that run's
+folder, and doc/datasheet.rst carries the same figures by group. Phase noise and spur figures are
+estimates from .noise and from the locked run's ripple, as their rows say, and the jitter comes
+from the real-number model. A dash is a corner at which the run made no figure for the row, and a
+range is the least and greatest value over the row's 10 fixed-seed mismatch samples.
 
-| Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|---|
-| lock_tt | loop.ferr_ppm | <= 10 ppm | 0.9057 |  |  |  |
-| lock | loop.ferr_ppm | <= 10 ppm | 0.9057 | 1.141 | 4.767 | 0.6607 |
-| inband_pn | pn_inband.l100k_dbc | <= -112 dBc/Hz | -125.4 | -120.8 | -119.9 | -128 |
-| inband_pn_stretch | pn_inband.l100k_dbc | <= -120 dBc/Hz | -125.4 | -120.8 | -119.9 | -128 |
-| vco_pn | pn_vco.l1m_dbc | <= -106 dBc/Hz | -115.2 | -115.4 | -115 | -116 |
-| bank_low | vco_band.fmin_ghz | <= 2.28 GHz | 2.147 | 2.037 | 2.042 | 2.272 |
-| bank_high | vco_band.fmax_ghz | >= 2.6 GHz | 2.758 | 2.643 | 2.671 | 2.887 |
-| bank_gap | vco_band.overlap_mhz | >= 0 MHz | 12.31 | 5.466 | 22.53 | 22.8 |
-| divider_low | divider.cycles_min | >= 60 |  | 60 to 60 |  |  |
-| divider_high | divider.cycles_max | <= 60 |  | 60 to 60 |  |  |
-| spur | loop.spur_dbc | <= -50 dBc | -83.96 | -88.42 | -79.67 | -79.93 |
-| jitter | model.jitter_ps | <= 1 ps | 0.1956 | 0.2565 | 0.2868 | 0.1553 |
-| power | power.total_mw | <= 9 mW | 7.739 |  |  |  |
-| model_vctrl | loop.vctrl_err_mv | <= 25 mV | 5.424 | 3.398 | 1.015 | 2.126 |
-| stability | loopgain.pm_deg | >= 45 deg | 49.76 to 51.39 |  |  |  |
-| stability_corners | loopgain.pm_deg | >= 45 deg | 51.14 | 52.97 | 48.74 | 47.71 |
-| startup_time | startup.t_ns | <= 100 ns |  | 48.17 to 53.69 |  |  |
-| startup_amp | startup.amp_mv | >= 200 mV |  | 260.3 to 303.1 |  |  |
-| fsm_bench | fsm_bench.failures | <= 0 |  |  |  |  |
-| fsm_reset | fsm_reset.unknown | <= 0 |  |  |  |  |
-| fsm_setup | fsm_flow.setup_slack_ns | >= 0 ns |  |  |  |  |
-| fsm_hold | fsm_flow.hold_slack_ns | >= 0 ns |  |  |  |  |
-| fsm_route | fsm_flow.violations | <= 0 |  |  |  |  |
-| search_kvco | loop.kvco_mhz_per_v | >= 25 and <= 120 MHz/V | 98.95 | 100.8 | 73.66 | 97.14 |
-| preset_step | loop.preset_step_mhz | <= 0.5 MHz | 0.3073 | 0.2819 | 0.2059 | 0.3319 |
-| spur_20mhz | loop.spur20_dbc | <= -50 dBc | -79.86 | -80.96 | -68.93 | -73.17 |
-| tank_pm_20mhz | loop.pm20_dbc | <= -50 dBc | -74.56 | -78.24 | -71.23 | -68.82 |
-| tank_pm_40mhz | loop.pm40_dbc | <= -50 dBc | -67.22 | -75.52 | -53.67 | -64.13 |
-| gm_r_unit | gm_block.gm_r_unit | >= 0.018 and <= 0.022 | 0.01989 | 0.01839 | 0.01932 | 0.02087 |
-| release_kick | filter_block.kick_abs_mv | <= 1.4 mV | 0.3607 | 0.2805 | 0.2113 | 0.4527 |
-| preset_dac_step | preset_block.step_max_mv | <= 4.5 mV | 3.126 | 2.814 | 2.809 | 3.794 |
-| preset_dac_monotonic | preset_block.step_min_mv | >= 0 mV | 3.106 | 2.412 | 2.705 | 3.398 |
-| tank_amplitude | loop.amp_mv | >= 400 mV | 574.6 | 483.3 | 314.9 | 618.2 |
-| tank_amplitude_spread | loop.amp_mv | >= 504 and <= 756 mV | 574.6 | 483.3 | 314.9 | 618.2 |
-| stability_kvco_low | loopgain.pm_kvco_low_deg | >= 45 deg | 50.84 | 53.17 | 49.06 | 47.56 |
-| stability_kvco_high | loopgain.pm_kvco_high_deg | >= 45 deg | 50.69 | 53.2 | 49.25 | 47.36 |
-| guard_threshold_pos | release_guard.thr_pos_mv | >= 130 and <= 190 mV | 159 | 145 | 145 | 173 |
-| guard_threshold_neg | release_guard.thr_neg_mv | >= 130 and <= 190 mV | 159 | 143 | 143 | 173 |
-| guard_threshold_mismatch | release_guard.thr_pos_mv | >= 130 and <= 190 mV | 151 to 169 |  |  |  |
-| guard_sequence | release_guard.sequence_errors | <= 0 | 0 | 0 | 0 | 0 |
-| handover_pm_20mhz | handover.ho_pm20_dbc | <= -50 dBc | -70.37 | -74.3 | -70.89 | -68.98 |
-| handover_pm_20mhz_mismatch | handover.ho_pm20_dbc | <= -50 dBc | -78.03 to -56.66 |  |  |  |
-| handover_pm_40mhz | handover.ho_pm40_dbc | <= -50 dBc | -66.21 | -73.1 | -54.62 | -63.24 |
-| handover_pm_80mhz | handover.ho_pm80_dbc | <= -50 dBc | -65.32 | -66.14 | -60.45 | -63.79 |
+| Row | Figure | Limit | Source | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|---|
+| bank_low | vco_band.fmin_ghz | <= 2.28 GHz | extracted core | 2.147 | 2.037 | 2.042 | 2.272 |
+| bank_high | vco_band.fmax_ghz | >= 2.6 GHz | extracted core | 2.758 | 2.643 | 2.671 | 2.887 |
+| bank_gap | vco_band.overlap_mhz | >= 0 MHz | extracted core | 12.31 | 5.466 | 22.53 | 22.8 |
+| search_kvco | loop.kvco_mhz_per_v | >= 25 and <= 120 MHz/V | extracted core | 98.95 | 100.8 | 73.66 | 97.14 |
+| preset_step | loop.preset_step_mhz | <= 0.5 MHz | extracted core | 0.3073 | 0.2819 | 0.2059 | 0.3319 |
+| preset_dac_step | preset_block.step_max_mv | <= 4.5 mV | schematic | 3.126 | 2.814 | 2.809 | 3.794 |
+| preset_dac_monotonic | preset_block.step_min_mv | >= 0 mV | schematic | 3.106 | 2.412 | 2.705 | 3.398 |
+| divider_low | divider.cycles_min | >= 60 | schematic | - | 60 to 60 | - | - |
+| divider_high | divider.cycles_max | <= 60 | schematic | - | 60 to 60 | - | - |
+| vco_pn | pn_vco.l1m_dbc | >= -200 and <= -106 dBc/Hz | extracted core | -115.2 | -115.4 | -115 | -116 |
+| inband_pn | pn_inband.l100k_dbc | >= -200 and <= -112 dBc/Hz | extracted core | -125.4 | -120.8 | -119.9 | -128 |
+| inband_pn_stretch | pn_inband.l100k_dbc | >= -200 and <= -120 dBc/Hz (stretch) | extracted core | -125.4 | -120.8 | -119.9 | -128 |
+| inband_reference | pn_inband.ref_dbc | none, reported separately | computed for an assumed -150 dBc/Hz reference floor raised by 20 log10(60) | -114.4 | -114.4 | -114.4 | -114.4 |
+| tank_amplitude | loop.amp_mv | >= 400 mV | extracted core | 574.6 | 483.3 | 314.9 | 618.2 |
+| tank_amplitude_spread | loop.amp_mv | >= 504 and <= 756 mV | extracted core | 574.6 | 483.3 | 314.9 | 618.2 |
+| lock_tt | loop.ferr_ppm | <= 10 ppm | extracted core | 0.8963 | - | - | - |
+| lock | loop.ferr_ppm | <= 10 ppm | extracted core | 0.8963 | 1.167 | 4.657 | 0.6621 |
+| stability | loopgain.pm_deg | >= 45 deg | extracted core | 49.76 to 51.39 | - | - | - |
+| stability_corners | loopgain.pm_deg | >= 45 deg | extracted core | 51.14 | 52.97 | 48.74 | 47.71 |
+| stability_kvco_low | loopgain.pm_kvco_low_deg | >= 45 deg | extracted core | 50.84 | 53.17 | 49.06 | 47.56 |
+| stability_kvco_high | loopgain.pm_kvco_high_deg | >= 45 deg | extracted core | 50.69 | 53.2 | 49.25 | 47.36 |
+| gm_r_unit | gm_block.gm_r_unit | >= 0.018 and <= 0.022 | extracted gm | 0.01989 | 0.01839 | 0.01932 | 0.02087 |
+| release_kick | filter_block.kick_abs_mv | <= 1.4 mV | extracted gm | 0.3607 | 0.2805 | 0.2113 | 0.4527 |
+| guard_threshold_pos | release_guard.thr_pos_mv | >= 130 and <= 190 mV | extracted gm | 159 | 145 | 145 | 173 |
+| guard_threshold_neg | release_guard.thr_neg_mv | >= 130 and <= 190 mV | extracted gm | 159 | 143 | 143 | 173 |
+| guard_threshold_mismatch | release_guard.thr_pos_mv | >= 130 and <= 190 mV | extracted gm | 151 to 169 | - | - | - |
+| guard_sequence | release_guard.sequence_errors | <= 0 | extracted gm | 0 | 0 | 0 | 0 |
+| spur | loop.spur_dbc | >= -200 and <= -50 dBc | extracted core | -84.07 | -88.57 | -79.7 | -79.92 |
+| spur_20mhz | loop.spur20_dbc | >= -200 and <= -50 dBc | extracted core | -79.16 | -80.89 | -68.97 | -73.15 |
+| tank_pm_20mhz | loop.pm20_dbc | >= -200 and <= -50 dBc | extracted core | -74.58 | -78.24 | -71.21 | -68.86 |
+| tank_pm_40mhz | loop.pm40_dbc | >= -200 and <= -50 dBc | extracted core | -67.14 | -75.51 | -53.67 | -64.12 |
+| handover_pm_20mhz | handover.ho_pm20_dbc | >= -200 and <= -50 dBc | extracted core | -70.37 | -74.3 | -70.89 | -68.98 |
+| handover_pm_20mhz_mismatch | handover.ho_pm20_dbc | >= -200 and <= -50 dBc | extracted core | -78.03 to -56.66 | - | - | - |
+| handover_pm_40mhz | handover.ho_pm40_dbc | >= -200 and <= -50 dBc | extracted core | -66.21 | -73.1 | -54.62 | -63.24 |
+| handover_pm_80mhz | handover.ho_pm80_dbc | >= -200 and <= -50 dBc | extracted core | -65.32 | -66.14 | -60.45 | -63.79 |
+| power | power.total_mw | <= 9 mW | extracted core | 7.739 | - | - | - |
+| startup_time | startup.t_ns | <= 100 ns | extracted core | - | 48.17 to 53.69 | - | - |
+| startup_amp | startup.amp_mv | >= 200 mV | extracted core | - | 260.3 to 303.1 | - | - |
+| jitter | model.jitter_ps | <= 1 ps | model, figures from extracted core | 0.1956 | 0.2565 | 0.2868 | 0.1553 |
+| model_vctrl | loop.vctrl_err_mv | <= 25 mV | model against extracted core | 5.36 | 3.361 | 1.023 | 2.099 |
+| fsm_bench | fsm_bench.failures | <= 0 | band_select RTL against the model | 0 | - | - | - |
+| fsm_reset | fsm_reset.unknown | <= 0 | band_select RTL in Icarus | 0 | - | - | - |
+| fsm_setup | fsm_flow.setup_slack_ns | >= 0 ns | band_select routed on sky130hd | 7.855 | - | - | - |
+| fsm_hold | fsm_flow.hold_slack_ns | >= 0 ns | band_select routed on sky130hd | 0.1431 | - | - | - |
+| fsm_route | fsm_flow.violations | <= 0 | band_select routed on sky130hd | 0 | - | - | - |
 
-The rows after tank_pm_40mhz are the project's own, beside the specification's. The loop locks
-at every corner from a release that release_guard chose at its first decision edge, 29, 38, 54
-and 27 degrees from the unstable null at tt, ss_hot, ss_cold and ff_cold (guard angles 23, 30,
-46 and 21 degrees). The misses are at ss_cold, where the constant-gm tail current falls 39 %: the
-locked tank swings 315 mV there, under the 400 mV floor and 45 % below tt (ss_hot's 483 mV is also
-outside the ±20 % band). The in-band stretch row misses at ss_cold only (-119.9 dBc/Hz). The bank
-rows are judged at the circuit's frequency (Richardson's extrapolation from 15 and 7.5 ps at the
-bank's edges), and the handover rows on a run whose slave holds within Kpd·sin 10° of zero
+The loop locks at every corner from a release that release_guard chose at its first decision
+edge, 29, 38, 54 and 27 degrees from the unstable null at tt, ss_hot, ss_cold and ff_cold (guard
+angles 23, 30, 46 and 21 degrees). band_select's own RTL drives that release in manual mode
+through d_cosim: preset_on falls 0.61 ns after the planned REF edge, and done rises two REF edges
+later at every corner. The misses are at ss_cold, where the constant-gm tail current falls 39 %:
+the locked tank swings 315 mV there, under the 400 mV floor and 45 % below tt (ss_hot's 483 mV is
+also outside the ±20 % band). The in-band stretch row misses at ss_cold only (-119.9 dBc/Hz). The
+bank rows are judged at the circuit's frequency (Richardson's extrapolation from 15 and 7.5 ps at
+the bank's edges), and the handover rows on a run whose slave holds within Kpd·sin 10° of zero
 (-16.8 to +23.6 mV over the corners and samples).
 
 The jitter row comes from the real-number model with each corner's own block figures, and
@@ -116,14 +119,19 @@ model_vctrl compares the model's settled vctrl with the transistors' in the loop
 loop bench's own release the model predicts lock after 23, 31, 37 and 19 reference cycles at tt,
 ss_hot, ss_cold and ff_cold (the first cycle from which every period stays within 20 ppm), against
 28, 30 and 24 cycles on the transistors at tt, ss_hot and ff_cold. At ss_cold the transistors'
-periods still leave 20 ppm at cycle 50, and their mean over cycles 30 to 50 is 4.8 ppm, where the
-model reads 18.0 ppm. The model's lock sweep at ±0.73 MHz start error locks all 96 starts at tt and
+periods still leave 20 ppm at cycle 50, and their mean over cycles 30 to 50 is 4.7 ppm, where the
+model reads 17.9 ppm. The model's lock sweep at ±0.73 MHz start error locks all 96 starts at tt and
 ff_cold, but misses 4 at ss_hot and 9 at ss_cold, which signoff/pending lists.
+
+The band-select logic met its rows in the same run: fsm_bench ran 38 cases without a failure
+(band select 4.54 ms from start to done in the longest, a time-out forced at every corner's
+table), fsm_reset read no unknown output, and the routed block has 7.86 ns of setup slack, 0.14 ns
+of hold slack and no violation.
 
 ![lock at tt](doc/loop_tt.png)
 
 The plot is the whole loop at tt from the same sign-off run (core extracted), drawn by `make
-loop`'s plot step from the loop bench's waveform. The preset holds vctrl at 0.758 V with the tank
+datasheet` from the loop bench's waveform. The preset holds vctrl at 0.758 V with the tank
 within 1 ppm of 2.4 GHz. After the release edge (dashed) the loop turns the phase away from the
 unstable null, runs up to about +1600 ppm and down to -650 ppm, and settles at 0.763 V, within
 20 ppm in every reference period from the 28th after release.
@@ -139,7 +147,8 @@ against each cell's schematic, and one row on each block alone at tt, ss_hot and
 extracts every finger as a transistor of its own. layout/merge.py joins the fingers of each
 transistor back into the schematic's form and keeps every capacitor, and every bench of both
 configurations simulates that netlist (capacitance only, no wire resistance). The figures below
-are from the whole run of 2026-12-21 (15:28, commit bd7f71a), extracted layout.
+are from the whole run of 2026-12-21 (15:28, commit bd7f71a), extracted layout, and the final
+whole run (20:44, commit 9098bc2) gave the same values.
 
 | Cell | Area (um²) | Wiring (fF) | Drawn for matching |
 | --- | --- | --- | --- |
