@@ -189,9 +189,11 @@ MHz, listing every start that misses 10 ppm over cycles 30 to 50. The loop bench
 model with its own block figures and prints the model's settled vctrl and lock time beside the
 transistors'.
 
-The model leaves out the detector curve's harmonics, the handover sidebands at 20, 40 and 80 MHz
-(the loop bench reads them on transistors), amplitude noise, the vctrl ripple inside a reference
-period, the divider and the band search.
+The loop's model leaves out the detector curve's harmonics, the handover sidebands at 20, 40 and
+80 MHz (the loop bench reads them on transistors), amplitude noise, the vctrl ripple inside a
+reference period, the divider and the band search. The divider and the band search are modelled
+apart, for fsm_bench, by a VCO over all 16 bank codes with the preset DAC and the divider
+(model/bank_vco.sv), which reuses the loop model's detector and release guard.
 
 ## Band-select logic
 
