@@ -49,7 +49,8 @@ cores), with the four drawn core cells simulated from their extracted layout (ca
 and every other block from its schematic, at a fixed step of 15 ps. The core's configuration
 ended SIGNOFF PASS and the whole circuit's SIGNOFF OPEN, with 41 of 43 rows met, both failures
 listed in signoff/pending, and all six planted faults caught (five in frolock.toml, one in
-core.toml). The table is drawn by `make datasheet` (frolock/results_table.py) from that run's
+core.toml). A second whole run on commit 581be97 (started 21:36), in a clone with nothing beside
+it, gave the same values in 50.4 minutes, with the lock comparison not applicable there. The table is drawn by `make datasheet` (frolock/results_table.py) from that run's
 folder, and doc/datasheet.rst carries the same figures by group. Phase noise and spur figures are
 estimates from .noise and from the locked run's ripple, as their rows say, and the jitter comes
 from the real-number model. A dash is a corner at which the run made no figure for the row, and a
