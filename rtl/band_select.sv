@@ -92,8 +92,8 @@ module band_select #(
   phase_t phase;
   logic [2:0] bit_index;
   logic [3:0] band_code, band_keep, gsel_code;
-  logic [7:0] preset_code, preset_keep, coarse_code, low_code, final_code, alt_code;
-  logic [COUNT_BITS-1:0] count, count_centre, count_low, edges_start, gate_length;
+  logic [7:0] preset_code, preset_keep, coarse_code, low_code, alt_code;
+  logic [COUNT_BITS-1:0] count, count_centre, count_low, edges_start;
   logic signed [23:0] predicted;
   logic signed [COUNT_BITS:0] slope;
   logic [15:0] timer;
@@ -105,8 +105,8 @@ module band_select #(
                                                       : coarse_code + 8'(KVCO_STEPS);
 
   // decisions on the count just taken
-  wire [3:0] band_kept = (count >= gate_length + COUNT_BITS'(BAND_MARGIN)) ? band_code : band_keep;
-  wire [7:0] preset_kept = (count <= gate_length) ? preset_code : preset_keep;
+  wire [3:0] band_kept = (count >= m_now + COUNT_BITS'(BAND_MARGIN)) ? band_code : band_keep;
+  wire [7:0] preset_kept = (count <= m_now) ? preset_code : preset_keep;
   wire signed [COUNT_BITS:0] slope_now = (coarse_code >= KVCO_STEPS)
                                          ? $signed({1'b0, count_centre}) - $signed({1'b0, count})
                                          : $signed({1'b0, count}) - $signed({1'b0, count_centre});
@@ -127,13 +127,11 @@ module band_select #(
       preset_keep <= '0;
       coarse_code <= '0;
       low_code <= '0;
-      final_code <= '0;
       alt_code <= '0;
       count <= '0;
       count_centre <= '0;
       count_low <= '0;
       edges_start <= '0;
-      gate_length <= '0;
       predicted <= '0;
       slope <= '0;
       timer <= '0;
@@ -171,7 +169,6 @@ module band_select #(
         S_SETTLE: begin
           if (timer <= 16'd1) begin
             edges_start <= edges;
-            gate_length <= m_now;
             timer <= 16'(m_now);
             state <= S_GATE;
           end else timer <= timer - 16'd1;
@@ -242,7 +239,6 @@ module band_select #(
             end
 
             P_HIGH: begin
-              final_code <= low_nearer ? low_code : low_code + 8'd1;
               alt_code <= low_nearer ? low_code + 8'd1 : low_code;
               preset_code <= low_nearer ? low_code : low_code + 8'd1;
               div_en <= 1'b0;
