@@ -129,6 +129,12 @@ The band-select logic met its rows in the same run: fsm_bench ran 38 cases witho
 table), fsm_reset read no unknown output, and the routed block has 7.86 ns of setup slack, 0.14 ns
 of hold slack and no violation.
 
+After those runs band_select lost two registers, one that nothing read (final_code) and one that
+copied a value it could derive (gate_length). The logic's three benches were run again on that
+commit with `signoff sim`, not in a whole run: fsm_bench gave the same figures, fsm_reset no
+unknown output, and the routed block 8.60 ns of setup slack, 0.130 ns of hold slack and no
+violation. The planted logic fault, applied to a copy of it, still failed 22 checks.
+
 ![lock at tt](doc/loop_tt.png)
 
 The plot is the whole loop at tt from the same sign-off run (core extracted), drawn by `make
