@@ -12,6 +12,8 @@ rbias vctrl_ac bias 1e12
 vbias bias 0 {vmid}
 vtap_ac tap_ac 0 {vmid}
 xfilter_ac iin_ac vctrl_ac tap_ac preset_ac vdd vss loop_filter
+* the varactor's gates are the filter's ripple capacitor, tank nodes at their DC level
+xvar_ac vdd vdd vctrl_ac vdd vss varactor
 
 * preset and release, gm at gsel 6 with its inputs tied
 vpreset preset_on 0 pwl(0 {vdd} 2u {vdd} 2.0002u 0)
@@ -21,6 +23,7 @@ xdac tap p7 p6 vdd vdd vdd vdd vdd vdd preset_on vdd vss preset_dac
 vgin gin 0 1.2
 xgm gin gin icp 0 vdd vdd 0 vdd vdd vss gm
 xfilter icp vctrl tap preset_on vdd vss loop_filter
+xvar vdd vdd vctrl vdd vss varactor
 
 .control
 set num_threads=1

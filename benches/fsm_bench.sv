@@ -11,7 +11,7 @@ module fsm_bench;
   localparam real START_BUDGET = 0.73e6;
   localparam real TIME_BUDGET_MS = 5.0;
   localparam real STOP_NS = 6.0e6;
-  localparam real GM_KVCO_NOMINAL = 360.0e6;
+  localparam real GM_KVCO_NOMINAL = 828.0e6;
 
   logic ref_clk = 1'b0, rst_n = 1'b1, start = 1'b0;
   logic manual = 1'b0, alt_up = 1'b1;

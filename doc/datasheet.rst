@@ -21,7 +21,7 @@ Block diagram
 ::
 
     ref ──► msspd: masters A/B, followers, slave ──┬──► gm ──► loop_filter ──► vctrl
-                ▲ outp/outn                         │   g[3:0]   R, C1, C2, preset_dac
+                ▲ outp/outn                         │   g[3:0]   R, C1, preset_dac
                 │              preset_on ──► release_guard ──► preset_tie, released
     outp/outn ◄─ vco: coil, vco_pair, vco_tail, cap_bank b[3:0], varactor ◄── vctrl
                 │
@@ -55,7 +55,8 @@ Analog top cell (cells/frolock.spice):
      - vctrl preset code, used while the preset tie is closed
    * - g3..g0
      - in
-     - transconductor setting, gm = (g + 1) × 1 uS
+     - transconductor setting, gm = (g + 1) × 1 uS; band_select sets g + 1 to 828 uS·MHz/V over
+       KVCO, rounded
    * - preset_on
      - in
      - 1 ties vctrl to the preset; its fall requests the release
@@ -145,8 +146,11 @@ Start-up sequence
 After reset, or a rising start, band_select holds preset_on high and runs the divider. Every count
 takes the divider's edges over M reference cycles in the divider's own clock domain, as a Gray
 code that is synchronised onto the reference, and compares them with M, which is 2.4 GHz exactly.
-A count starts 64 reference cycles (1.6 us) after each code change, so that the bank switches, the
-preset DAC and the loop filter's C1 have settled.
+A count starts 64 reference cycles (1.6 us) after each code change, once the bank switches and the
+preset DAC have settled. vctrl charges C1 through R with a time constant of about 0.5 us: after a
+step over the whole window it is still 20 mV from its end at ss_cold when the count starts, which
+moves a count of 4096 cycles by under 10 kHz against its 0.59 MHz resolution (ngspice run of the
+preset DAC, loop filter, gm and varactor at the four corners, 2026-12-22, schematic).
 
 1. The preset is set to the window's high-frequency end and the bank code is searched from the MSB
    with M = 4096. The largest code that reaches the target by at least two counts (1.2 MHz) is kept,

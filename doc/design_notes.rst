@@ -392,10 +392,14 @@ Short oscillator runs settling slowly
    kicks for 80 ps with a charge sized to the amplitude and holds the tap through 50 ohm.
 
 Loop filter zero and pole over the corners
-   filter_block reads the zero at 0.674 MHz at ss_hot and 1.175 MHz at ff_cold, and the C2 pole
-   at 18.8 to 39.0 MHz, so the plan's ±20 % bound on both does not hold: res_high_po and
-   cap_mim_m3_1 move together at the locked corners. The phase margin that rests on them is
-   judged at every corner by stability_corners instead.
+   filter_block reads the zero at 0.675 MHz at ss_hot and 1.175 MHz at ff_cold, so the plan's
+   ±20 % bound does not hold: res_high_po and cap_mim_m3_1 move together at the locked corners.
+   The ripple capacitor is the varactor's gates with the wiring on vctrl, 0.27 to 0.42 pF at the
+   locked vctrl and up to 0.50 pF at the lowest vctrl that band select can leave, so the ripple
+   pole sits at 28 to 54 MHz (loopgain and filter_block, signoff sim runs of 2026-12-22). loopgain
+   fits R, C1, C2 and gm's own output conductance to an .ac of vctrl with every load of the top
+   cell on it, and the margin is judged at every corner by stability_corners and
+   stability_lock_floor.
 
 Trapezoidal step
    The fixed step is 15 ps. At 10 ps the whole-circuit deck cost 12 to 13.5 ms a time point and
@@ -536,12 +540,14 @@ Lock sweep misses at the slow corners
    ss_cold release at 18.0 ppm, where the transistors end it at 4.8 ppm, so at that corner it is
    the more pessimistic of the two.
 
-Model fault caught at one corner
-   The planted fault gives the loop filter's zero resistor a tenth of its length, which leaves the
-   loop with 1 to 4 degrees of phase margin. The model's jitter rises to 0.61, 0.92, 1.36 and
-   0.77 ps at tt, ss_hot, ss_cold and ff_cold (signoff sim runs of 2026-12-21), so only ss_cold
-   crosses the 1.0 ps row. The jitter row cannot see a fault that leaves the loop stable, and a
-   worse slip makes the loop unstable, where the model bench stops on its own phase check.
+Model fault
+   The jitter row sees only a loop at the edge of instability. A zero resistor at a tenth of its
+   length leaves the model 3.6 to 6.4 degrees of margin and 0.45 to 0.79 ps of jitter, and C1 at
+   two plates of ten leaves 8.7 to 17 degrees and 0.27 to 0.36 ps, both under the 1.0 ps row at
+   every corner (signoff sim runs of 2026-12-22). The planted model fault is C1 drawn as one
+   plate: the loop is unstable at every corner, the model's locked run leaves the detector curve's
+   stable half, and the bench gives no jitter figure. The zero-resistor fault stays planted
+   against stability_corners, which reads 3.6 to 6.3 degrees with it.
 
 Band-select logic
 -----------------
@@ -582,13 +588,14 @@ Testbench run time
 
 Gain table at the supply corners
    The gain table turns the count difference into KVCO for a 1.8 V supply, because the preset DAC's
-   step is a fraction of VDD. Over fsm_bench's cases gm·KVCO lands 10 % below to 23 % above
-   nominal: the 1 uS step alone spans ±17 % at KVCO above 100 MHz/V, and the supply adds 10 %. At
-   ff_cold's frozen state of the whole run of 2026-12-21 (16:34, KVCO 97.1 MHz/V at 1.98 V) the
-   RTL's table gives gsel 2, where the loop bench's search at the true supply gives 3. The
-   sampled-data loop with that run's ff_cold figures (frolock.loopgain, model only) gives 48.3
-   degrees and 3.1 MHz at gsel 2 against 46.7 degrees and 4.0 MHz at gsel 3, so the RTL's choice
-   keeps the margin. The loop bench runs band_select in manual mode with its own search's codes.
+   step is a fraction of VDD. Over fsm_bench's cases gm·KVCO lands 13 % below to 18 % above
+   nominal: the 1 uS step alone spans ±6 % at KVCO near 100 MHz/V, and the supply adds 10 %
+   (fsm_bench, signoff sim run of 2026-12-22). At the loop bench's ff_cold frozen state (KVCO
+   102.7 MHz/V at 1.98 V, signoff sim run of 2026-12-22) the RTL's table gives gsel 8, where the
+   loop bench's search at the true supply gives 7. The sampled-data loop with ff_cold's loopgain
+   figures of the same day (frolock.loopgain, model only) gives 46.7 degrees and 4.5 MHz at gsel 8
+   against 48.0 degrees and 4.1 MHz at gsel 7, so the RTL's choice keeps the margin. The loop
+   bench runs band_select in manual mode with its own search's codes.
 
 No delay target for ABC
    The stock flow takes ABC's delay target from the first -period word in the SDC, and the
@@ -658,7 +665,7 @@ Flow run time
 Logic outputs at the operating point
    d_cosim holds every output at 0 through the operating point. In a small deck, preset_on and the
    codes started at 0 V and reached their levels only at 0.4 ns, where the preset tie must already
-   hold vctrl at the tap (C1 is 9.1 pF behind 20 kohm). The cosimulation wrapper
+   hold vctrl at the tap (C1 is 18.2 pF behind 10 kohm). The cosimulation wrapper
    (benches/band_select_cosim.sv) now inverts each output that is high at the operating point, and
    an XSPICE inverter, which the operating point does evaluate, turns it back ahead of its bridge.
    An inverting dac_bridge (out_low above out_high) was tried first. It steps instead of ramping,

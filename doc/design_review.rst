@@ -23,10 +23,12 @@ First review
        phase margin 36 to 45 degrees, and 29 degrees at 120 MHz/V or gsel 7.
      - blocker
      - Source followers copy the holding master onto the slave, which removes the pole. The zero
-       is at 0.88 MHz and the C2 pole at 28 MHz. The transconductance is set by res_high_po
-       degeneration, so gm·R tracks the filter resistor, and gsel is chosen from the measured KVCO.
-     - loopgain, evaluated as a sampled-data loop, at every corner and with 10 mismatch samples
-       at tt. Frozen states forced to the lowest and highest KVCO: open.
+       is at 0.87 MHz, and the varactor's gates on vctrl put the ripple pole at 28 to 54 MHz. The
+       transconductance is set by res_high_po degeneration, so gm·R tracks the filter resistor,
+       and gsel is chosen from the measured KVCO.
+     - loopgain, evaluated as a sampled-data loop on the impedance that gm drives, at every corner,
+       at the lowest vctrl that band select can leave, and with 10 mismatch samples at tt. Frozen
+       states forced to the lowest and highest KVCO: open.
    * - DR-2
      - The current limit corrects only 0.7 to 2.4 MHz against a 1.5 MHz start error, and a phase
        model fails most release phases at 25 MHz/V.
@@ -416,6 +418,12 @@ drift step that come after the specification's rows, and stay open until those s
        just after the planned REF edge, and the bench fails unless released and then done follow.
      - The loop bench at every corner, in signoff sim runs of 2026-12-21 (commit cb90486) and the
        whole run of 2026-12-21 (started 20:44, commit 9098bc2).
+   * - DC-17
+     - loopgain fitted loop_filter alone; the varactor's gates on vctrl, more than C2 itself, cut
+       the margin to 41.4 degrees at ff_cold.
+     - major
+     - No ripple MIM; R 10 k, C1 18.2 pF, gsel table 2.3 times.
+     - loopgain, whole run of 2026-12-22
 
 Review of the band-select logic
 -------------------------------
@@ -450,13 +458,13 @@ lock run and its routed timing. BS-1 changed the preset search that the plan gav
      - fsm_bench (a time-out forced at every corner's table)
    * - BS-3
      - The gain table reads KVCO for a 1.8 V supply, because the preset step is a fraction of VDD.
-       Over the fsm_bench cases gm·KVCO lands 10 % below to 23 % above nominal, and at ff_cold's
-       frozen state the table gives gsel 2 where the search at the true supply gives 3.
+       Over the fsm_bench cases gm·KVCO lands 13 % below to 18 % above nominal, and at ff_cold's
+       frozen state the table gives gsel 8 where the search at the true supply gives 7.
      - minor
      - None in the logic, which cannot see the supply. The sampled-data loop with ff_cold's figures
-       keeps 48.3 degrees at gsel 2 (46.7 at gsel 3).
-     - fsm_bench prints the spread; frolock.loopgain on the ff_cold figures of the whole run of
-       2026-12-21 (16:34), model only
+       keeps 46.7 degrees at gsel 8 (48.0 at gsel 7).
+     - fsm_bench prints the spread; frolock.loopgain on the ff_cold figures of a signoff sim run
+       of loopgain (2026-12-22), model only
    * - BS-4
      - cap_bank's switch gates hang straight on b3..b0, so 50 ohm of driver resistance raises the
        tank by 1090 ppm.

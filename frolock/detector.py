@@ -142,7 +142,8 @@ rtn vdd vn 100
 rref ref 0 50
 ven en 0 {{vdd}}
 xmsspd vp vn ref held_p held_n en vdd vss msspd
-.nodeset v(xmsspd.q)=0 v(xmsspd.qb)={{vdd}}
+* every node of the toggle's two latches, so that the operating point cannot settle between states
+.nodeset v(xmsspd.q)=0 v(xmsspd.qb)={{vdd}} v(xmsspd.sa)={{vdd}} v(xmsspd.ma)={{vdd}} v(xmsspd.mb)=0
 
 * input source in series with the gm input, gm into a noiseless load
 vtest held_p gm_p dc 0 ac 1
@@ -226,6 +227,7 @@ wrdata gm.txt i(vo)
 
 
 def measure_filter(folder):
+    """R, C1, C2 and shunt conductance of loop_filter alone, vctrl biased through 1e12 ohm."""
     deck = f"""* loop filter impedance
 {spice.header_includes()}
 vdd vdd 0 {{vdd}}
@@ -245,6 +247,117 @@ wrdata filter.txt real(v(vctrl)) imag(v(vctrl))
 """
     spice.run(deck, folder, "filter")
     data = spice.read_wrdata(Path(folder) / "filter.txt", ["real", "imag"])
+    return loopgain.fit_filter(data["x"], data["real"] + 1j * data["imag"])
+
+
+# Nets that carry gm's current to the varactor gates, in the top cell and in the oscillator
+LOAD_NETS = {"frolock": {"icp", "vctrl", "tap"}, "vco": {"vctrl"}}
+# Nets of those lines that the impedance deck drives from sources
+DRIVEN_NETS = ({"vdd", "vss", "en", "held_p", "held_n", "preset_tie", "p", "n"}
+               | {f"g{bit}" for bit in range(4)} | {f"p{bit}" for bit in range(8)})
+
+
+def subckt_lines(text, name):
+    """Device lines of one subcircuit, continuations joined and comments dropped."""
+    lines, inside, header = [], False, False
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        words = line.split()
+        if not words or line.lstrip().startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside, header = words[1].lower() == name, True
+            continue
+        if words[0] == "+" and header:
+            continue
+        header = False
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        if words[0] == "+":
+            if not lines:
+                raise spice.SimulationError(f"a continuation opens subcircuit {name}")
+            lines[-1] += " " + " ".join(words[1:])
+        else:
+            lines.append(" ".join(words))
+    if not lines:
+        raise spice.SimulationError(f"no subcircuit {name} or no devices in it")
+    return lines
+
+
+def line_nets(line):
+    """Nets and subcircuit (None for a primitive) of one device line."""
+    words = [word for word in line.split() if "=" not in word]
+    if words[0][0].lower() == "x":
+        return {word.lower() for word in words[1:-1]}, words[-1].lower()
+    return {word.lower() for word in words[1:3]}, None
+
+
+def load_lines(top_text, vco_text):
+    """Lines of the top cell and the oscillator that touch the nets from gm to the varactor.
+
+    The oscillator instance is taken through its own lines, and a line with a net that the
+    deck does not drive fails, so the deck follows the top cell's wiring or stops."""
+    chosen = []
+    for cell, text in (("frolock", top_text), ("vco", vco_text)):
+        for line in subckt_lines(text, cell):
+            nets, subckt = line_nets(line)
+            if subckt == "vco" or not nets & LOAD_NETS[cell]:
+                continue
+            loose = nets - DRIVEN_NETS - LOAD_NETS["frolock"]
+            if loose:
+                raise spice.SimulationError(f"no source for net {sorted(loose)[0]} of {line.split()[0]} in {cell}")
+            chosen.append(line)
+    names = [line.split()[0].lower() for line in chosen]
+    for needed in ("xgm", "xfilter", "xvaractor"):
+        if needed not in names:
+            raise spice.SimulationError(f"{needed} does not reach the nets from gm to the varactor")
+    return chosen
+
+
+def load_deck(vctrl, preset, gsel, common_mode):
+    """.ac of vctrl for a current into gm's output, with every load the top cell puts on it.
+
+    The tie is open, gm's inputs sit at the detector's common mode, the tank nodes at their
+    DC level, and vctrl is held at its locked level through a choke whose resonance with the
+    filter lies far under the sweep."""
+    lines = load_lines((spice.PROJECT_ROOT / "cells" / "frolock.spice").read_text(),
+                       (spice.PROJECT_ROOT / "cells" / "vco.spice").read_text())
+    codes = "\n".join(f"vp{bit} p{bit} 0 " + ("{vdd}" if (preset >> bit) & 1 else "0") for bit in range(8))
+    body = "\n".join(lines)
+    return f"""* impedance that gm drives at vctrl
+{spice.header_includes()}
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+ven en 0 {{vdd}}
+vtie preset_tie 0 0
+vheld_p held_p 0 {common_mode}
+vheld_n held_n 0 {common_mode}
+vtank_p p vdd 0
+vtank_n n vdd 0
+{gsel_sources(gsel)}
+{codes}
+{body}
+vhold hold 0 {vctrl}
+lhold hold vctrl 1e14
+iac 0 icp dc 0 ac 1
+.control
+set num_threads=1
+ac dec 20 1k 50meg
+wrdata load.txt real(v(vctrl)) imag(v(vctrl))
+.endc
+.end
+"""
+
+
+def measure_load(folder, vctrl, preset, gsel, common_mode, name="load"):
+    """R, C1, C2 and shunt conductance that gm drives in the circuit, fitted to an .ac at this
+    vctrl: C2 holds the varactor's gates and the wiring on vctrl, the shunt gm's own output."""
+    deck = load_deck(vctrl, preset, gsel, common_mode).replace("load.txt", f"{name}.txt")
+    spice.run(deck, folder, name)
+    data = spice.read_wrdata(Path(folder) / f"{name}.txt", ["real", "imag"])
     return loopgain.fit_filter(data["x"], data["real"] + 1j * data["imag"])
 
 

@@ -21,30 +21,42 @@ def expm(matrix):
     return result
 
 
-def fit_filter(frequencies, impedance):
-    """R, C1, C2 of R + C1 in parallel with C2, fitted to complex impedance data.
+FIT_PASSES = 4
 
-    Z s (Ct + s R C1 C2) = 1 + s R C1 is linear in Ct, R C1 C2 and R C1.
+
+def fit_filter(frequencies, impedance):
+    """R, C1, C2 and a shunt conductance G, fitted to the impedance that gm drives.
+
+    Z (G (1 + s R C1) + s Ct + s^2 R C1 C2) = 1 + s R C1 is linear in G, Ct + G R C1, R C1 C2
+    and R C1. The shunt is what gm's own output and the switches leak at vctrl.
     """
     frequencies = np.asarray(frequencies, dtype=float)
     impedance = np.asarray(impedance, dtype=complex)
-    if frequencies.size < 3 or frequencies.size != impedance.size:
-        raise ValueError("need at least three matching frequency and impedance points")
+    if frequencies.size < 4 or frequencies.size != impedance.size:
+        raise ValueError("need at least four matching frequency and impedance points")
     if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(impedance))):
         raise ValueError("impedance data hold a value that is not finite")
     s = 2j * math.pi * frequencies
-    matrix = np.column_stack([impedance * s, impedance * s ** 2, -s])
-    target = np.ones_like(s)
-    stacked = np.vstack([matrix.real, matrix.imag])
-    rhs = np.concatenate([target.real, target.imag])
-    scale = np.abs(stacked).max(axis=0)
-    solution, *_ = np.linalg.lstsq(stacked / scale, rhs, rcond=None)
-    total, product, zero_time = solution / scale
+    # Each row is divided by |1 + s R C1| of the last pass, so that the fit weighs the relative
+    # error of Z alike at every frequency and the rows above the zero do not swamp the rest
+    zero_time = 0.0
+    for _ in range(FIT_PASSES):
+        weight = 1.0 / np.abs(1 + s * zero_time)
+        matrix = np.column_stack([impedance, impedance * s, impedance * s ** 2, -s]) * weight[:, None]
+        target = weight.astype(complex)
+        stacked = np.vstack([matrix.real, matrix.imag])
+        rhs = np.concatenate([target.real, target.imag])
+        scale = np.abs(stacked).max(axis=0)
+        solution, *_ = np.linalg.lstsq(stacked / scale, rhs, rcond=None)
+        shunt, sum_term, product, zero_time = solution / scale
+    total = sum_term - shunt * zero_time
     c2 = product / zero_time
     c1 = total - c2
     if not (c1 > 0 and c2 > 0 and zero_time > 0):
-        raise ValueError("impedance data do not fit R + C1 in parallel with C2")
-    return zero_time / c1, c1, c2
+        raise ValueError("impedance data do not fit R + C1 in parallel with C2 and a shunt")
+    if shunt < -1e-3 * total / zero_time:
+        raise ValueError(f"the fitted shunt {shunt:.3e} S is negative")
+    return zero_time / c1, c1, c2, max(shunt, 0.0)
 
 
 def filter_impedance(frequencies, r, c1, c2):

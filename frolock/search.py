@@ -20,9 +20,9 @@ PRESET_SEARCH_COUNTS = 8
 # A tank below this differential swing has not started, so its frequency means nothing
 MIN_AMPLITUDE = 0.1
 GM_UNIT = 1.0e-6
-# gm times KVCO that gsel aims at; Kpd follows the tank amplitude, so this sits where the
-# fast corner's larger swing still leaves the phase margin
-GM_KVCO_NOMINAL = 6.0e-6 * 60e6
+# gm times KVCO that gsel aims at, with R at 10 k; Kpd follows the tank amplitude, so this
+# sits where the fast corner's larger swing still leaves the phase margin
+GM_KVCO_NOMINAL = 13.8e-6 * 60e6
 SETTLE = 12e-9
 COUNT_SPAN = 12e-9
 LOAD_BUFFER = "30f"
@@ -43,6 +43,10 @@ class Frozen:
     counts: list = field(default_factory=list)
     vctrl: float = None
     amplitude: float = None
+    # oscillator runs of the state's band as (vctrl, f), and the neighbouring band's frequency at
+    # the window's top as (band, f), from the same search
+    band_points: list = field(default_factory=list)
+    neighbour_top: tuple = None
 
 
 def bits(name, value, width, vdd):
@@ -315,6 +319,34 @@ def vco_count(name, vdd, band, vctrl, step_ps=STEP_PS):
     return vco_tone(name, vdd, band, vctrl, step_ps)[0]
 
 
+def lock_floor(state, vdd):
+    """Lowest vctrl at which band select can leave the state's band locked, by interpolation on
+    the band's own oscillator runs, with the frequency that it must reach there.
+
+    Band select keeps the largest band that reaches the target at the window's top, so the
+    state's band holds the target down to the frequency that the next band up reaches at the
+    top. Band 15 has no band above and takes its own step to band 14 below its top instead."""
+    points = sorted(state.band_points, key=lambda point: point[1])
+    if len(points) < 2 or state.neighbour_top is None:
+        raise measure.MeasurementError("the state holds no band runs to find the lock range from")
+    vctrl, f = np.array([point[0] for point in points]), np.array([point[1] for point in points])
+    if np.any(np.diff(vctrl) <= 0):
+        raise measure.MeasurementError("the tank frequency does not rise with vctrl at the state's band")
+    top = preset_volts(PRESET_TOP, vdd)
+    f_top = float(f[np.argmin(np.abs(vctrl - top))])
+    neighbour, f_neighbour = state.neighbour_top
+    if neighbour == state.band + 1:
+        floor = f_neighbour
+    elif neighbour == state.band - 1:
+        floor = f_top - (f_neighbour - f_top)
+    else:
+        raise measure.MeasurementError(f"band {neighbour} is not next to band {state.band}")
+    if not floor < f_top:
+        raise measure.MeasurementError(f"the lock range's floor {floor / 1e9:.5f} GHz is not under the "
+                                       f"band's top {f_top / 1e9:.5f} GHz")
+    return max(preset_volts(0, vdd), float(np.interp(floor, f, vctrl))), floor
+
+
 def vco_state(vdd=None):
     """KVCO and gsel near the frozen state, from oscillator runs with vctrl set directly.
 
@@ -323,17 +355,17 @@ def vco_state(vdd=None):
     vdd = spice.corner_vdd() if vdd is None else vdd
     top = preset_volts(PRESET_TOP, vdd)
     bottom = preset_volts(0, vdd)
-    amplitudes = {}
+    tones = {}
 
     def tone_at(band, vctrl):
-        f, amplitudes[band, vctrl] = vco_tone(f"vstate_{len(amplitudes)}", vdd, band, vctrl)
-        return f
+        tones[band, vctrl] = vco_tone(f"vstate_{len(tones)}", vdd, band, vctrl)
+        return tones[band, vctrl][0]
 
     try:
         band, vctrl, f = find_state(tone_at, BAND_BITS, bottom, top, F_TARGET)
     except ValueError as error:
         raise measure.MeasurementError(str(error)) from error
-    amplitude = amplitudes[band, vctrl]
+    amplitude = tones[band, vctrl][1]
     delta = KVCO_STEPS * (top - bottom) / PRESET_TOP
     f_below = vco_count("vkvco", vdd, band, vctrl - delta)
     kvco = (f - f_below) / delta
@@ -341,4 +373,11 @@ def vco_state(vdd=None):
     print(f"oscillator state: band {band} vctrl {vctrl:.4f} V kvco {kvco / 1e6:.1f} MHz/V "
           f"gsel {gsel} amplitude {amplitude * 1e3:.0f} mV", flush=True)
     preset = int(round((vctrl - bottom) / (top - bottom) * PRESET_TOP))
-    return Frozen(band, preset, gsel, kvco, f, vctrl=vctrl, amplitude=amplitude)
+    points = sorted([(v, tone[0]) for (code, v), tone in tones.items() if code == band]
+                    + [(vctrl - delta, f_below)])
+    # the search from the MSB always counts the next band up at the top, and band 15 counts 14
+    neighbour = band + 1 if band < (1 << BAND_BITS) - 1 else band - 1
+    if (neighbour, top) not in tones:
+        raise measure.MeasurementError(f"the band search did not count band {neighbour} at the window's top")
+    return Frozen(band, preset, gsel, kvco, f, vctrl=vctrl, amplitude=amplitude, band_points=points,
+                  neighbour_top=(neighbour, tones[neighbour, top][0]))

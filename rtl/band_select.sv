@@ -28,8 +28,8 @@ module band_select #(
   localparam logic [7:0] PRESET_TOP = 8'd255;
 
   // gsel + 1 = round(K / delta) with delta the count difference over KVCO_STEPS presets at M_FINE.
-  // K = 360e6 / KVCO per count: 2.4 GHz / M_FINE per count over 16 steps of 0.44 VDD / 255 at 1.8 V.
-  localparam int K_MILLI = 244260;
+  // K = 828e6 / KVCO per count: 2.4 GHz / M_FINE per count over 16 steps of 0.44 VDD / 255 at 1.8 V.
+  localparam int K_MILLI = 561790;
 
   function automatic logic [3:0] gsel_table(input logic signed [COUNT_BITS:0] delta);
     int n;

@@ -28,12 +28,35 @@ def test_matrix_exponential_matches_rotation():
 
 
 def test_filter_fit_recovers_components():
-    print("fitting R, C1, C2 to the stored impedance")
+    print("fitting R, C1, C2 and the shunt to the stored impedance")
     frequencies, impedance = load_impedance("pd_filter_ac.csv")
-    r, c1, c2 = loopgain.fit_filter(frequencies, impedance)
+    r, c1, c2, shunt = loopgain.fit_filter(frequencies, impedance)
     assert r == pytest.approx(20e3, rel=1e-4)
     assert c1 == pytest.approx(9e-12, rel=1e-4)
     assert c2 == pytest.approx(0.28e-12, rel=1e-4)
+    assert shunt < 1e-12
+
+
+def test_filter_fit_recovers_a_shunt_and_a_larger_ripple_capacitance():
+    print("a 11.5 Mohm shunt and 0.4 pF more on vctrl, as gm's output and the varactor add")
+    frequencies = np.logspace(3, math.log10(50e6), 147)
+    impedance = 1 / (1 / loopgain.filter_impedance(frequencies, 20e3, 9e-12, 0.68e-12) + 1 / 11.5e6)
+    r, c1, c2, shunt = loopgain.fit_filter(frequencies, impedance)
+    assert (r, c1, c2) == (pytest.approx(20e3, rel=1e-4), pytest.approx(9e-12, rel=1e-4),
+                           pytest.approx(0.68e-12, rel=1e-4))
+    assert shunt == pytest.approx(1 / 11.5e6, rel=1e-3)
+
+
+def test_filter_fit_weighs_every_frequency_alike():
+    print("current lost to the switch node above the ripple pole must not move the zero")
+    frequencies = np.logspace(3, math.log10(50e6), 147)
+    impedance = loopgain.filter_impedance(frequencies, 22e3, 10.2e-12, 0.315e-12)
+    # 5 kohm of run switch with 30 fF on gm's side of it, as at a slow cold corner
+    s = 2j * math.pi * frequencies
+    impedance = impedance / (1 + s * 30e-15 * (5e3 + impedance))
+    r, c1, c2, _ = loopgain.fit_filter(frequencies, impedance)
+    assert c1 == pytest.approx(10.2e-12, rel=0.02)
+    assert r * c1 == pytest.approx(22e3 * 10.2e-12, rel=0.02)
 
 
 def test_filter_fit_rejects_garbled_file():
@@ -41,9 +64,12 @@ def test_filter_fit_rejects_garbled_file():
     with pytest.raises(ValueError):
         load_impedance("pd_filter_garbled.csv")
     with pytest.raises(ValueError):
-        loopgain.fit_filter([1e3, 1e4], [1 + 1j, 2 + 2j])
+        loopgain.fit_filter([1e3, 1e4, 1e5], [1 + 1j, 2 + 2j, 3 + 3j])
     with pytest.raises(ValueError):
-        loopgain.fit_filter([1e3, 1e4, 1e5], [1 + 1j, float("nan"), 2 + 2j])
+        loopgain.fit_filter([1e3, 1e4, 1e5, 1e6], [1 + 1j, float("nan"), 2 + 2j, 3 + 3j])
+    with pytest.raises(ValueError):
+        # a pure resistor fits no integrating capacitor
+        loopgain.fit_filter(np.logspace(3, 7, 20), np.full(20, 1e4 + 0j))
 
 
 def test_low_frequency_gain_matches_continuous_loop():

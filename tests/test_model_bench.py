@@ -22,7 +22,7 @@ def test_bench_prints_its_figures(tmp_path, monkeypatch, capsys):
         "kpd": 0.40, "delay": 3.6e-9, "common_mode": 1.1})
     monkeypatch.setattr(detector, "measure_gm", lambda folder, gsel, common_mode: 5.0e-6)
     monkeypatch.setattr(detector, "measure_gm_limit", lambda *args: (2.2e-6, -2.1e-6))
-    monkeypatch.setattr(detector, "measure_filter", lambda folder: (20e3, 9.1e-12, 0.285e-12))
+    monkeypatch.setattr(detector, "measure_load", lambda folder, *args: (20e3, 9.1e-12, 0.685e-12, 8.7e-8))
     monkeypatch.setattr(pn_inband, "inband_noise", lambda *args: {"l100k_dbc": -126.5})
     monkeypatch.setattr(pn_vco, "vco_noise", lambda folder, vdd, state=None: {"total": 10 ** -11.76, "amplitude": 0.588})
     monkeypatch.setattr(model, "JITTER_SEGMENTS", 3)

@@ -7,9 +7,11 @@ from frolock import measure, search
 
 
 def test_gsel_keeps_gm_times_kvco_near_nominal():
-    assert search.gsel_for(60e6) == 5
-    assert search.gsel_for(30e6) == 11
-    assert search.gsel_for(120e6) == 2
+    # 13.8 uS at 60 MHz/V: 13.8 units rounded to 14, 6.9 to 7 at 120 MHz/V, clamped at both ends
+    assert search.gsel_for(60e6) == 13
+    assert search.gsel_for(100e6) == 7
+    assert search.gsel_for(120e6) == 6
+    assert search.gsel_for(40e6) == 15
     assert search.gsel_for(10e6) == 15
     assert search.gsel_for(1e9) == 0
     with pytest.raises(measure.MeasurementError):
@@ -59,7 +61,7 @@ def test_frozen_state_on_a_model_oscillator(monkeypatch):
     step = model_frequency(7, 1) - model_frequency(7, 0)
     assert abs(frozen.f_search - search.F_TARGET) <= step / 2 + 1
     assert frozen.kvco == pytest.approx(80e6, rel=1e-6)
-    assert frozen.gsel == search.gsel_for(frozen.kvco) in (3, 4)
+    assert frozen.gsel == search.gsel_for(frozen.kvco) in (9, 10)
     assert [kind for kind, *_ in frozen.counts].count("band") == 4
 
 
@@ -74,7 +76,57 @@ def test_oscillator_state_on_a_model_oscillator(monkeypatch):
     assert state.band == 7
     assert state.f_search == pytest.approx(search.F_TARGET, abs=1e3)
     assert state.kvco == pytest.approx(80e6, rel=1e-6)
-    assert state.gsel == search.gsel_for(state.kvco) in (3, 4)
+    assert state.gsel == search.gsel_for(state.kvco) in (9, 10)
+    assert state.neighbour_top == (8, pytest.approx(model_vctrl_frequency(8, search.preset_volts(255, 1.8))))
+    assert len(state.band_points) >= 4
+    assert all(point[1] == pytest.approx(model_vctrl_frequency(7, point[0])) for point in state.band_points)
+
+
+def linear_state(band, neighbour, step=30e6):
+    """State on the model oscillator, its band's runs listed from the top down."""
+    top, bottom = search.preset_volts(255, 1.8), search.preset_volts(0, 1.8)
+    points = [(v, model_vctrl_frequency(band, v)) for v in (top, 0.9, 0.7, bottom)]
+    f_neighbour = model_vctrl_frequency(band, top) - step * (neighbour - band)
+    return search.Frozen(band, 200, 4, 80e6, search.F_TARGET, vctrl=0.9, band_points=points,
+                         neighbour_top=(neighbour, f_neighbour))
+
+
+def test_lock_floor_is_where_the_band_meets_the_next_band_top():
+    print("lock range floor on a linear band, 30 MHz a code at 80 MHz/V")
+    top = search.preset_volts(255, 1.8)
+    vctrl, f = search.lock_floor(linear_state(7, 8), 1.8)
+    assert vctrl == pytest.approx(top - 30e6 / 80e6)
+    assert f == pytest.approx(model_vctrl_frequency(8, top))
+    # a larger step between bands pulls the floor down by the same ratio
+    assert search.lock_floor(linear_state(7, 8, step=20e6), 1.8)[0] == pytest.approx(top - 20e6 / 80e6)
+
+
+def test_band_15_takes_its_step_to_band_14():
+    top = search.preset_volts(255, 1.8)
+    vctrl, f = search.lock_floor(linear_state(15, 14), 1.8)
+    assert vctrl == pytest.approx(top - 30e6 / 80e6)
+    assert f == pytest.approx(model_vctrl_frequency(15, top) - 30e6)
+
+
+def test_lock_floor_stops_at_the_window_bottom():
+    assert search.lock_floor(linear_state(7, 8, step=200e6), 1.8)[0] == pytest.approx(
+        search.preset_volts(0, 1.8))
+
+
+def test_lock_floor_fails_on_a_bad_state():
+    print("a neighbour that is not next to the band, a falling band and no runs must fail")
+    with pytest.raises(measure.MeasurementError):
+        search.lock_floor(linear_state(7, 9), 1.8)
+    with pytest.raises(measure.MeasurementError):
+        search.lock_floor(linear_state(7, 8, step=-10e6), 1.8)
+    state = linear_state(7, 8)
+    state.band_points = [(v, -f) for v, f in state.band_points]
+    with pytest.raises(measure.MeasurementError):
+        search.lock_floor(state, 1.8)
+    state = linear_state(7, 8)
+    state.band_points = []
+    with pytest.raises(measure.MeasurementError):
+        search.lock_floor(state, 1.8)
 
 
 def curved_frequency(preset, vdd=1.8):

@@ -201,7 +201,7 @@ def main():
     gm = detector.measure_gm(folder, frozen.gsel, curve["common_mode"])
     limit_positive, limit_negative = detector.measure_gm_limit(folder, frozen.gsel, curve["common_mode"],
                                                                vctrl_frozen)
-    r, c1, c2 = detector.measure_filter(folder)
+    r, c1, c2, _ = detector.measure_load(folder, vctrl_frozen, frozen.preset, frozen.gsel, curve["common_mode"])
     loop_model = model.Figures(kpd=kpd, delay=curve["delay"], gm=gm,
                                current_limit=detector.symmetric_limit(limit_positive, limit_negative),
                                r=r, c1=c1, c2=c2,

@@ -65,8 +65,8 @@ def main():
     gm = detector.measure_gm(folder, state.gsel, gain["common_mode"])
     limit_positive, limit_negative = detector.measure_gm_limit(folder, state.gsel, gain["common_mode"],
                                                                state.vctrl)
-    print("running the loop filter .ac", flush=True)
-    r, c1, c2 = detector.measure_filter(folder)
+    print("running the .ac of the loop filter with every load on vctrl", flush=True)
+    r, c1, c2, _ = detector.measure_load(folder, state.vctrl, state.preset, state.gsel, gain["common_mode"])
 
     # Noise densities from the pn_inband and pn_vco computations
     inband = pn_inband.inband_noise(folder, state, gain, temperature)

@@ -18,7 +18,7 @@ cap_bank, msspd and gm) are drawn, and every bench simulates their extracted lay
 
 ```
  ref 40 MHz ─► msspd: ref buffer, masters A/B (ping-pong), followers, slave ─┬─► gm ─► loop_filter ─► vctrl
-                   ▲ outp/outn                                              │  g[3:0]  R C1 C2, preset_dac │
+                   ▲ outp/outn                                              │  g[3:0]  R C1, preset_dac    │
                    │                    preset_on ─► release_guard ◄────────┘  preset_tie ─► filter, DAC   │
    outp/outn ◄──── vco: coil, vco_pair, vco_tail, cap_bank b[3:0], varactor ◄──────────────────────────────┘
                    │
@@ -32,7 +32,7 @@ cap_bank, msspd and gm) are drawn, and every bench simulates their extracted lay
 | en | in | 1 powers the PLL |
 | b3..b0 | in | bank code, frozen after band select |
 | p7..p0 | in | vctrl preset code, used while preset_on = 1 |
-| g3..g0 | in | transconductor setting, gm = (gsel + 1) × 1 uS |
+| g3..g0 | in | transconductor setting, gm = (gsel + 1) × 1 uS; band_select sets gsel + 1 to 828 uS·MHz/V over KVCO, rounded |
 | preset_on | in | 1 ties vctrl to the preset and steers the gm output to a dummy node; its fall requests the release |
 | div_en | in | 1 runs the divider (band select only) |
 | outp, outn | out | LO, the tank nodes |
