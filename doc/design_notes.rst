@@ -544,10 +544,12 @@ Model fault
    The jitter row sees only a loop at the edge of instability. A zero resistor at a tenth of its
    length leaves the model 3.6 to 6.4 degrees of margin and 0.45 to 0.79 ps of jitter, and C1 at
    two plates of ten leaves 8.7 to 17 degrees and 0.27 to 0.36 ps, both under the 1.0 ps row at
-   every corner (signoff sim runs of 2026-12-22). The planted model fault is C1 drawn as one
-   plate: the loop is unstable at every corner, the model's locked run leaves the detector curve's
-   stable half, and the bench gives no jitter figure. The zero-resistor fault stays planted
-   against stability_corners, which reads 3.6 to 6.3 degrees with it.
+   every corner. With C1 of one plate the loop is unstable: the model's locked run leaves the
+   detector curve's stable half, the bench gives no figure, and sign-off does not count that as
+   the row going from pass to fail. The planted model fault is the zero resistor drawn on the
+   5.73 um poly device (R 1.0 to 1.4 k), which leaves 0.6 to 4.2 degrees and 1.07 and 1.08 ps at
+   ss_cold and ff_cold (signoff sim runs of 2026-12-22). The zero resistor at a tenth of its
+   length stays planted against stability_corners, which reads 3.6 to 6.3 degrees with it.
 
 Band-select logic
 -----------------
