@@ -187,10 +187,9 @@ Results
 -------
 
 Every table and plot in this section and in the start-up timing above comes from the whole
-sign-off run of 2026-12-21, started 20:44 on commit 9098bc2 (50.5 minutes on 8 cores), drawn by
+sign-off run of 2026-12-22, started 19:24 on commit f698a13 (24.4 minutes on 8 cores), drawn by
 `make datasheet` from that run's folder. The picture of the core is drawn from the GDS that the
-same layout scripts build. After that run band_select lost two redundant registers, and its three
-benches were run again on it outside a whole run; the README gives those figures. Each table names
+same layout scripts build. Each table names
 the source of its figures: the extracted core (the four drawn cells extracted,
 capacitance only, every other block from its schematic), the schematic, or the real-number model.
 Phase noise and spurs are estimates from .noise and from the locked run's vctrl ripple, because

@@ -534,11 +534,11 @@ Lock sweep misses at the slow corners
    at ss_cold, where the guard's 141 mV threshold against Kpd 0.153 V/rad holds every release 67
    degrees from either null and the releases on the drifting side of the stable null ended at 12.9
    to 35.2 ppm (signoff sim runs of 2026-12-21). Both follow the tank amplitude (DC-4 in the design
-   review). In the whole run of 2026-12-21 started 15:28 (commit bd7f71a), with the state runs
-   mended and the bank moved, the sweep misses 4 starts at ss_hot and 9 at ss_cold (11.7 to 30.9
-   ppm), which stand as listed misses in signoff/pending. The model also ends the loop bench's own
-   ss_cold release at 18.0 ppm, where the transistors end it at 4.8 ppm, so at that corner it is
-   the more pessimistic of the two.
+   review). With the loop filter sized on the impedance that gm drives and the gain table at
+   828 uS·MHz/V, the whole run of 2026-12-22 (19:24, commit f698a13) misses no start at ss_hot
+   and 1 at ss_cold (11.0 ppm), which stands as a listed miss in signoff/pending. The model ends
+   the loop bench's own ss_cold release at 14.1 ppm, where the transistors end it at 0.07 ppm, so
+   at that corner it is the more pessimistic of the two.
 
 Model fault
    The jitter row sees only a loop at the edge of instability. A zero resistor at a tenth of its
@@ -694,16 +694,16 @@ Transient tolerance with XSPICE devices
 CPU time
 --------
 
-The table gives each bench's time in the final whole sign-off run of 2026-12-21 (started 20:44,
-commit 9098bc2, a clean clone in CI's own layout, 8 cores, the four core cells extracted), taken
-from the first and last file of each run folder by frolock/cpu_table.py. Every ngspice run uses
-one thread, so the time is close to CPU time, here with all eight cores loaded; fsm_flow runs on
-two threads and printed 8.9 CPU minutes for its 6.2 minutes. The whole `.ci/run` took 50.5 minutes
-(310 CPU minutes), inside the 60 asked. The loop bench took 24.1 to 27.6 minutes a corner, over
-the 25 asked at some corners. It has not been timed on two cores. The earlier whole runs of the
-day took 61.3 minutes (15:28, commit bd7f71a, 402 CPU minutes) and 55.9 minutes (16:34, commit
-e5b8544, 370 CPU minutes) with the same values on the analog rows, and before the logic's benches
-were in, so the machine's own speed moves the total by as much as the benches do.
+The table gives each bench's time in the whole sign-off run of 2026-12-22 (started 19:24, commit
+f698a13, a clean clone in CI's own layout, 8 cores, the four core cells extracted), taken from
+the first and last file of each run folder by frolock/cpu_table.py. Every ngspice run uses one
+thread, so the time is close to CPU time, here with all eight cores loaded; fsm_flow runs on two
+threads and printed 3.7 CPU minutes for its 2.6 minutes. The whole `.ci/run` took 24.4 minutes,
+inside the 60 asked, and the benches' own rows add up to 122 minutes. The loop bench took 9.6 to
+10.4 minutes a corner, under the 25 asked. It has not been timed on two cores. The whole run of
+2026-12-21 started 20:44 (commit 9098bc2) took 50.5 minutes with the loop bench at 24.1 to 27.6
+minutes a corner, and the same loop bench at ss_cold on that day's circuit took 9.6 minutes in a
+signoff sim run of 2026-12-22, so the machine's own speed moves the total by a factor of two.
 
 .. include:: cpu_time.rst
 

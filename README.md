@@ -44,104 +44,103 @@ cap_bank, msspd and gm) are drawn, and every bench simulates their extracted lay
 ## Results
 
 Every figure below is from the whole sign-off run (`make test` through `.ci/run`) on a clean clone
-of this tree on 2026-12-21 (started 20:44, commit 9098bc2, 50.5 minutes and 310 CPU minutes on 8
-cores), with the four drawn core cells simulated from their extracted layout (capacitance only)
-and every other block from its schematic, at a fixed step of 15 ps. The core's configuration
-ended SIGNOFF PASS and the whole circuit's SIGNOFF OPEN, with 41 of 43 rows met, both failures
-listed in signoff/pending, and all six planted faults caught (five in frolock.toml, one in
-core.toml). A second whole run on commit 581be97 (started 21:36), in a clone with nothing beside
-it, gave the same values in 50.4 minutes, with the lock comparison not applicable there. The table is drawn by `make datasheet` (frolock/results_table.py) from that run's
-folder, and doc/datasheet.rst carries the same figures by group. Phase noise and spur figures are
-estimates from .noise and from the locked run's ripple, as their rows say, and the jitter comes
-from the real-number model. A dash is a corner at which the run made no figure for the row, and a
-range is the least and greatest value over the row's 10 fixed-seed mismatch samples.
+of this tree on 2026-12-22 (started 19:24, commit f698a13, 24.4 minutes on 8 cores, in a clone
+with shared/ beside it), with the four drawn core cells simulated from their extracted layout
+(capacitance only) and every other block from its schematic, at a fixed step of 15 ps. The core's
+configuration ended SIGNOFF PASS and the whole circuit's SIGNOFF OPEN, with 42 of 44 rows met,
+both failures listed in signoff/pending, and all seven planted faults caught (six in frolock.toml,
+one in core.toml). The table is drawn by `make datasheet` (frolock/results_table.py) from that
+run's folder, and doc/datasheet.rst carries the same figures by group. Phase noise and spur
+figures are estimates from .noise and from the locked run's ripple, as their rows say, and the
+jitter comes from the real-number model. A dash is a corner at which the run made no figure for
+the row, and a range is the least and greatest value over the row's 10 fixed-seed mismatch
+samples.
 
 | Row | Figure | Limit | Source | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|---|
 | bank_low | vco_band.fmin_ghz | <= 2.28 GHz | extracted core | 2.147 | 2.037 | 2.042 | 2.272 |
 | bank_high | vco_band.fmax_ghz | >= 2.6 GHz | extracted core | 2.758 | 2.643 | 2.671 | 2.887 |
 | bank_gap | vco_band.overlap_mhz | >= 0 MHz | extracted core | 12.31 | 5.466 | 22.53 | 22.8 |
-| search_kvco | loop.kvco_mhz_per_v | >= 25 and <= 120 MHz/V | extracted core | 98.95 | 100.8 | 73.66 | 97.14 |
-| preset_step | loop.preset_step_mhz | <= 0.5 MHz | extracted core | 0.3073 | 0.2819 | 0.2059 | 0.3319 |
+| search_kvco | loop.kvco_mhz_per_v | >= 25 and <= 120 MHz/V | extracted core | 105.4 | 107 | 71.74 | 102.7 |
+| preset_step | loop.preset_step_mhz | <= 0.5 MHz | extracted core | 0.3274 | 0.299 | 0.2005 | 0.3509 |
 | preset_dac_step | preset_block.step_max_mv | <= 4.5 mV | schematic | 3.126 | 2.814 | 2.809 | 3.794 |
 | preset_dac_monotonic | preset_block.step_min_mv | >= 0 mV | schematic | 3.106 | 2.412 | 2.705 | 3.398 |
 | divider_low | divider.cycles_min | >= 60 | schematic | - | 60 to 60 | - | - |
 | divider_high | divider.cycles_max | <= 60 | schematic | - | 60 to 60 | - | - |
 | vco_pn | pn_vco.l1m_dbc | >= -200 and <= -106 dBc/Hz | extracted core | -115.2 | -115.4 | -115 | -116 |
-| inband_pn | pn_inband.l100k_dbc | >= -200 and <= -112 dBc/Hz | extracted core | -125.4 | -120.8 | -119.9 | -128 |
-| inband_pn_stretch | pn_inband.l100k_dbc | >= -200 and <= -120 dBc/Hz (stretch) | extracted core | -125.4 | -120.8 | -119.9 | -128 |
+| inband_pn | pn_inband.l100k_dbc | >= -200 and <= -112 dBc/Hz | extracted core | -129.6 | -124.7 | -124 | -132 |
+| inband_pn_stretch | pn_inband.l100k_dbc | >= -200 and <= -120 dBc/Hz (stretch) | extracted core | -129.6 | -124.7 | -124 | -132 |
 | inband_reference | pn_inband.ref_dbc | none, reported separately | computed for an assumed -150 dBc/Hz reference floor raised by 20 log10(60) | -114.4 | -114.4 | -114.4 | -114.4 |
-| tank_amplitude | loop.amp_mv | >= 400 mV | extracted core | 574.6 | 483.3 | 314.9 | 618.2 |
-| tank_amplitude_spread | loop.amp_mv | >= 504 and <= 756 mV | extracted core | 574.6 | 483.3 | 314.9 | 618.2 |
-| lock_tt | loop.ferr_ppm | <= 10 ppm | extracted core | 0.8963 | - | - | - |
-| lock | loop.ferr_ppm | <= 10 ppm | extracted core | 0.8963 | 1.167 | 4.657 | 0.6621 |
-| stability | loopgain.pm_deg | >= 45 deg | extracted core | 49.76 to 51.39 | - | - | - |
-| stability_corners | loopgain.pm_deg | >= 45 deg | extracted core | 51.14 | 52.97 | 48.74 | 47.71 |
-| stability_kvco_low | loopgain.pm_kvco_low_deg | >= 45 deg | extracted core | 50.84 | 53.17 | 49.06 | 47.56 |
-| stability_kvco_high | loopgain.pm_kvco_high_deg | >= 45 deg | extracted core | 50.69 | 53.2 | 49.25 | 47.36 |
+| tank_amplitude | loop.amp_mv | >= 400 mV | extracted core | 586.6 | 495.7 | 316 | 628.3 |
+| tank_amplitude_spread | loop.amp_mv | >= 504 and <= 756 mV | extracted core | 586.6 | 495.7 | 316 | 628.3 |
+| lock_tt | loop.ferr_ppm | <= 10 ppm | extracted core | 0.4749 | - | - | - |
+| lock | loop.ferr_ppm | <= 10 ppm | extracted core | 0.4749 | 2.511 | 0.07154 | 0.008686 |
+| stability | loopgain.pm_deg | >= 45 deg | extracted core | 51.6 to 52.11 | - | - | - |
+| stability_corners | loopgain.pm_deg | >= 45 deg | extracted core | 51.68 | 54.87 | 53.71 | 47.59 |
+| stability_kvco_low | loopgain.pm_kvco_low_deg | >= 45 deg | extracted core | 50.47 | 50.1 | 45.56 | 47.75 |
+| stability_kvco_high | loopgain.pm_kvco_high_deg | >= 45 deg | extracted core | 51.43 | 54.83 | 53.72 | 47.75 |
+| stability_lock_floor | loopgain.pm_floor_deg | >= 45 deg | extracted core | 50.9 | 54.21 | 52.37 | 47.32 |
 | gm_r_unit | gm_block.gm_r_unit | >= 0.018 and <= 0.022 | extracted gm | 0.01989 | 0.01839 | 0.01932 | 0.02087 |
-| release_kick | filter_block.kick_abs_mv | <= 1.4 mV | extracted gm | 0.3607 | 0.2805 | 0.2113 | 0.4527 |
+| release_kick | filter_block.kick_abs_mv | <= 1.4 mV | extracted gm | 0.1819 | 0.1432 | 0.109 | 0.2267 |
 | guard_threshold_pos | release_guard.thr_pos_mv | >= 130 and <= 190 mV | extracted gm | 159 | 145 | 145 | 173 |
 | guard_threshold_neg | release_guard.thr_neg_mv | >= 130 and <= 190 mV | extracted gm | 159 | 143 | 143 | 173 |
 | guard_threshold_mismatch | release_guard.thr_pos_mv | >= 130 and <= 190 mV | extracted gm | 151 to 169 | - | - | - |
 | guard_sequence | release_guard.sequence_errors | <= 0 | extracted gm | 0 | 0 | 0 | 0 |
-| spur | loop.spur_dbc | >= -200 and <= -50 dBc | extracted core | -84.07 | -88.57 | -79.7 | -79.92 |
-| spur_20mhz | loop.spur20_dbc | >= -200 and <= -50 dBc | extracted core | -79.16 | -80.89 | -68.97 | -73.15 |
-| tank_pm_20mhz | loop.pm20_dbc | >= -200 and <= -50 dBc | extracted core | -74.58 | -78.24 | -71.21 | -68.86 |
-| tank_pm_40mhz | loop.pm40_dbc | >= -200 and <= -50 dBc | extracted core | -67.14 | -75.51 | -53.67 | -64.12 |
-| handover_pm_20mhz | handover.ho_pm20_dbc | >= -200 and <= -50 dBc | extracted core | -70.37 | -74.3 | -70.89 | -68.98 |
-| handover_pm_20mhz_mismatch | handover.ho_pm20_dbc | >= -200 and <= -50 dBc | extracted core | -78.03 to -56.66 | - | - | - |
-| handover_pm_40mhz | handover.ho_pm40_dbc | >= -200 and <= -50 dBc | extracted core | -66.21 | -73.1 | -54.62 | -63.24 |
-| handover_pm_80mhz | handover.ho_pm80_dbc | >= -200 and <= -50 dBc | extracted core | -65.32 | -66.14 | -60.45 | -63.79 |
-| power | power.total_mw | <= 9 mW | extracted core | 7.739 | - | - | - |
+| spur | loop.spur_dbc | >= -200 and <= -50 dBc | extracted core | -80.13 | -83.9 | -87.19 | -78.22 |
+| spur_20mhz | loop.spur20_dbc | >= -200 and <= -50 dBc | extracted core | -72 | -77.2 | -76.26 | -66.05 |
+| tank_pm_20mhz | loop.pm20_dbc | >= -200 and <= -50 dBc | extracted core | -70.71 | -84.57 | -70.92 | -63.54 |
+| tank_pm_40mhz | loop.pm40_dbc | >= -200 and <= -50 dBc | extracted core | -69.8 | -79.14 | -55.01 | -66.28 |
+| handover_pm_20mhz | handover.ho_pm20_dbc | >= -200 and <= -50 dBc | extracted core | -71.05 | -75.98 | -70.85 | -69.01 |
+| handover_pm_20mhz_mismatch | handover.ho_pm20_dbc | >= -200 and <= -50 dBc | extracted core | -75.52 to -56.19 | - | - | - |
+| handover_pm_40mhz | handover.ho_pm40_dbc | >= -200 and <= -50 dBc | extracted core | -71.58 | -72.55 | -54.09 | -67.47 |
+| handover_pm_80mhz | handover.ho_pm80_dbc | >= -200 and <= -50 dBc | extracted core | -66.43 | -65.63 | -59.97 | -65.1 |
+| power | power.total_mw | <= 9 mW | extracted core | 7.746 | - | - | - |
 | startup_time | startup.t_ns | <= 100 ns | extracted core | - | 48.17 to 53.69 | - | - |
 | startup_amp | startup.amp_mv | >= 200 mV | extracted core | - | 260.3 to 303.1 | - | - |
-| jitter | model.jitter_ps | <= 1 ps | model, figures from extracted core | 0.1956 | 0.2565 | 0.2868 | 0.1553 |
-| model_vctrl | loop.vctrl_err_mv | <= 25 mV | model against extracted core | 5.36 | 3.361 | 1.023 | 2.099 |
+| jitter | model.jitter_ps | <= 1 ps | model, figures from extracted core | 0.1571 | 0.2052 | 0.2269 | 0.1232 |
+| model_vctrl | loop.vctrl_err_mv | <= 25 mV | model against extracted core | 6.833 | 5.102 | 1.247 | 2.82 |
 | fsm_bench | fsm_bench.failures | <= 0 | band_select RTL against the model | 0 | - | - | - |
 | fsm_reset | fsm_reset.unknown | <= 0 | band_select RTL in Icarus | 0 | - | - | - |
-| fsm_setup | fsm_flow.setup_slack_ns | >= 0 ns | band_select routed on sky130hd | 7.855 | - | - | - |
-| fsm_hold | fsm_flow.hold_slack_ns | >= 0 ns | band_select routed on sky130hd | 0.1431 | - | - | - |
+| fsm_setup | fsm_flow.setup_slack_ns | >= 0 ns | band_select routed on sky130hd | 4.96 | - | - | - |
+| fsm_hold | fsm_flow.hold_slack_ns | >= 0 ns | band_select routed on sky130hd | 0.1828 | - | - | - |
 | fsm_route | fsm_flow.violations | <= 0 | band_select routed on sky130hd | 0 | - | - | - |
 
 The loop locks at every corner from a release that release_guard chose at its first decision
-edge, 29, 38, 54 and 27 degrees from the unstable null at tt, ss_hot, ss_cold and ff_cold (guard
-angles 23, 30, 46 and 21 degrees). band_select's own RTL drives that release in manual mode
+edge, 27, 33, 50 and 26 degrees from the unstable null at tt, ss_hot, ss_cold and ff_cold (guard
+angles 22, 29, 45 and 20 degrees). band_select's own RTL drives that release in manual mode
 through d_cosim: preset_on falls 0.61 ns after the planned REF edge, and done rises two REF edges
 later at every corner. The misses are at ss_cold, where the constant-gm tail current falls 39 %:
-the locked tank swings 315 mV there, under the 400 mV floor and 45 % below tt (ss_hot's 483 mV is
-also outside the ±20 % band). The in-band stretch row misses at ss_cold only (-119.9 dBc/Hz). The
-bank rows are judged at the circuit's frequency (Richardson's extrapolation from 15 and 7.5 ps at
-the bank's edges), and the handover rows on a run whose slave holds within Kpd·sin 10° of zero
-(-16.8 to +23.6 mV over the corners and samples).
+the locked tank swings 316 mV there, under the 400 mV floor and 46 % below tt (ss_hot's 496 mV is
+also outside the ±20 % band). The bank rows are judged at the circuit's frequency (Richardson's
+extrapolation from 15 and 7.5 ps at the bank's edges), and the handover rows on a run whose slave
+holds within Kpd·sin 10° of zero (-17.3 to +25.9 mV over the corners and samples).
+
+The loop filter's ripple capacitor is the varactor's gates with the wiring on vctrl, so loopgain
+fits R, C1 and C2 to an .ac of vctrl with every load that the top cell puts on it, at each
+corner's locked vctrl and at the lowest vctrl that band select can leave the band at
+(stability_lock_floor).
 
 The jitter row comes from the real-number model with each corner's own block figures, and
 model_vctrl compares the model's settled vctrl with the transistors' in the loop bench. For the
-loop bench's own release the model predicts lock after 23, 31, 37 and 19 reference cycles at tt,
+loop bench's own release the model predicts lock after 23, 30, 36 and 19 reference cycles at tt,
 ss_hot, ss_cold and ff_cold (the first cycle from which every period stays within 20 ppm), against
-28, 30 and 24 cycles on the transistors at tt, ss_hot and ff_cold. At ss_cold the transistors'
-periods still leave 20 ppm at cycle 50, and their mean over cycles 30 to 50 is 4.7 ppm, where the
-model reads 17.9 ppm. The model's lock sweep at ±0.73 MHz start error locks all 96 starts at tt and
-ff_cold, but misses 4 at ss_hot and 9 at ss_cold, which signoff/pending lists.
+18, 25, 43 and 14 cycles on the transistors. At ss_cold the model ends that release at 14.1 ppm
+over cycles 30 to 50, where the transistors end it at 0.07 ppm, so there the model is the more
+pessimistic of the two. The model's lock sweep at ±0.73 MHz start error locks all 96 starts at
+tt, ss_hot and ff_cold, but misses 1 at ss_cold, which signoff/pending lists.
 
 The band-select logic met its rows in the same run: fsm_bench ran 38 cases without a failure
 (band select 4.54 ms from start to done in the longest, a time-out forced at every corner's
-table), fsm_reset read no unknown output, and the routed block has 7.86 ns of setup slack, 0.14 ns
+table), fsm_reset read no unknown output, and the routed block has 4.96 ns of setup slack, 0.18 ns
 of hold slack and no violation.
-
-After those runs band_select lost two registers, one that nothing read (final_code) and one that
-copied a value it could derive (gate_length). The logic's three benches were run again on that
-commit with `signoff sim`, not in a whole run: fsm_bench gave the same figures, fsm_reset no
-unknown output, and the routed block 8.60 ns of setup slack, 0.130 ns of hold slack and no
-violation. The planted logic fault, applied to a copy of it, still failed 22 checks.
 
 ![lock at tt](doc/loop_tt.png)
 
 The plot is the whole loop at tt from the same sign-off run (core extracted), drawn by `make
-datasheet` from the loop bench's waveform. The preset holds vctrl at 0.758 V with the tank
+datasheet` from the loop bench's waveform. The preset holds vctrl at 0.749 V with the tank
 within 1 ppm of 2.4 GHz. After the release edge (dashed) the loop turns the phase away from the
-unstable null, runs up to about +1600 ppm and down to -650 ppm, and settles at 0.763 V, within
-20 ppm in every reference period from the 28th after release.
+unstable null, runs up to about +1700 ppm and down to -370 ppm, and settles at 0.756 V, within
+20 ppm in every reference period from the 18th after release.
 
 ## Drawn core
 
@@ -154,8 +153,8 @@ against each cell's schematic, and one row on each block alone at tt, ss_hot and
 extracts every finger as a transistor of its own. layout/merge.py joins the fingers of each
 transistor back into the schematic's form and keeps every capacitor, and every bench of both
 configurations simulates that netlist (capacitance only, no wire resistance). The figures below
-are from the whole run of 2026-12-21 (15:28, commit bd7f71a), extracted layout, and the final
-whole run (20:44, commit 9098bc2) gave the same values.
+are from the whole run of 2026-12-21 (15:28, commit bd7f71a), extracted layout, and the whole
+run of 2026-12-22 (19:24, commit f698a13) gave the same values.
 
 | Cell | Area (um²) | Wiring (fF) | Drawn for matching |
 | --- | --- | --- | --- |
@@ -189,14 +188,15 @@ density as a random walk of its phase, both from fixed seeds.
 
 The model bench (`make bench BENCH=model CORNER=tt`) takes every figure from block runs at its own
 corner and state: Kpd and the slave's delay from the phase-stepped detector run, gm and its limit,
-the filter's .ac fit, the state and four oscillator runs around it for the table, and the pn_inband
+the .ac fit of the impedance that gm drives, the state and four oscillator runs around it for the table, and the pn_inband
 and pn_vco computations for the densities. It prints the jitter from 10 kHz to 10 MHz of a locked
 run of 2^17 reference periods, and sweeps 48 release-request phases with a start error of ±0.73
 MHz, listing every start that misses 10 ppm over cycles 30 to 50. The loop bench runs the same
 model with its own block figures and prints the model's settled vctrl and lock time beside the
 transistors'.
 
-The loop's model leaves out the detector curve's harmonics, the handover sidebands at 20, 40 and
+The loop's model leaves out the detector curve's harmonics, gm's output conductance (a 5 to 8 Mohm
+shunt on vctrl) and the varactor's C2 moving with vctrl, the handover sidebands at 20, 40 and
 80 MHz (the loop bench reads them on transistors), amplitude noise, the vctrl ripple inside a
 reference period, the divider and the band search. The divider and the band search are modelled
 apart, for fsm_bench, by a VCO over all 16 bank codes with the preset DAC and the divider
