@@ -226,6 +226,14 @@ wrdata gm.txt i(vo)
     return (sweep["current"][2] - sweep["current"][0]) / 0.02
 
 
+def fit_impedance(deck, folder, name):
+    """Run an .ac deck that writes v(vctrl) to NAME.txt for a unit current, and fit R, C1, C2 and
+    the shunt conductance to it."""
+    spice.run(deck, folder, name)
+    data = spice.read_wrdata(Path(folder) / f"{name}.txt", ["real", "imag"])
+    return loopgain.fit_filter(data["x"], data["real"] + 1j * data["imag"])
+
+
 def measure_filter(folder):
     """R, C1, C2 and shunt conductance of loop_filter alone, vctrl biased through 1e12 ohm."""
     deck = f"""* loop filter impedance
@@ -245,9 +253,7 @@ wrdata filter.txt real(v(vctrl)) imag(v(vctrl))
 .endc
 .end
 """
-    spice.run(deck, folder, "filter")
-    data = spice.read_wrdata(Path(folder) / "filter.txt", ["real", "imag"])
-    return loopgain.fit_filter(data["x"], data["real"] + 1j * data["imag"])
+    return fit_impedance(deck, folder, "filter")
 
 
 # Nets that carry gm's current to the varactor gates, in the top cell and in the oscillator
@@ -317,7 +323,7 @@ def load_lines(top_text, vco_text):
     return chosen
 
 
-def load_deck(vctrl, preset, gsel, common_mode):
+def load_deck(vctrl, preset, gsel, common_mode, name="load"):
     """.ac of vctrl for a current into gm's output, with every load the top cell puts on it.
 
     The tie is open, gm's inputs sit at the detector's common mode, the tank nodes at their
@@ -346,7 +352,7 @@ iac 0 icp dc 0 ac 1
 .control
 set num_threads=1
 ac dec 20 1k 50meg
-wrdata load.txt real(v(vctrl)) imag(v(vctrl))
+wrdata {name}.txt real(v(vctrl)) imag(v(vctrl))
 .endc
 .end
 """
@@ -355,10 +361,7 @@ wrdata load.txt real(v(vctrl)) imag(v(vctrl))
 def measure_load(folder, vctrl, preset, gsel, common_mode, name="load"):
     """R, C1, C2 and shunt conductance that gm drives in the circuit, fitted to an .ac at this
     vctrl: C2 holds the varactor's gates and the wiring on vctrl, the shunt gm's own output."""
-    deck = load_deck(vctrl, preset, gsel, common_mode).replace("load.txt", f"{name}.txt")
-    spice.run(deck, folder, name)
-    data = spice.read_wrdata(Path(folder) / f"{name}.txt", ["real", "imag"])
-    return loopgain.fit_filter(data["x"], data["real"] + 1j * data["imag"])
+    return fit_impedance(load_deck(vctrl, preset, gsel, common_mode, name), folder, name)
 
 
 def measure_gm_limit(folder, gsel, common_mode, output, span=0.8):

@@ -319,6 +319,11 @@ def vco_count(name, vdd, band, vctrl, step_ps=STEP_PS):
     return vco_tone(name, vdd, band, vctrl, step_ps)[0]
 
 
+def kvco_step(vdd):
+    """Span of KVCO_STEPS preset codes in volts, over which KVCO is measured."""
+    return KVCO_STEPS * (preset_volts(PRESET_TOP, vdd) - preset_volts(0, vdd)) / PRESET_TOP
+
+
 def lock_floor(state, vdd):
     """Lowest vctrl at which band select can leave the state's band locked, by interpolation on
     the band's own oscillator runs, with the frequency that it must reach there.
@@ -366,7 +371,7 @@ def vco_state(vdd=None):
     except ValueError as error:
         raise measure.MeasurementError(str(error)) from error
     amplitude = tones[band, vctrl][1]
-    delta = KVCO_STEPS * (top - bottom) / PRESET_TOP
+    delta = kvco_step(vdd)
     f_below = vco_count("vkvco", vdd, band, vctrl - delta)
     kvco = (f - f_below) / delta
     gsel = gsel_for(kvco)

@@ -39,8 +39,7 @@ def main():
     # gsel and tank swing, where the varactor's gates load vctrl most
     vdd = spice.corner_vdd()
     floor_vctrl, floor_f = search.lock_floor(state, vdd)
-    delta = search.KVCO_STEPS * (search.preset_volts(search.PRESET_TOP, vdd) - search.preset_volts(0, vdd)) \
-        / search.PRESET_TOP
+    delta = search.kvco_step(vdd)
     print("running the oscillator at the lock range's floor", flush=True)
     f_floor, amp_floor = search.vco_tone("floor", vdd, state.band, floor_vctrl)
     f_floor_top = search.vco_count("floor_kvco", vdd, state.band, floor_vctrl + delta)
