@@ -17,7 +17,8 @@ REFERENCE_ROW = "inband_reference"
 
 # Every row of the configuration must stand in exactly one group, so that none is dropped
 GROUPS = (
-    ("Tuning", ("bank_low", "bank_high", "bank_gap", "search_kvco", "preset_step",
+    ("Tuning", ("bank_low", "bank_high", "bank_gap", "bank_low_schematic", "bank_high_schematic",
+                "bank_gap_schematic", "search_kvco", "preset_step",
                 "preset_dac_step", "preset_dac_monotonic", "divider_low", "divider_high")),
     ("VCO and noise", ("vco_pn", "inband_pn", "inband_pn_stretch", REFERENCE_ROW,
                        "tank_amplitude", "tank_amplitude_spread")),
@@ -178,7 +179,19 @@ def extracted_cells(folder):
     return [cell_name for cell_name in CORE if cell_name in found] + sorted(set(found) - set(CORE))
 
 
+def schematic_label(netlist):
+    """What a bench's own schematic netlist (spice.schematic_netlist) holds."""
+    wired = re.findall(r"^\* (\S+), schematic with estimated wire loads$", netlist.read_text(),
+                       re.MULTILINE)
+    if not wired:
+        return "schematic"
+    return "schematic, estimated wire loads in " + ", ".join(wired)
+
+
 def netlist_label(folder):
+    own = Path(folder) / "schematic.spice"
+    if own.is_file():
+        return schematic_label(own)
     cells = extracted_cells(folder)
     if not cells:
         return "schematic"

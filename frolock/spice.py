@@ -111,3 +111,93 @@ def read_wrdata(path, names):
     for index, name in enumerate(names):
         columns[name] = data[:, 2 * index + 1]
     return columns
+
+
+# Estimated wire loads of the drawn cells, for the schematic view
+WIRES = PROJECT_ROOT / "cells" / "wires"
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+WIRE_LINE = re.compile(r"^(C\S+)\s+(\S+)\s+(\S+)\s+(\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)f\s*(?:\$.*)?$")
+
+
+def subckt_body(text, name, path):
+    """Lines of subcircuit name in text, from its .subckt line to its .ends line."""
+    lines = text.splitlines()
+    start = next((i for i, line in enumerate(lines)
+                  if re.match(rf"\s*\.subckt\s+{re.escape(name)}\s", line, re.IGNORECASE)), None)
+    if start is None:
+        raise SimulationError(f"{path} holds no subcircuit {name}")
+    end = next((i for i in range(start + 1, len(lines))
+                if re.match(r"\s*\.ends\b", lines[i], re.IGNORECASE)), None)
+    if end is None:
+        raise SimulationError(f"{path}: subcircuit {name} has no .ends")
+    return start, end
+
+
+def wire_loads(path, nets):
+    """C lines of a wire-load file, each between two nets of the cell (or ground, 0) in fF."""
+    loads = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        match = WIRE_LINE.match(line.strip())
+        if not match:
+            raise SimulationError(f"{path}:{number}: not a capacitor in fF: {line.strip()}")
+        for net in match.group(2, 3):
+            if net != "0" and net not in nets:
+                raise SimulationError(f"{path}:{number}: {net} is no net of the cell")
+        loads.append(line.strip())
+    if not loads:
+        raise SimulationError(f"{path} holds no wire load")
+    return loads
+
+
+def schematic_netlist(folder, cells_folder=None, wires_folder=None):
+    """The bench's cells as schematics with estimated wire loads, written to folder/schematic.spice.
+
+    signoff hands a command bench the extracted netlist of every drawn cell. This writes the same
+    cells from their schematics (cells/NAME.spice, the files that LVS matches) and puts each
+    drawn cell's estimated wire loads (cells/wires/NAME.spice) inside its subcircuit, because LVS
+    refuses ideal capacitors in the schematic itself. Returns the path and the cells that got
+    wire loads.
+    """
+    cells_folder = Path(cells_folder or PROJECT_ROOT / "cells")
+    wires_folder = Path(wires_folder or WIRES)
+    given_path = Path(environment("SIGNOFF_NETLIST"))
+    if not given_path.is_file():
+        raise SimulationError(f"missing {given_path}")
+    names = SUBCKT.findall(given_path.read_text())
+    if not names:
+        raise SimulationError(f"{given_path} defines no cell")
+    parts = [f"* The cells of {given_path}, as schematics with estimated wire loads"]
+    wired = []
+    for name in names:
+        path = cells_folder / f"{name}.spice"
+        if not path.is_file():
+            raise SimulationError(f"no schematic {path} for cell {name}")
+        lines = path.read_text().splitlines()
+        start, end = subckt_body("\n".join(lines), name, path)
+        wires = wires_folder / f"{name}.spice"
+        if wires.is_file():
+            body = [line.split("$")[0].split() for line in lines[start:end]]
+            nets = {token for tokens in body for token in tokens[1:] if "=" not in token}
+            lines[end:end] = [f"* estimated wire loads from {wires.name} in cells/wires",
+                              *wire_loads(wires, nets)]
+            wired.append(name)
+            parts.append(f"* {name}, schematic with estimated wire loads")
+        else:
+            parts.append(f"* {name}, schematic")
+        parts += lines
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "schematic.spice"
+    netlist.write_text("\n".join(parts) + "\n")
+    return netlist, wired
+
+
+def schematic_netlist_includes(folder):
+    """Header and schematic netlist includes for a schematic-view deck, and the wired cells."""
+    header = Path(environment("SIGNOFF_HEADER"))
+    if not header.is_file():
+        raise SimulationError(f"missing {header}")
+    netlist, wired = schematic_netlist(folder)
+    return f".include {header}\n.include {netlist}\n", wired

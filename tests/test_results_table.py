@@ -180,3 +180,20 @@ def test_timing_rows_missing_log_or_figure_fail(tmp_path):
     (tmp_path / "spec" / "loop" / "ss_hot" / "command.log").unlink()
     with pytest.raises(results_table.TableError, match="missing"):
         results_table.timing_rows(tmp_path, ["tt", "ss_hot", "ss_cold", "ff_cold"])
+
+
+def test_a_bench_schematic_netlist_names_its_view(tmp_path):
+    print("labelling a folder whose bench simulated its own schematic netlist")
+    folder = tmp_path / "tt"
+    folder.mkdir()
+    (folder / "cells.spice").write_text("* cap_bank, extracted by the project\n"
+                                        "* vco_pair, extracted by the project\n")
+    (folder / "schematic.spice").write_text("* vco_pair, schematic with estimated wire loads\n"
+                                            "* coil, schematic\n"
+                                            "* cap_bank, schematic with estimated wire loads\n")
+    assert results_table.netlist_label(folder) == \
+        "schematic, estimated wire loads in vco_pair, cap_bank"
+    (folder / "schematic.spice").write_text("* vco_pair, schematic\n* cap_bank, schematic\n")
+    assert results_table.netlist_label(folder) == "schematic"
+    (folder / "schematic.spice").unlink()
+    assert results_table.netlist_label(folder) == "extracted vco_pair, cap_bank"

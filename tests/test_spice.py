@@ -72,3 +72,66 @@ def test_run_fails_on_a_non_zero_exit(monkeypatch, tmp_path):
     monkeypatch.setattr(spice.subprocess, "run", lambda *arguments, **options: FakeResult("", "", 1))
     with pytest.raises(spice.SimulationError):
         spice.run("* deck\n.end\n", tmp_path, "deck")
+
+
+def schematic_case(tmp_path, wires_text):
+    """A two-cell netlist as signoff gives it, the schematics, and one cell's wire loads."""
+    cells = tmp_path / "cells"
+    wires = cells / "wires"
+    wires.mkdir(parents=True)
+    (cells / "bank.spice").write_text(
+        "* bank\n.subckt bank p n b vss\nXC p m sky130_fd_pr__cap_mim_m3_1 w=8 l=8\n"
+        "XM m b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends bank\n")
+    (cells / "coil.spice").write_text("* coil\n.subckt coil p n\nL1 p n 2n\n.ends coil\n")
+    given = tmp_path / "given.spice"
+    given.write_text("* bank, extracted by the project\n.subckt bank p n b vss\nC1 p n 1f\n"
+                     ".ends bank\n* coil\n.subckt coil p n\nL1 p n 2n\n.ends coil\n")
+    if wires_text is not None:
+        (wires / "bank.spice").write_text(wires_text)
+    return cells, wires, given
+
+
+def test_schematic_netlist_puts_wire_loads_inside_the_drawn_cell(tmp_path, monkeypatch):
+    print("building a schematic netlist with one drawn cell's wire loads")
+    cells, wires, given = schematic_case(tmp_path, "* loads\nCw_pn p n 43f $ spines\nCw_m m 0 2.5f\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(given))
+    netlist, wired = spice.schematic_netlist(tmp_path / "run", cells, wires)
+    text = netlist.read_text()
+    assert wired == ["bank"]
+    bank = text[text.index(".subckt bank"):text.index(".ends bank")]
+    assert "Cw_pn p n 43f $ spines" in bank and "Cw_m m 0 2.5f" in bank
+    assert "XM m b vss vss" in bank and "C1 p n 1f" not in text
+    assert "* coil, schematic\n" in text and "L1 p n 2n" in text
+
+
+def test_schematic_netlist_refuses_a_net_that_the_cell_lacks(tmp_path, monkeypatch):
+    print("checking that a wire load on a misspelt net fails")
+    cells, wires, given = schematic_case(tmp_path, "Cw_x p nn 5f\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(given))
+    with pytest.raises(spice.SimulationError, match="nn is no net"):
+        spice.schematic_netlist(tmp_path / "run", cells, wires)
+
+
+@pytest.mark.parametrize("line", ["Cw_x p n 5p", "Rw_x p n 5f", "Cw_x p n", "Cw_x p n five"])
+def test_schematic_netlist_refuses_a_garbled_wire_load(tmp_path, monkeypatch, line):
+    print(f"checking that '{line}' fails")
+    cells, wires, given = schematic_case(tmp_path, line + "\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(given))
+    with pytest.raises(spice.SimulationError, match="not a capacitor"):
+        spice.schematic_netlist(tmp_path / "run", cells, wires)
+
+
+def test_schematic_netlist_fails_without_a_schematic_or_a_netlist(tmp_path, monkeypatch):
+    print("checking that a missing schematic, an empty wire file or a missing netlist fails")
+    cells, wires, given = schematic_case(tmp_path, "* nothing but a comment\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(given))
+    with pytest.raises(spice.SimulationError, match="no wire load"):
+        spice.schematic_netlist(tmp_path / "run", cells, wires)
+    (wires / "bank.spice").unlink()
+    (cells / "coil.spice").unlink()
+    with pytest.raises(spice.SimulationError, match="no schematic"):
+        spice.schematic_netlist(tmp_path / "run", cells, wires)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
+    with pytest.raises(spice.SimulationError, match="missing"):
+        spice.schematic_netlist(tmp_path / "run", cells, wires)
+

@@ -1,4 +1,9 @@
-"""VCO band coverage and KVCO."""
+"""VCO band coverage and KVCO.
+
+Run with no argument, the bench simulates the netlist that signoff gives it, where the drawn
+core is extracted. Run as "vco_band schematic", it simulates every cell from its schematic, the
+drawn ones with their estimated wire loads (spice.schematic_netlist).
+"""
 
 import resource
 import sys
@@ -23,11 +28,14 @@ KVCO_STEPS = 16
 OVERLAP_SHARE = 0.25
 
 
-def deck(runs, folder, name, step_ps):
-    """One session that simulates every (code, vctrl) pair in runs at a maximum step of step_ps."""
+def deck(runs, folder, name, step_ps, includes):
+    """One session that simulates every (code, vctrl) pair in runs at a maximum step of step_ps.
+
+    includes holds the lines that bring in the models and the cells.
+    """
     lines = [
         "* vco_band",
-        spice.header_includes().rstrip(),
+        includes.rstrip(),
         spice.TRANSIENT_OPTIONS,
         ".include cells/vco.spice",
         ".include cells/divider.spice",
@@ -72,9 +80,9 @@ def deck(runs, folder, name, step_ps):
     return "\n".join(lines)
 
 
-def simulate(runs, folder, name, step_ps=STEP_PS):
+def simulate(runs, folder, name, includes, step_ps=STEP_PS):
     """Frequency (Hz) and differential peak amplitude (V) of each run."""
-    spice.run(deck(runs, folder, name, step_ps), folder, name)
+    spice.run(deck(runs, folder, name, step_ps, includes), folder, name)
     results = []
     for index, (code, vctrl) in enumerate(runs):
         wave = spice.read_wrdata(folder / f"{name}_{index}.txt", ["p", "n"])
@@ -150,9 +158,28 @@ def kvco_range(vctrl, frequencies):
     return slopes.min(), slopes.max()
 
 
-def main():
+VIEWS = ("extracted", "schematic")
+
+
+def netlist_includes(view, folder):
+    """Include lines for the view, and a line that says what is simulated."""
+    if view == "extracted":
+        return spice.header_includes(), "netlist as signoff gives it (drawn cells extracted)"
+    includes, wired = spice.schematic_netlist_includes(folder)
+    if not wired:
+        return includes, "every cell from its schematic, no cell with estimated wire loads"
+    return includes, ("every cell from its schematic, estimated wire loads in "
+                      + ", ".join(wired))
+
+
+def main(argv):
+    if len(argv) > 1 or (argv and argv[0] not in VIEWS):
+        raise ValueError(f"usage: vco_band [{' | '.join(VIEWS)}], not {' '.join(argv)}")
+    view = argv[0] if argv else "extracted"
     folder = spice.work_folder()
     vdd = spice.corner_vdd()
+    includes, what = netlist_includes(view, folder)
+    print(f"vco_band: {view} view, {what}", flush=True)
     low, high = WINDOW_LOW * vdd, WINDOW_HIGH * vdd
     half_step = STEP_PS / 2
     print(f"vco_band: window {low:.3f} to {high:.3f} V, fixed step {STEP_PS:g} ps, "
@@ -160,7 +187,7 @@ def main():
 
     # Run every code at both window ends
     runs = [(code, vctrl) for code in CODES for vctrl in (low, high)]
-    results = simulate(runs, folder, "band")
+    results = simulate(runs, folder, "band", includes)
     f_low = [results[2 * code][0] for code in CODES]
     f_high = [results[2 * code + 1][0] for code in CODES]
 
@@ -168,7 +195,7 @@ def main():
     margin = overlap_margin(f_low, f_high, STEP_PS * 1e-12)
     points = edge_points(f_low, f_high, margin)
     half_runs = [(code, (low, high)[end]) for code, end in points]
-    half_results = simulate(half_runs, folder, "edges_half_step", half_step)
+    half_results = simulate(half_runs, folder, "edges_half_step", includes, half_step)
     simulated = {(code, 0): f for code, f in enumerate(f_low)}
     simulated.update({(code, 1): f for code, f in enumerate(f_high)})
     corrected = {}
@@ -208,7 +235,7 @@ def main():
     inner = vctrl[1:-1]
     delta = KVCO_STEPS * (high - low) / PRESET_STEPS
     runs = [(code, value) for code in sweep_codes for value in inner] + [(searched, high - delta)]
-    inner_results = simulate(runs, folder, "sweep")
+    inner_results = simulate(runs, folder, "sweep", includes)
     slopes = []
     for position, code in enumerate(sweep_codes):
         middle = [f for f, _ in inner_results[position * len(inner):(position + 1) * len(inner)]]
@@ -242,7 +269,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (spice.SimulationError, ValueError) as error:
         print(f"vco_band failed: {error}", file=sys.stderr)
         sys.exit(1)
