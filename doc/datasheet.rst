@@ -208,6 +208,9 @@ Tuning
 Each code was simulated at both ends of the preset window, and the searched code at three points
 inside it, at the fixed 15 ps step. The bank rows judge the edges at the circuit's own frequency,
 extrapolated from 15 and 7.5 ps, which is about 0.3 % above the points drawn.
+The plot is drawn from vco_band on the extracted core. vco_band_schematic judges the same rows on
+the schematics, with the drawn wiring of vco_pair and cap_bank as estimated wire loads; its edges
+lie 0.1 to 0.3 % above the extracted core's at every corner.
 
 Phase noise
 ~~~~~~~~~~~

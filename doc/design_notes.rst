@@ -189,7 +189,9 @@ sweeps/frolock.sweeps.toml, at three crossings of the specification's ranges: ff
 1.62 V, 85 C, typical resistors and capacitors), ss_rc_low (ss, 1.62 V, 85 C, low resistors and
 capacitors) and ff_rc_high (ff, 1.98 V, -40 C, high resistors and capacitors). The runs of
 2026-12-21 (15 ps step) are schematic runs at the nominal sample, except the ten samples of the
-divider and of startup.
+divider and of startup. The bank rows come from signoff sim runs of vco_band (extracted core) and
+vco_band_schematic (schematics, vco_pair and cap_bank with their estimated wire loads) of
+2026-12-22 at the nominal sample.
 
 .. list-table::
    :header-rows: 1
@@ -202,14 +204,18 @@ divider and of startup.
      - 60 to 60
      - 60 to 60
      - 60 to 60
-   * - vco_band, fmin / fmax GHz, overlap MHz
-     - 2.132 / 2.756, 9.7
-     - 2.261 / 2.860, 6.4
-     - 2.016 / 2.665, 26.6
-   * - vco_band, amplitude at the searched code, mV
-     - 627 to 677
-     - 868 to 909
-     - 355 to 394
+   * - vco_band (extracted core), fmin / fmax GHz, overlap MHz
+     - 2.146 / 2.748, 5.8
+     - 2.273 / 2.838, 8.7
+     - 2.035 / 2.664, 24.0
+   * - vco_band_schematic (schematic), fmin / fmax GHz, overlap MHz
+     - 2.149 / 2.755, 4.7
+     - 2.274 / 2.845, 7.2
+     - 2.038 / 2.672, 23.6
+   * - vco_band (extracted core), amplitude at the searched code, mV
+     - 595 to 630
+     - 837 to 864
+     - 340 to 370
    * - startup (10 samples), ns and mV
      - 30.0 to 35.0, 441 to 492
      - 42.5 to 56.4, 449 to 507

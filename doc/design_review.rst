@@ -424,6 +424,12 @@ drift step that come after the specification's rows, and stay open until those s
      - major
      - No ripple MIM; R 10 k, C1 18.2 pF, gsel table 2.3 times.
      - loopgain, whole run of 2026-12-22
+   * - DC-18
+     - The schematic bank's bottom read 2.3612 GHz at ff_cold: the drawn cells' wiring existed only
+       in the extraction.
+     - major
+     - cells/wires gives vco_pair's and cap_bank's schematics their drawn wiring.
+     - vco_band_schematic at every corner.
 
 Review of the band-select logic
 -------------------------------

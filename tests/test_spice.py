@@ -135,3 +135,12 @@ def test_schematic_netlist_fails_without_a_schematic_or_a_netlist(tmp_path, monk
     with pytest.raises(spice.SimulationError, match="missing"):
         spice.schematic_netlist(tmp_path / "run", cells, wires)
 
+
+def test_the_drawn_cells_wire_loads_name_their_own_nets(tmp_path, monkeypatch):
+    print("reading the project's wire-load files against the project's schematics")
+    given = tmp_path / "given.spice"
+    given.write_text(".subckt vco_pair p n tail\n.ends\n.subckt cap_bank p n\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(given))
+    netlist, wired = spice.schematic_netlist(tmp_path / "run")
+    assert wired == ["vco_pair", "cap_bank"]
+    assert netlist.read_text().count("Cw_pn p n") == 2

@@ -163,6 +163,14 @@ run of 2026-12-22 (19:24, commit f698a13) gave the same values.
 | msspd | 4976 | 542 | the four samplers in one row (ap bp bn an) with each tank pin midway between its A and B samplers, hold capacitors under their samplers, master B's gate logic the mirror of A's, the pulse lines shielded from the toggle's nets |
 | gm | 3695 | 336 | input pair in ABBA order, each output mirror unit in the middle of its diode row, the two halves of each degeneration resistor side by side, the tail units of both sides interleaved |
 
+The schematics that LVS matches hold no wire loads, because LVS refuses ideal capacitors.
+cells/wires/ holds the drawn wiring of vco_pair and cap_bank, the two drawn cells across the tank,
+as estimated wire loads: every pair of nets that Magic's extraction joins by 2 fF or more, rounded
+to 0.5 fF. The bench vco_band_schematic puts them inside those cells' subcircuits
+(frolock/spice.py, schematic_netlist) and judges bank_low, bank_high and bank_gap on that schematic
+view, beside vco_band on the extracted core. msspd's and gm's schematics carry no wire loads in
+that view; msspd's drawn wiring on its tank pins is 6.4 fF a side.
+
 | Row (core.toml) | Figure | Limit | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- | --- |
 | pair_startup_gain | pair_block.startup_gain | >= 1.5 | 2.15 | 1.59 | 2.96 |
@@ -282,13 +290,13 @@ the low supply, slow transistors with low resistors and capacitors, fast ones wi
 
 | Path | Contents |
 | --- | --- |
-| cells/ | one subcircuit a block, parents vco, divider and frolock |
+| cells/ | one subcircuit a block, parents vco, divider and frolock; in cells/wires/ the estimated wire loads of the drawn vco_pair and cap_bank for the schematic view |
 | layout/ | Magic scripts of the drawn core (core.tcl and one a cell), the finger merge of its extraction, the layout picture |
 | benches/ | ngspice decks (startup, divider, power, release_guard, gm_block, filter_block, preset_block, pair_block, bank_block) and the logic's testbenches (fsm_bench, fsm_reset) |
 | rtl/ | band_select, the start-up logic |
 | flow/ | the band-select logic's flow configuration, constraints and corner timing script, run by the fsm_flow bench |
 | model/ | the real-number SystemVerilog model of the loop, one module a block, and the bank VCO that fsm_bench runs band_select against |
-| frolock/ | measurement code, the model's Python side and the command benches (vco_band, pn_vco, pn_inband, loopgain, handover, loop, model, detector_block, fsm_bench, fsm_reset, fsm_flow), the datasheet scripts |
+| frolock/ | measurement code, the model's Python side and the command benches (vco_band, which also runs as vco_band_schematic, pn_vco, pn_inband, loopgain, handover, loop, model, detector_block, fsm_bench, fsm_reset, fsm_flow), the datasheet scripts |
 | signoff/ | the configurations (frolock.toml for the whole circuit, core.toml for the drawn cells), the locked limits and the open items |
 | sweeps/ | the crossed corners and the step check, run by make targets outside the sign-off run |
 | tests/ | unit tests, their inputs in tests/cases, planted faults in tests/faults |
