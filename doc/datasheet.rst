@@ -187,7 +187,7 @@ Results
 -------
 
 Every table and plot in this section and in the start-up timing above comes from the whole
-sign-off run of 2026-12-22, started 19:24 on commit f698a13 (24.4 minutes on 8 cores), drawn by
+sign-off run of 2026-12-22, started 22:14 on commit dbc5040 (24.8 minutes on 8 cores), drawn by
 `make datasheet` from that run's folder. The picture of the core is drawn from the GDS that the
 same layout scripts build. Each table names
 the source of its figures: the extracted core (the four drawn cells extracted,
@@ -210,7 +210,7 @@ inside it, at the fixed 15 ps step. The bank rows judge the edges at the circuit
 extrapolated from 15 and 7.5 ps, which is about 0.3 % above the points drawn.
 The plot is drawn from vco_band on the extracted core. vco_band_schematic judges the same rows on
 the schematics, with the drawn wiring of vco_pair and cap_bank as estimated wire loads; its edges
-lie 0.1 to 0.3 % above the extracted core's at every corner.
+lie 0.10 to 0.33 % above the extracted core's at every corner.
 
 Phase noise
 ~~~~~~~~~~~

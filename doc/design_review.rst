@@ -429,7 +429,7 @@ drift step that come after the specification's rows, and stay open until those s
        in the extraction.
      - major
      - cells/wires gives vco_pair's and cap_bank's schematics their drawn wiring.
-     - vco_band_schematic at every corner.
+     - vco_band_schematic at every corner, whole run of 2026-12-22.
 
 Review of the band-select logic
 -------------------------------

@@ -104,20 +104,17 @@ def test_schematic_netlist_puts_wire_loads_inside_the_drawn_cell(tmp_path, monke
     assert "* coil, schematic\n" in text and "L1 p n 2n" in text
 
 
-def test_schematic_netlist_refuses_a_net_that_the_cell_lacks(tmp_path, monkeypatch):
-    print("checking that a wire load on a misspelt net fails")
-    cells, wires, given = schematic_case(tmp_path, "Cw_x p nn 5f\n")
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(given))
-    with pytest.raises(spice.SimulationError, match="nn is no net"):
-        spice.schematic_netlist(tmp_path / "run", cells, wires)
-
-
-@pytest.mark.parametrize("line", ["Cw_x p n 5p", "Rw_x p n 5f", "Cw_x p n", "Cw_x p n five"])
-def test_schematic_netlist_refuses_a_garbled_wire_load(tmp_path, monkeypatch, line):
+@pytest.mark.parametrize("line, message", [("Cw_x p nn 5f", "nn is no net"),
+                                           ("Cw_x p n 5p", "not a capacitor"),
+                                           ("Rw_x p n 5f", "not a capacitor"),
+                                           ("Cw_x p n", "not a capacitor"),
+                                           ("Cw_x p n five", "not a capacitor")])
+def test_schematic_netlist_refuses_a_misspelt_or_garbled_wire_load(tmp_path, monkeypatch, line,
+                                                                    message):
     print(f"checking that '{line}' fails")
     cells, wires, given = schematic_case(tmp_path, line + "\n")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(given))
-    with pytest.raises(spice.SimulationError, match="not a capacitor"):
+    with pytest.raises(spice.SimulationError, match=message):
         spice.schematic_netlist(tmp_path / "run", cells, wires)
 
 

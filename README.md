@@ -44,10 +44,10 @@ cap_bank, msspd and gm) are drawn, and every bench simulates their extracted lay
 ## Results
 
 Every figure below is from the whole sign-off run (`make test` through `.ci/run`) on a clean clone
-of this tree on 2026-12-22 (started 19:24, commit f698a13, 24.4 minutes on 8 cores, in a clone
+of this tree on 2026-12-22 (started 22:14, commit dbc5040, 24.8 minutes on 8 cores, in a clone
 with shared/ beside it), with the four drawn core cells simulated from their extracted layout
 (capacitance only) and every other block from its schematic, at a fixed step of 15 ps. The core's
-configuration ended SIGNOFF PASS and the whole circuit's SIGNOFF OPEN, with 42 of 44 rows met,
+configuration ended SIGNOFF PASS and the whole circuit's SIGNOFF OPEN, with 45 of 47 rows met,
 both failures listed in signoff/pending, and all seven planted faults caught (six in frolock.toml,
 one in core.toml). The table is drawn by `make datasheet` (frolock/results_table.py) from that
 run's folder, and doc/datasheet.rst carries the same figures by group. Phase noise and spur
@@ -61,6 +61,9 @@ samples.
 | bank_low | vco_band.fmin_ghz | <= 2.28 GHz | extracted core | 2.147 | 2.037 | 2.042 | 2.272 |
 | bank_high | vco_band.fmax_ghz | >= 2.6 GHz | extracted core | 2.758 | 2.643 | 2.671 | 2.887 |
 | bank_gap | vco_band.overlap_mhz | >= 0 MHz | extracted core | 12.31 | 5.466 | 22.53 | 22.8 |
+| bank_low_schematic | vco_band_schematic.fmin_ghz | <= 2.28 GHz | schematic, estimated wire loads in vco_pair, cap_bank | 2.149 | 2.039 | 2.044 | 2.276 |
+| bank_high_schematic | vco_band_schematic.fmax_ghz | >= 2.6 GHz | schematic, estimated wire loads in vco_pair, cap_bank | 2.766 | 2.65 | 2.679 | 2.895 |
+| bank_gap_schematic | vco_band_schematic.overlap_mhz | >= 0 MHz | schematic, estimated wire loads in vco_pair, cap_bank | 10.62 | 4.573 | 22.59 | 20.62 |
 | search_kvco | loop.kvco_mhz_per_v | >= 25 and <= 120 MHz/V | extracted core | 105.4 | 107 | 71.74 | 102.7 |
 | preset_step | loop.preset_step_mhz | <= 0.5 MHz | extracted core | 0.3274 | 0.299 | 0.2005 | 0.3509 |
 | preset_dac_step | preset_block.step_max_mv | <= 4.5 mV | schematic | 3.126 | 2.814 | 2.809 | 3.794 |
@@ -154,7 +157,7 @@ extracts every finger as a transistor of its own. layout/merge.py joins the fing
 transistor back into the schematic's form and keeps every capacitor, and every bench of both
 configurations simulates that netlist (capacitance only, no wire resistance). The figures below
 are from the whole run of 2026-12-21 (15:28, commit bd7f71a), extracted layout, and the whole
-run of 2026-12-22 (19:24, commit f698a13) gave the same values.
+runs of 2026-12-22 (19:24, commit f698a13, and 22:14, commit dbc5040) gave the same values.
 
 | Cell | Area (um²) | Wiring (fF) | Drawn for matching |
 | --- | --- | --- | --- |
@@ -169,7 +172,9 @@ as estimated wire loads: every pair of nets that Magic's extraction joins by 2 f
 to 0.5 fF. The bench vco_band_schematic puts them inside those cells' subcircuits
 (frolock/spice.py, schematic_netlist) and judges bank_low, bank_high and bank_gap on that schematic
 view, beside vco_band on the extracted core. msspd's and gm's schematics carry no wire loads in
-that view; msspd's drawn wiring on its tank pins is 6.4 fF a side.
+that view; msspd's drawn wiring on its tank pins is 6.4 fF a side. In the whole run of 2026-12-22
+(22:14, commit dbc5040) the schematic view's bank edges lie 0.10 to 0.33 % above the extracted
+core's at every corner, and both views meet the three bank rows.
 
 | Row (core.toml) | Figure | Limit | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- | --- |
