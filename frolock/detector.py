@@ -263,44 +263,6 @@ DRIVEN_NETS = ({"vdd", "vss", "en", "held_p", "held_n", "preset_tie", "p", "n"}
                | {f"g{bit}" for bit in range(4)} | {f"p{bit}" for bit in range(8)})
 
 
-def subckt_lines(text, name):
-    """Device lines of one subcircuit, continuations joined and comments dropped."""
-    lines, inside, header = [], False, False
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
-        words = line.split()
-        if not words or line.lstrip().startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            inside, header = words[1].lower() == name, True
-            continue
-        if words[0] == "+" and header:
-            continue
-        header = False
-        if words[0].lower() == ".ends":
-            inside = False
-            continue
-        if not inside:
-            continue
-        if words[0] == "+":
-            if not lines:
-                raise spice.SimulationError(f"a continuation opens subcircuit {name}")
-            lines[-1] += " " + " ".join(words[1:])
-        else:
-            lines.append(" ".join(words))
-    if not lines:
-        raise spice.SimulationError(f"no subcircuit {name} or no devices in it")
-    return lines
-
-
-def line_nets(line):
-    """Nets and subcircuit (None for a primitive) of one device line."""
-    words = [word for word in line.split() if "=" not in word]
-    if words[0][0].lower() == "x":
-        return {word.lower() for word in words[1:-1]}, words[-1].lower()
-    return {word.lower() for word in words[1:3]}, None
-
-
 def load_lines(top_text, vco_text):
     """Lines of the top cell and the oscillator that touch the nets from gm to the varactor.
 
@@ -308,8 +270,8 @@ def load_lines(top_text, vco_text):
     deck does not drive fails, so the deck follows the top cell's wiring or stops."""
     chosen = []
     for cell, text in (("frolock", top_text), ("vco", vco_text)):
-        for line in subckt_lines(text, cell):
-            nets, subckt = line_nets(line)
+        for line in spice.subckt_lines(text, cell):
+            nets, subckt = spice.line_nets(line)
             if subckt == "vco" or not nets & LOAD_NETS[cell]:
                 continue
             loose = nets - DRIVEN_NETS - LOAD_NETS["frolock"]

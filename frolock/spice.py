@@ -113,6 +113,44 @@ def read_wrdata(path, names):
     return columns
 
 
+def subckt_lines(text, name):
+    """Device lines of one subcircuit, continuations joined and comments dropped."""
+    lines, inside, header = [], False, False
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        words = line.split()
+        if not words or line.lstrip().startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside, header = words[1].lower() == name, True
+            continue
+        if words[0] == "+" and header:
+            continue
+        header = False
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        if words[0] == "+":
+            if not lines:
+                raise SimulationError(f"a continuation opens subcircuit {name}")
+            lines[-1] += " " + " ".join(words[1:])
+        else:
+            lines.append(" ".join(words))
+    if not lines:
+        raise SimulationError(f"no subcircuit {name} or no devices in it")
+    return lines
+
+
+def line_nets(line):
+    """Nets and subcircuit (None for a primitive) of one device line."""
+    words = [word for word in line.split() if "=" not in word]
+    if words[0][0].lower() == "x":
+        return {word.lower() for word in words[1:-1]}, words[-1].lower()
+    return {word.lower() for word in words[1:3]}, None
+
+
 # Estimated wire loads of the drawn cells, for the schematic view
 WIRES = PROJECT_ROOT / "cells" / "wires"
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
@@ -133,6 +171,16 @@ def subckt_body(text, name, path):
     return start, end
 
 
+def subckt_ports(lines, start):
+    """Ports of the subcircuit whose .subckt line is lines[start], continuations included."""
+    words = lines[start].split("$")[0].split()[2:]
+    for line in lines[start + 1:]:
+        if not line.lstrip().startswith("+"):
+            break
+        words += line.split("$")[0].split()[1:]
+    return {word.lower() for word in words if "=" not in word}
+
+
 def wire_loads(path, nets):
     """C lines of a wire-load file, each between two nets of the cell (or ground, 0) in fF."""
     loads = []
@@ -143,7 +191,7 @@ def wire_loads(path, nets):
         if not match:
             raise SimulationError(f"{path}:{number}: not a capacitor in fF: {line.strip()}")
         for net in match.group(2, 3):
-            if net != "0" and net not in nets:
+            if net != "0" and net.lower() not in nets:
                 raise SimulationError(f"{path}:{number}: {net} is no net of the cell")
         loads.append(line.strip())
     if not loads:
@@ -174,12 +222,13 @@ def schematic_netlist(folder, cells_folder=None, wires_folder=None):
         path = cells_folder / f"{name}.spice"
         if not path.is_file():
             raise SimulationError(f"no schematic {path} for cell {name}")
-        lines = path.read_text().splitlines()
-        start, end = subckt_body("\n".join(lines), name, path)
+        text = path.read_text()
+        lines = text.splitlines()
+        start, end = subckt_body(text, name, path)
         wires = wires_folder / f"{name}.spice"
         if wires.is_file():
-            body = [line.split("$")[0].split() for line in lines[start:end]]
-            nets = {token for tokens in body for token in tokens[1:] if "=" not in token}
+            nets = subckt_ports(lines, start).union(
+                *(line_nets(line)[0] for line in subckt_lines(text, name)))
             lines[end:end] = [f"* estimated wire loads from {wires.name} in cells/wires",
                               *wire_loads(wires, nets)]
             wired.append(name)

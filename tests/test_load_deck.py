@@ -21,11 +21,11 @@ def test_load_lines_are_the_devices_on_the_nets_from_gm_to_the_varactor():
 
 def test_subckt_lines_join_continuations_and_skip_the_header():
     text = "* top\n.subckt top a b\n+ c d\nx1 a b\n+ c sub $ note\nc1 a 0 1f\n.ends top\n"
-    assert detector.subckt_lines(text, "top") == ["x1 a b c sub", "c1 a 0 1f"]
+    assert spice.subckt_lines(text, "top") == ["x1 a b c sub", "c1 a 0 1f"]
     with pytest.raises(spice.SimulationError):
-        detector.subckt_lines(text, "other")
+        spice.subckt_lines(text, "other")
     with pytest.raises(spice.SimulationError):
-        detector.subckt_lines(".subckt top a\nc1 a 0 1f\n.ends\n.subckt next a\n* c\n+ a\n.ends\n", "next")
+        spice.subckt_lines(".subckt top a\nc1 a 0 1f\n.ends\n.subckt next a\n* c\n+ a\n.ends\n", "next")
 
 
 def test_a_device_on_vctrl_with_an_undriven_net_fails():

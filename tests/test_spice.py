@@ -80,7 +80,7 @@ def schematic_case(tmp_path, wires_text):
     wires = cells / "wires"
     wires.mkdir(parents=True)
     (cells / "bank.spice").write_text(
-        "* bank\n.subckt bank p n b vss\nXC p m sky130_fd_pr__cap_mim_m3_1 w=8 l=8\n"
+        "* bank\n.subckt bank p n b vss\n* one unit cell\nXC p m sky130_fd_pr__cap_mim_m3_1 w=8 l=8\n"
         "XM m b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends bank\n")
     (cells / "coil.spice").write_text("* coil\n.subckt coil p n\nL1 p n 2n\n.ends coil\n")
     given = tmp_path / "given.spice"
@@ -105,6 +105,7 @@ def test_schematic_netlist_puts_wire_loads_inside_the_drawn_cell(tmp_path, monke
 
 
 @pytest.mark.parametrize("line, message", [("Cw_x p nn 5f", "nn is no net"),
+                                           ("Cw_x p unit 5f", "unit is no net"),
                                            ("Cw_x p n 5p", "not a capacitor"),
                                            ("Rw_x p n 5f", "not a capacitor"),
                                            ("Cw_x p n", "not a capacitor"),

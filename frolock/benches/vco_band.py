@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from frolock import measure, spice, stepcheck
+from frolock import measure, search, spice, stepcheck
 from frolock.tank import loads
 from frolock.design import F_TARGET, STEP_PS, WINDOW_HIGH, WINDOW_LOW
 
@@ -18,8 +18,6 @@ SWEEP_STEPS = 4
 T_SETTLE = 3.5e-9
 T_STOP = 8e-9
 CODES = range(16)
-PRESET_STEPS = 255
-KVCO_STEPS = 16
 
 # The step's correction differs from point to point, because the shift between the step and half
 # of it runs 0.73 to 1.04 of (w h)^2 / 12 over the bank. The corrections of the overlaps of one
@@ -233,7 +231,7 @@ def main(argv):
     sweep_codes = sorted({searched, min(searched + 1, CODES[-1])})
     vctrl = np.linspace(low, high, SWEEP_STEPS + 1)
     inner = vctrl[1:-1]
-    delta = KVCO_STEPS * (high - low) / PRESET_STEPS
+    delta = search.kvco_step(vdd)
     runs = [(code, value) for code in sweep_codes for value in inner] + [(searched, high - delta)]
     inner_results = simulate(runs, folder, "sweep", includes)
     slopes = []
