@@ -12,7 +12,8 @@ nulls. The loop locks from that frozen state.
 
 Every block is a hand-written SPICE subcircuit on sky130A transistors, resistors and capacitors.
 The coil is a lumped 2 nH, Q = 10 model outside the core. The four cells of the core (vco_pair,
-cap_bank, msspd and gm) are drawn, and every bench simulates their extracted layout.
+cap_bank, msspd and gm) are drawn, and every bench simulates their extracted layout, except
+vco_band_schematic, which holds the bank rows on the schematics as well.
 
 ## Block diagram
 
@@ -44,7 +45,7 @@ cap_bank, msspd and gm) are drawn, and every bench simulates their extracted lay
 ## Results
 
 Every figure below is from the whole sign-off run (`make test` through `.ci/run`) on a clean clone
-of this tree on 2026-12-22 (started 22:14, commit dbc5040, 24.8 minutes on 8 cores, in a clone
+of this tree on 2026-12-22 (started 22:43, commit ba7540a, 25.3 minutes on 8 cores, in a clone
 with shared/ beside it), with the four drawn core cells simulated from their extracted layout
 (capacitance only) and every other block from its schematic, at a fixed step of 15 ps. The core's
 configuration ended SIGNOFF PASS and the whole circuit's SIGNOFF OPEN, with 45 of 47 rows met,
@@ -157,7 +158,7 @@ extracts every finger as a transistor of its own. layout/merge.py joins the fing
 transistor back into the schematic's form and keeps every capacitor, and every bench of both
 configurations simulates that netlist (capacitance only, no wire resistance). The figures below
 are from the whole run of 2026-12-21 (15:28, commit bd7f71a), extracted layout, and the whole
-runs of 2026-12-22 (19:24, commit f698a13, and 22:14, commit dbc5040) gave the same values.
+runs of 2026-12-22 (19:24, commit f698a13, and 22:43, commit ba7540a) gave the same values.
 
 | Cell | Area (um²) | Wiring (fF) | Drawn for matching |
 | --- | --- | --- | --- |
@@ -173,7 +174,7 @@ to 0.5 fF. The bench vco_band_schematic puts them inside those cells' subcircuit
 (frolock/spice.py, schematic_netlist) and judges bank_low, bank_high and bank_gap on that schematic
 view, beside vco_band on the extracted core. msspd's and gm's schematics carry no wire loads in
 that view; msspd's drawn wiring on its tank pins is 6.4 fF a side. In the whole run of 2026-12-22
-(22:14, commit dbc5040) the schematic view's bank edges lie 0.10 to 0.33 % above the extracted
+(22:43, commit ba7540a) the schematic view's bank edges lie 0.10 to 0.33 % above the extracted
 core's at every corner, and both views meet the three bank rows.
 
 | Row (core.toml) | Figure | Limit | tt | ss_hot | ff_cold |
@@ -253,7 +254,8 @@ Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 that failed is listed in signoff/pending.
 
 Lock the whole loop at the typical corner and plot vctrl and the tank frequency against time
-(20 to 35 minutes of CPU, depending on how busy the machine is):
+(8.3 minutes of CPU in a fresh clone on 2026-12-22, core build included; machines of the same kind
+differ by about two):
 
     make loop
 
