@@ -26,8 +26,9 @@ XMoff bias en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 XMoff_p mirror en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ holds the pfet mirror off when en = 0
 
 * Bias filter with start-up bypass
-* XMbypass shorts the filter resistor for about 85 ns after en rises, so the tail gate
-* charges at the reference's own speed and start-up stays under 100 ns.
+* XMbypass shorts the filter resistor for about 85 ns after en rises, so on a supply ramp
+* with en high the tail gate charges at the reference's own speed and start-up stays under
+* 100 ns. A restart by en with the supply up is slower (frolock datasheet, Ports, en).
 XRfilter bias gate vss sky130_fd_pr__res_high_po_0p35 l=400   $ 370 kohm, corner near 250 kHz with the 1.7 pF tail gate
 XMbypass bias starting gate vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ low threshold, so it conducts with its source near 1 V at ss_hot
 XRdelay en late vss sky130_fd_pr__res_high_po_0p35 l=300   $ 280 kohm sets the bypass time

@@ -46,7 +46,12 @@ Analog top cell (cells/frolock.spice):
      - 40 MHz reference, CMOS levels
    * - en
      - in
-     - 1 powers the PLL
+     - 1 powers the PLL. The start-up figure is for a supply ramp with en high; a restart by en with
+       the supply up is slower and misses 100 ns at ss_hot, and at tt after a short low pulse on en.
+       (Two ngspice runs of the start-up deck with en driven and the supply up, extracted core,
+       2026-12-22, not sign-off benches: at ss_hot, 470 ns to 90 % of the swing it had 0.6 us after
+       en rose; at tt, 89.6 % of the swing before the pulse, 1.5 us after a 100 ns low pulse on en
+       ended.)
    * - b3..b0
      - in
      - bank code, frozen after band select
@@ -165,7 +170,10 @@ preset DAC, loop filter, gm and varactor at the four corners, 2026-12-22, schema
    opens the preset tie at the first reference edge after a held voltage beyond its threshold in
    either sign, and raises released. If released has not come within 256 reference cycles (the tank
    sat near a null with almost no drift), band_select moves the preset once to the other bracketing
-   code, which was already counted, and waits again. done rises with released.
+   code, which was already counted, and waits again. done rises with released. The wait depends on
+   the tank's phase at the request, so released can come any number of reference cycles after the
+   request, up to the time-out. The lock row's 30 cycles count from released; counted from the
+   request, the loop misses them when the request finds the tank near a detector null.
 
 In manual mode the host's band, preset and gain go straight to the top cell, the divider stays off,
 and the sequence begins at step 4, so preset_on falls at the second reference edge after reset.
@@ -247,6 +255,6 @@ What is not modelled
   transistors. On transistors the loop bench searches for the same nearer bracketing preset in
   Python, and only the release, in manual mode, runs the RTL. The time-out's preset move has been
   run against the model only, because the guard released at its first decision edge in every lock
-  run on transistors.
+  run of the loop bench on transistors, at that bench's own request phase.
 - The logic's outputs enter the top cell through XSPICE bridges in the lock run, so the output
   stage that would drive the bank and the preset pins is not simulated.

@@ -430,6 +430,12 @@ drift step that come after the specification's rows, and stay open until those s
      - major
      - cells/wires gives vco_pair's and cap_bank's schematics their drawn wiring.
      - vco_band_schematic at every corner, whole run of 2026-12-22.
+   * - DC-19
+     - Lock cycles and start-up time lacked their origin: the guard may wait long after the
+       request; a restart by en misses 100 ns at ss_hot.
+     - minor
+     - The datasheet and README state both.
+     - Start-up deck with en driven, 2026-12-22.
 
 Review of the band-select logic
 -------------------------------

@@ -344,8 +344,8 @@ def markdown(run, name, config=CONFIG):
 TIMING = (
     ("band select, start to done", "fsm_bench", "band_select_ms", "ms", False,
      "band_select RTL against every corner's VCO table, longest case"),
-    ("reference edges from the release request to the guard's release", "loop", "waited_cycles", "cycles",
-     True, None),
+    ("reference edges from the release request to the guard's release, at the loop bench's own "
+     "request phase", "loop", "waited_cycles", "cycles", True, None),
     ("reference edges from the request to done, band_select's RTL in the lock run", "loop",
      "request_to_done_edges", "edges", True, None),
     ("reference cycles from the release to lock (every period within 20 ppm)", "loop", "lock_cycles", "cycles",

@@ -109,15 +109,18 @@ samples.
 | fsm_hold | fsm_flow.hold_slack_ns | >= 0 ns | band_select routed on sky130hd | 0.1828 | - | - | - |
 | fsm_route | fsm_flow.violations | <= 0 | band_select routed on sky130hd | 0 | - | - | - |
 
-The loop locks at every corner from a release that release_guard chose at its first decision
-edge, 27, 33, 50 and 26 degrees from the unstable null at tt, ss_hot, ss_cold and ff_cold (guard
-angles 22, 29, 45 and 20 degrees). band_select's own RTL drives that release in manual mode
+In the loop bench, at its own request phase, release_guard released at its first decision edge at
+every corner, 27, 33, 50 and 26 degrees from the unstable null at tt, ss_hot, ss_cold and ff_cold
+(guard angles 22, 29, 45 and 20 degrees). band_select's own RTL drives that release in manual mode
 through d_cosim: preset_on falls 0.61 ns after the planned REF edge, and done rises two REF edges
-later at every corner. The misses are at ss_cold, where the constant-gm tail current falls 39 %:
-the locked tank swings 316 mV there, under the 400 mV floor and 46 % below tt (ss_hot's 496 mV is
-also outside the ±20 % band). The bank rows are judged at the circuit's frequency (Richardson's
-extrapolation from 15 and 7.5 ps at the bank's edges), and the handover rows on a run whose slave
-holds within Kpd·sin 10° of zero (-17.3 to +25.9 mV over the corners and samples).
+later at every corner. The lock rows (lock_tt and lock) read the mean frequency over reference
+cycles 30 to 50 counted from released, not from the release request: the guard's wait depends on
+the tank's phase at the request, and can run to its time-out. The misses are at ss_cold, where the
+constant-gm tail current falls 39 %: the locked tank swings 316 mV there, under the 400 mV floor
+and 46 % below tt (ss_hot's 496 mV is also outside the ±20 % band). The bank rows are judged at the
+circuit's frequency (Richardson's extrapolation from 15 and 7.5 ps at the bank's edges), and the
+handover rows on a run whose slave holds within Kpd·sin 10° of zero (-17.3 to +25.9 mV over the
+corners and samples).
 
 The loop filter's ripple capacitor is the varactor's gates with the wiring on vctrl, so loopgain
 fits R, C1 and C2 to an .ac of vctrl with every load that the top cell puts on it, at each
