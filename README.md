@@ -45,7 +45,7 @@ vco_band_schematic, which holds the bank rows on the schematics as well.
 ## Results
 
 Every figure below is from the whole sign-off run (`make test` through `.ci/run`) on a clean clone
-of this tree on 2026-12-22 (started 22:43, commit ba7540a, 25.3 minutes on 8 cores, in a clone
+of this tree on 2026-12-22 (started 23:54, commit 9109ad5, 26.1 minutes on 8 cores, in a clone
 with shared/ beside it), with the four drawn core cells simulated from their extracted layout
 (capacitance only) and every other block from its schematic, at a fixed step of 15 ps. The core's
 configuration ended SIGNOFF PASS and the whole circuit's SIGNOFF OPEN, with 45 of 47 rows met,
@@ -177,7 +177,7 @@ to 0.5 fF. The bench vco_band_schematic puts them inside those cells' subcircuit
 (frolock/spice.py, schematic_netlist) and judges bank_low, bank_high and bank_gap on that schematic
 view, beside vco_band on the extracted core. msspd's and gm's schematics carry no wire loads in
 that view; msspd's drawn wiring on its tank pins is 6.4 fF a side. In the whole run of 2026-12-22
-(22:43, commit ba7540a) the schematic view's bank edges lie 0.10 to 0.33 % above the extracted
+(23:54, commit 9109ad5) the schematic view's bank edges lie 0.10 to 0.33 % above the extracted
 core's at every corner, and both views meet the three bank rows.
 
 | Row (core.toml) | Figure | Limit | tt | ss_hot | ff_cold |
