@@ -181,7 +181,7 @@ def extracted_cells(folder):
 
 def schematic_label(netlist):
     """What a bench's own schematic netlist (spice.schematic_netlist) holds."""
-    wired = re.findall(r"^\* (\S+), schematic with estimated wire loads$", netlist.read_text(),
+    wired = re.findall(rf"^\* (\S+), {re.escape(spice.WIRED_NOTE)}$", netlist.read_text(),
                        re.MULTILINE)
     if not wired:
         return "schematic"

@@ -38,12 +38,17 @@ def environment(name):
     return value
 
 
+def environment_file(name):
+    """Path that the environment variable name gives, which must be a file."""
+    path = Path(environment(name))
+    if not path.is_file():
+        raise SimulationError(f"missing {path}")
+    return path
+
+
 def header_includes():
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
-    for path in (header, netlist):
-        if not Path(path).is_file():
-            raise SimulationError(f"missing {path}")
+    header = environment_file("SIGNOFF_HEADER")
+    netlist = environment_file("SIGNOFF_NETLIST")
     return f".include {header}\n.include {netlist}\n"
 
 
@@ -154,12 +159,13 @@ def line_nets(line):
 # Estimated wire loads of the drawn cells, for the schematic view
 WIRES = PROJECT_ROOT / "cells" / "wires"
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+# How schematic.spice marks a cell that got its wire loads; results_table reads it back
+WIRED_NOTE = "schematic with estimated wire loads"
 WIRE_LINE = re.compile(r"^(C\S+)\s+(\S+)\s+(\S+)\s+(\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)f\s*(?:\$.*)?$")
 
 
-def subckt_body(text, name, path):
-    """Lines of subcircuit name in text, from its .subckt line to its .ends line."""
-    lines = text.splitlines()
+def subckt_span(lines, name, path):
+    """Indices in lines of subcircuit name's .subckt line and of its .ends line."""
     start = next((i for i, line in enumerate(lines)
                   if re.match(rf"\s*\.subckt\s+{re.escape(name)}\s", line, re.IGNORECASE)), None)
     if start is None:
@@ -210,9 +216,7 @@ def schematic_netlist(folder, cells_folder=None, wires_folder=None):
     """
     cells_folder = Path(cells_folder or PROJECT_ROOT / "cells")
     wires_folder = Path(wires_folder or WIRES)
-    given_path = Path(environment("SIGNOFF_NETLIST"))
-    if not given_path.is_file():
-        raise SimulationError(f"missing {given_path}")
+    given_path = environment_file("SIGNOFF_NETLIST")
     names = SUBCKT.findall(given_path.read_text())
     if not names:
         raise SimulationError(f"{given_path} defines no cell")
@@ -224,7 +228,7 @@ def schematic_netlist(folder, cells_folder=None, wires_folder=None):
             raise SimulationError(f"no schematic {path} for cell {name}")
         text = path.read_text()
         lines = text.splitlines()
-        start, end = subckt_body(text, name, path)
+        start, end = subckt_span(lines, name, path)
         wires = wires_folder / f"{name}.spice"
         if wires.is_file():
             nets = subckt_ports(lines, start).union(
@@ -232,7 +236,7 @@ def schematic_netlist(folder, cells_folder=None, wires_folder=None):
             lines[end:end] = [f"* estimated wire loads from {wires.name} in cells/wires",
                               *wire_loads(wires, nets)]
             wired.append(name)
-            parts.append(f"* {name}, schematic with estimated wire loads")
+            parts.append(f"* {name}, {WIRED_NOTE}")
         else:
             parts.append(f"* {name}, schematic")
         parts += lines
@@ -245,8 +249,6 @@ def schematic_netlist(folder, cells_folder=None, wires_folder=None):
 
 def schematic_netlist_includes(folder):
     """Header and schematic netlist includes for a schematic-view deck, and the wired cells."""
-    header = Path(environment("SIGNOFF_HEADER"))
-    if not header.is_file():
-        raise SimulationError(f"missing {header}")
+    header = environment_file("SIGNOFF_HEADER")
     netlist, wired = schematic_netlist(folder)
     return f".include {header}\n.include {netlist}\n", wired
