@@ -172,13 +172,13 @@ runs of 2026-12-22 (19:24, commit f698a13, and 22:43, commit ba7540a) gave the s
 
 The schematics that LVS matches hold no wire loads, because LVS refuses ideal capacitors.
 cells/wires/ holds the drawn wiring of vco_pair and cap_bank, the two drawn cells across the tank,
-as estimated wire loads: every pair of nets that Magic's extraction joins by 2 fF or more, rounded
-to 0.5 fF. The bench vco_band_schematic puts them inside those cells' subcircuits
-(frolock/spice.py, schematic_netlist) and judges bank_low, bank_high and bank_gap on that schematic
-view, beside vco_band on the extracted core. msspd's and gm's schematics carry no wire loads in
-that view; msspd's drawn wiring on its tank pins is 6.4 fF a side. In the whole run of 2026-12-22
-(23:54, commit 9109ad5) the schematic view's bank edges lie 0.10 to 0.33 % above the extracted
-core's at every corner, and both views meet the three bank rows.
+as estimated wire loads, rounded to 0.5 fF: every pair of nets that Magic's extraction joins in
+vco_pair, and in cap_bank every pair joined by 2 fF or more. The bench vco_band_schematic puts them
+inside those cells' subcircuits (frolock/spice.py, schematic_netlist) and judges bank_low,
+bank_high and bank_gap on that schematic view, beside vco_band on the extracted core. msspd's and
+gm's schematics carry no wire loads in that view; msspd's drawn wiring on its tank pins is 6.4 fF a
+side. In the whole run of 2026-12-22 (23:54, commit 9109ad5) the schematic view's bank edges lie
+0.10 to 0.33 % above the extracted core's at every corner, and both views meet the three bank rows.
 
 | Row (core.toml) | Figure | Limit | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- | --- |
