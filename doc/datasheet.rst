@@ -246,7 +246,11 @@ What is not modelled
 
 - The jitter figure comes from the real-number model, which carries no handover sidebands. The
   tank's phase modulation at 20, 40 and 80 MHz is read on transistors by the loop and handover
-  benches and reported on its own rows.
+  benches and reported on its own rows. The handover bench holds vctrl, so its rows,
+  handover_pm_20mhz_mismatch among them, leave out the 20 MHz ripple that the two masters'
+  different nulls drive through gm onto vctrl in the locked loop. With the loop closed and
+  mismatch this ripple dominates, and the 20 MHz sideband can exceed -50 dBc. The loop bench runs
+  no mismatch.
 - The model leaves out the detector curve's harmonics, amplitude noise, the vctrl ripple inside a
   reference period, the divider and the band search.
 - The extraction is capacitance only. The routes between blocks are not drawn and stand as

@@ -436,6 +436,11 @@ drift step that come after the specification's rows, and stay open until those s
      - minor
      - The datasheet and README state both.
      - Start-up deck with en driven, 2026-12-22.
+   * - DC-20
+     - handover_pm_20mhz_mismatch reads like the locked loop's 20 MHz spur, but vctrl is held.
+     - minor
+     - Handover rows' source says loop open; the datasheet states the closed-loop ripple.
+     - Closed-loop tt, two mismatch samples: -52.8, -47.8 dBc.
 
 Review of the band-select logic
 -------------------------------

@@ -36,6 +36,8 @@ GROUPS = (
 
 # The model's agreement row compares the model with the transistors' loop run
 MODEL_AGAINST_TRANSISTORS = {"loop.vctrl_err_mv"}
+# Benches that run the circuit with its loop opened say so beside the netlist
+LOOP_STATE = {"handover": "loop open (vctrl held)"}
 # The logic's benches simulate no netlist
 LOGIC_SOURCES = {"fsm_bench": "band_select RTL against the model", "fsm_reset": "band_select RTL in Icarus",
                  "fsm_flow": "band_select routed on sky130hd"}
@@ -211,6 +213,8 @@ def source(row, figures, run):
             label = f"model, figures from {label}"
         elif row.figure in MODEL_AGAINST_TRANSISTORS:
             label = f"model against {label}"
+        if row.bench in LOOP_STATE:
+            label = f"{label}, {LOOP_STATE[row.bench]}"
         labels.setdefault(label, []).append(figure.corner)
     if len(labels) == 1:
         return next(iter(labels))

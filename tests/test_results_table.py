@@ -51,6 +51,19 @@ def test_sources_follow_each_folder_cells():
     assert rows["jitter"]["source"] == "model, figures from extracted core"
 
 
+def test_handover_rows_say_the_loop_is_open(tmp_path):
+    run = tmp_path / "run"
+    folder = run / "spec" / "handover" / "tt_sample_2"
+    folder.mkdir(parents=True)
+    shutil.copy(RUN / "spec" / "pn_inband" / "tt" / "cells.spice", folder)
+    row = results_table.Row("handover_pm_20mhz_mismatch", "handover.ho_pm20_dbc", "dBc")
+    figure = results_table.Figure(row.name, "tt", 2, -60.0, "dBc")
+    assert results_table.source(row, [figure], run) == "extracted core, loop open (vctrl held)"
+    loop = results_table.Row("inband_pn", "pn_inband.l100k_dbc", "dBc/Hz")
+    assert results_table.source(loop, [results_table.Figure(loop.name, "tt", None, -125.0, "dBc/Hz")],
+                                RUN) == "extracted core"
+
+
 def test_samples_give_their_range_in_either_order(tmp_path):
     print("reading the mismatch samples in both orders")
     _, rows, _ = rows_by_name()
