@@ -195,7 +195,7 @@ Results
 -------
 
 Every table and plot in this section and in the start-up timing above comes from the whole
-sign-off run of 2026-12-22, started 23:54 on commit 9109ad5 (26.1 minutes on 8 cores), drawn by
+sign-off run of 2026-12-23, started 03:54 on commit bc0faa5 (27.1 minutes on 8 cores), drawn by
 `make datasheet` from that run's folder. The picture of the core is drawn from the GDS that the
 same layout scripts build. Each table names
 the source of its figures: the extracted core (the four drawn cells extracted,

@@ -700,13 +700,13 @@ Transient tolerance with XSPICE devices
 CPU time
 --------
 
-The table gives each bench's time in the whole sign-off run of 2026-12-22 (started 23:54, commit
-9109ad5, a clean clone in CI's own layout, 8 cores, the four core cells extracted), taken from
+The table gives each bench's time in the whole sign-off run of 2026-12-23 (started 03:54, commit
+bc0faa5, a clean clone in CI's own layout, 8 cores, the four core cells extracted), taken from
 the first and last file of each run folder by frolock/cpu_table.py. Every ngspice run uses one
 thread, so the time is close to CPU time, here with all eight cores loaded; fsm_flow runs on two
-threads and printed 3.7 CPU minutes for its 2.7 minutes. The whole `.ci/run` took 26.1 minutes,
-inside the 60 asked, and the benches' own rows add up to 129 minutes. The loop bench took 9.5 to
-10.2 minutes a corner, under the 25 asked. It has not been timed on two cores. The whole run of
+threads and printed 3.9 CPU minutes for its 2.8 minutes. The whole `.ci/run` took 27.1 minutes,
+inside the 60 asked, and the benches' own rows add up to 134 minutes. The loop bench took 9.8 to
+10.7 minutes a corner, under the 25 asked. It has not been timed on two cores. The whole run of
 2026-12-21 started 20:44 (commit 9098bc2) took 50.5 minutes with the loop bench at 24.1 to 27.6
 minutes a corner, and the same loop bench at ss_cold on that day's circuit took 9.6 minutes in a
 signoff sim run of 2026-12-22, so the machine's own speed moves the total by a factor of two.

@@ -45,7 +45,7 @@ vco_band_schematic, which holds the bank rows on the schematics as well.
 ## Results
 
 Every figure below is from the whole sign-off run (`make test` through `.ci/run`) on a clean clone
-of this tree on 2026-12-22 (started 23:54, commit 9109ad5, 26.1 minutes on 8 cores, in a clone
+of this tree on 2026-12-23 (started 03:54, commit bc0faa5, 27.1 minutes on 8 cores, in a clone
 with shared/ beside it), with the four drawn core cells simulated from their extracted layout
 (capacitance only) and every other block from its schematic, at a fixed step of 15 ps. The core's
 configuration ended SIGNOFF PASS and the whole circuit's SIGNOFF OPEN, with 45 of 47 rows met,
@@ -94,10 +94,10 @@ samples.
 | spur_20mhz | loop.spur20_dbc | >= -200 and <= -50 dBc | extracted core | -72 | -77.2 | -76.26 | -66.05 |
 | tank_pm_20mhz | loop.pm20_dbc | >= -200 and <= -50 dBc | extracted core | -70.71 | -84.57 | -70.92 | -63.54 |
 | tank_pm_40mhz | loop.pm40_dbc | >= -200 and <= -50 dBc | extracted core | -69.8 | -79.14 | -55.01 | -66.28 |
-| handover_pm_20mhz | handover.ho_pm20_dbc | >= -200 and <= -50 dBc | extracted core | -71.05 | -75.98 | -70.85 | -69.01 |
-| handover_pm_20mhz_mismatch | handover.ho_pm20_dbc | >= -200 and <= -50 dBc | extracted core | -75.52 to -56.19 | - | - | - |
-| handover_pm_40mhz | handover.ho_pm40_dbc | >= -200 and <= -50 dBc | extracted core | -71.58 | -72.55 | -54.09 | -67.47 |
-| handover_pm_80mhz | handover.ho_pm80_dbc | >= -200 and <= -50 dBc | extracted core | -66.43 | -65.63 | -59.97 | -65.1 |
+| handover_pm_20mhz | handover.ho_pm20_dbc | >= -200 and <= -50 dBc | extracted core, loop open (vctrl held) | -71.05 | -75.98 | -70.85 | -69.01 |
+| handover_pm_20mhz_mismatch | handover.ho_pm20_dbc | >= -200 and <= -50 dBc | extracted core, loop open (vctrl held) | -75.52 to -56.19 | - | - | - |
+| handover_pm_40mhz | handover.ho_pm40_dbc | >= -200 and <= -50 dBc | extracted core, loop open (vctrl held) | -71.58 | -72.55 | -54.09 | -67.47 |
+| handover_pm_80mhz | handover.ho_pm80_dbc | >= -200 and <= -50 dBc | extracted core, loop open (vctrl held) | -66.43 | -65.63 | -59.97 | -65.1 |
 | power | power.total_mw | <= 9 mW | extracted core | 7.746 | - | - | - |
 | startup_time | startup.t_ns | <= 100 ns | extracted core | - | 48.17 to 53.69 | - | - |
 | startup_amp | startup.amp_mv | >= 200 mV | extracted core | - | 260.3 to 303.1 | - | - |
@@ -177,7 +177,7 @@ vco_pair, and in cap_bank every pair joined by 2 fF or more. The bench vco_band_
 inside those cells' subcircuits (frolock/spice.py, schematic_netlist) and judges bank_low,
 bank_high and bank_gap on that schematic view, beside vco_band on the extracted core. msspd's and
 gm's schematics carry no wire loads in that view; msspd's drawn wiring on its tank pins is 6.4 fF a
-side. In the whole run of 2026-12-22 (23:54, commit 9109ad5) the schematic view's bank edges lie
+side. In the whole run of 2026-12-23 (03:54, commit bc0faa5) the schematic view's bank edges lie
 0.10 to 0.33 % above the extracted core's at every corner, and both views meet the three bank rows.
 
 | Row (core.toml) | Figure | Limit | tt | ss_hot | ff_cold |
